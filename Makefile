@@ -1,0 +1,34 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all venv test signoff check pending lock
+
+all: venv signoff
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: venv
+	$(PY) -m pytest -q tests
+
+# every configuration, whole; only a last line of SIGNOFF PASS is signed off
+signoff: venv
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+check: test signoff pending
+
+# refresh the project's copy of the locked limits
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,0 +1,63 @@
+duflna start-up from a supply ramp
+.include spice/duflna.spice
+.include spice/lna_coils.spice
+.include bench/package.spice
+.include bench/board.spice
+
+.param ramp=1u
+vsupply supply 0 dc 0 pwl(0 0 {ramp} {vdd})
+vdrive drive 0 0
+rsource in 0 50
+rload out 0 50
+.csparam supply_set={vdd}
+
+.control
+* a fallback transient is no operating point, so optran is switched off and a failed op prints nothing
+optran 1 1 1 0 1u 0
+
+* operating point at the corner supply
+alter vsupply dc = $&supply_set
+op
+let id_op = i(vmeter_rf)
+set id_op = "$&id_op"
+
+* headroom at the low end of the supply row
+alter vsupply dc = $&supply_set - 0.025
+op
+let margin = vector(8)
+let margin[0] = @m.xdut.xbias.xn_diode.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xn_diode.msky130_fd_pr__nfet_01v8[vdsat]
+let margin[1] = @m.xdut.xbias.xn_wide.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xn_wide.msky130_fd_pr__nfet_01v8[vdsat]
+let margin[2] = abs(@m.xdut.xbias.xp_diode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xp_diode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin[3] = abs(@m.xdut.xbias.xp_mirror.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xp_mirror.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin[4] = abs(@m.xdut.xbias.xp_bias.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xp_bias.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin[5] = abs(@m.xdut.xbias.xp_cascode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xp_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin[6] = @m.xdut.xbias.xn_cascode_top.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xn_cascode_top.msky130_fd_pr__nfet_01v8[vdsat]
+let margin[7] = @m.xdut.xbias.xn_cascode_bottom.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbias.xn_cascode_bottom.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+print margin
+let vdsat_margin_mv = 1000 * vecmin(margin)
+echo "vdsat_margin_mv = $&vdsat_margin_mv"
+
+* fast ramp
+alter vsupply dc = 0
+save i(vmeter_rf) @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id]
+tran 10n 21u
+linearize
+let id_ramp = mean(i(vmeter_rf)[1600,2100])
+let id_ratio = id_ramp / $id_op
+let leg_pct = 100 * abs(@m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id][2100] / @m.xdut.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id][2100])
+echo "id_ratio = $&id_ratio"
+echo "leg_pct = $&leg_pct"
+
+* slow ramp
+alterparam ramp=1m
+reset
+save i(vmeter_rf) @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id]
+tran 1u 1.021m
+linearize
+let id_ramp = mean(i(vmeter_rf)[1016,1021])
+let id_ratio = id_ramp / $id_op
+let leg_pct = 100 * abs(@m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id][1021] / @m.xdut.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id][1021])
+echo "id_ratio = $&id_ratio"
+echo "leg_pct = $&leg_pct"
+.endc
+.end

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and arithmetic on the kit's model cards, with no simulation.
+Each row below is a case that broke the plan, its severity, what was changed, and the bench, test or run
+that shows the fix. A run marked *not yet run* belongs to a part that is not built; its row stands in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - A noise source resistor given an instance ``temp`` keeps its noise at the circuit temperature
+       in ngspice 45, so NF reads 0.3 to 0.7 dB wrong at 85 C and -40 C.
+     - high
+     - The source resistor is held at 290 K with ``dtemp = 16.85 - T`` and the 50 ohm load is noiseless.
+     - ``tests/test_noise.py``: a 3 dB pad reads 3.01 dB within 0.05 dB at 27, 85 and -40 C.
+   * - O2
+     - A cascoded PMOS mirror needs about 1.2 V per diode at ss_cold, more than the 1.595 V left at the
+       low end of the supply row.
+     - medium
+     - Single long-channel PMOS mirrors, low-threshold devices where the headroom needs them, no cascodes.
+     - startup bench prints ``vdsat_margin_mv`` at every corner (ss_cold at 1.62 V).
+   * - O3
+     - One fixed coil Q let neither the worst gain corner nor the worst stability corner see its own Q.
+     - medium
+     - ``coil_q`` is a corner parameter (7.2 slow, 7.7 typical, 8.2 fast) read by every coil model.
+     - sp at ss_hot, sp_wide at ff_cold, through the locked corners.
+   * - O4
+     - A 10 kohm isolation resistor adds 0.18 to 0.25 dB of NF, because M1's gate looks back into about
+       230 ohm through the input network.
+     - low
+     - R_iso is 16 kohm or more, with R_iso (Cb + C_in) kept under 58 ns at the high-R, high-C corner.
+     - ``runs/noise_contributions.txt`` (tt) and the wake bench at ss_hot.
+   * - O5
+     - The kit's model has no gate resistance and C-only extraction adds none, so the transistor rows
+       read about 0.1 dB of NF and 0.15 dB of S21 better than the drawn device.
+     - low
+     - Narrow fingers contacted at both ends. The offsets are held by project rows ``s21_gate`` and
+       ``nf_gate`` (see R1). The model will carry the drawn gate resistance as a noise source.
+     - sp and noise at every corner. Model NF with and without it: *not yet run* (model not built).
+   * - B1
+     - A single 1 mm source bondwire (0.9 nH) doubles Re(Zin) and leaves S11 at -5.5 to -7 dB.
+     - high
+     - The source is several short parallel down-bonds with mutual inductance in ``bench/package.spice``.
+     - ``runs/src_sweep.txt``: src wires swept by 20% at tt, with s11_max_db and Re(Z11).
+   * - B2
+     - With the intrinsic Cgs alone the input tunes near 2.0 GHz, because overlap and Miller raise C_in
+       to 0.44 to 0.50 pF.
+     - high
+     - C_in is taken from the kit's operating point and Lg is tuned to Im(Z11) of the stage.
+     - ``runs/lg_tuning.txt``: s11_max_db with Lg tuned both ways at tt.
+   * - B3
+     - A tap that presents the conjugate of the tank's Rp swings M2 into triode before -22 dBm at
+       1.62 V, and a cubic fitted at the operating point has no clip.
+     - medium
+     - The tap presents 250 to 300 ohm. The model will clip at the headroom of the operating point.
+     - function bench at -22 dBm at every corner, ``compression_db`` row. Compression sweep against the
+       model's P1dB: *not yet run* (model not built).
+   * - B4
+     - A wake budget written in gate volts puts no upper bound on R_iso; 30 kohm with 5 pF takes 1.1 us.
+     - medium
+     - R_iso (Cb + C_in) at most 58 ns at the high-R, high-C corner, Cb near 2 pF.
+     - wake bench at every corner.
+   * - B5
+     - A tone running for microseconds on the extracted core costs about 11 minutes a corner.
+     - medium
+     - The tone starts 3 us after the ramp and runs 200 ns a level; the ramp runs at large steps.
+     - ``runs/cpu_tt.txt``: CPU time and timepoints of every bench at tt.
+   * - L1
+     - A flat current scores 0% against its own final value, so a block that never sleeps or never wakes
+       passed the wake row.
+     - high
+     - ``id_error_pct`` is printed only when the current before release is under 1% of the settled value
+       and the settled value is within 2% of the SLEEP-low operating point, for each of two releases.
+     - wake bench at every corner.
+   * - L2
+     - Nothing showed the reference reaching its intended state or the start-up leg turning off.
+     - high
+     - ``id_ratio`` after 1 us and 1 ms ramps against the operating point, and a project row holding
+       ``leg_pct`` at 1 or less. The AC benches fail on an operating point that fell back to a transient
+       or to stepping.
+     - startup bench at every corner, and the planted start-up fault.
+   * - L3
+     - A square-law device has no cubic term, so a model fitted at the operating point could report no
+       compression at -22 dBm.
+     - medium
+     - Project row ``compression_db`` at 1 dB or less at -22 dBm, from the transistors, at every corner.
+     - function bench at every corner. The model's cubic from tone segments: *not yet run*.
+   * - L4
+     - K alone passes a two-port with |Delta| above 1, and loss fixed at its 2.4 GHz value overstates the
+       damping of the decoupling resonances near 1 GHz.
+     - medium
+     - Project row ``mu_min`` at 1 or more, loss rising as the square root of frequency in coils and
+       wires, 200 points a decade.
+     - sp_wide at every corner.
+   * - L5
+     - The tap's shunt capacitor returned through the input's vss wires feeds a share of the output back
+       to the input between 3 and 5 GHz.
+     - medium
+     - A separate gndrf pad with its own wires takes C2, the tuning MIM and the vddrf decoupling.
+     - sp (``s12_db``) and sp_wide at every corner.
+   * - R1
+     - The drawn gate adds about 0.15 dB of loss and 0.1 dB of noise that no bench sees, so an extracted
+       S21 of 11.05 dB or NF of 4.95 dB would pass rows that the drawn amplifier misses.
+     - medium
+     - Project rows ``s21_gate`` (11.15 dB or more) and ``nf_gate`` (4.9 dB or less) at every corner,
+       and over the mismatch samples for S21.
+     - sp and noise at every corner, sp over 10 mismatch samples.
+   * - R2
+     - Corners tie slow devices to high R and low supply. Slow devices at 85 C with low R carry about the
+       ff_hot current from 1.62 V, where mirror headroom, the supply row and compression were never run.
+     - medium
+     - Crossed corners are run with ``make crossings`` before layout; a case that fails there is kept as
+       a project row or listed.
+     - ``runs/crossings.txt``.

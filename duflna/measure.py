@@ -1,0 +1,262 @@
+import os
+import re
+import warnings
+
+import numpy as np
+import skrf
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+OP_FALLBACK = re.compile(
+    r"gmin stepping|source stepping|transient op|operating point (could not|failed)|solution failed",
+    re.IGNORECASE)
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _finite(name, value):
+    value = np.asarray(value)
+    if value.size == 0 or not np.all(np.isfinite(value)):
+        raise MeasureError(f"{name} is empty, NaN or infinite")
+    return value
+
+
+# touchstone
+
+def read_touchstone(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path, errors="replace") as handle:
+        options = [line.split() for line in handle if line.lstrip().startswith("#")]
+    if len(options) != 1:
+        raise MeasureError(f"{path}: needs exactly one option line, has {len(options)}")
+    words = [word.lower() for word in options[0][1:]]
+    if "s" not in words or "r" not in words:
+        raise MeasureError(f"{path}: option line '{' '.join(options[0])}' is not S-parameters")
+
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error", UserWarning)
+            warnings.simplefilter("error", RuntimeWarning)
+            network = skrf.Network(path)
+    except Exception as error:
+        raise MeasureError(f"{path}: unreadable Touchstone ({type(error).__name__}: {error})") from None
+
+    if network.nports != 2:
+        raise MeasureError(f"{path}: {network.nports} ports, expected 2")
+    if not np.allclose(network.z0, 50):
+        raise MeasureError(f"{path}: reference impedance is not 50 ohm")
+    _finite(f"{path} frequency", network.f)
+    _finite(f"{path} S-parameters", network.s)
+    if len(network.f) > 1 and np.any(np.diff(network.f) <= 0):
+        raise MeasureError(f"{path}: frequencies do not increase")
+    return network
+
+
+def point(frequencies, target, tolerance=1e-6):
+    frequencies = np.asarray(frequencies)
+    index = int(np.argmin(np.abs(frequencies - target)))
+    if abs(frequencies[index] - target) > tolerance * target:
+        raise MeasureError(f"no point at {target:g} Hz (nearest {frequencies[index]:g} Hz)")
+    return index
+
+
+def band(frequencies, low, high, tolerance=1e-6):
+    frequencies = np.asarray(frequencies)
+    slack = tolerance * high
+    if frequencies[0] > low + slack or frequencies[-1] < high - slack:
+        raise MeasureError(
+            f"file covers {frequencies[0]:g} to {frequencies[-1]:g} Hz, not {low:g} to {high:g} Hz")
+    inside = np.flatnonzero((frequencies >= low - slack) & (frequencies <= high + slack))
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two points from {low:g} to {high:g} Hz")
+    return inside
+
+
+def db20(value):
+    magnitude = np.abs(_finite("magnitude", value))
+    if np.any(magnitude == 0):
+        raise MeasureError("zero magnitude has no dB value")
+    return 20 * np.log10(magnitude)
+
+
+def s21_db(network, frequency):
+    return float(db20(network.s[point(network.f, frequency), 1, 0]))
+
+
+def s12_db(network, frequency):
+    return float(db20(network.s[point(network.f, frequency), 0, 1]))
+
+
+def s11_max_db(network, low, high):
+    return float(np.max(db20(network.s[band(network.f, low, high), 0, 0])))
+
+
+# stability
+
+def delta(s):
+    s = np.asarray(s)
+    return s[..., 0, 0] * s[..., 1, 1] - s[..., 0, 1] * s[..., 1, 0]
+
+
+def rollett_k(s):
+    s = np.asarray(s)
+    loop = np.abs(s[..., 0, 1] * s[..., 1, 0])
+    if np.any(loop == 0):
+        raise MeasureError("S12 S21 is zero, so K is undefined")
+    return (1 - np.abs(s[..., 0, 0]) ** 2 - np.abs(s[..., 1, 1]) ** 2 + np.abs(delta(s)) ** 2) / (2 * loop)
+
+
+def mu(s):
+    # edwards-sinsky, load side: above 1 alone means unconditionally stable
+    s = np.asarray(s)
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta(s) * np.conj(s11)) + np.abs(s12 * s21))
+
+
+# noise
+
+def read_wrdata(path, columns=2):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path, errors="replace") as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != columns:
+                raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {columns}")
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    data = _finite(path, np.array(rows))
+    if len(data) > 1 and np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: frequencies do not increase")
+    return data.T
+
+
+def noise_figure_db(inoise, source_ohms=50.0):
+    # inoise includes the source resistor, which the bench must hold at T0
+    inoise = _finite("inoise", inoise)
+    if np.any(inoise <= 0):
+        raise MeasureError("inoise is not positive")
+    return 10 * np.log10(inoise ** 2 / (4 * BOLTZMANN * T0 * source_ohms))
+
+
+# tones
+
+def _window(time, value, start, stop, period):
+    time = _finite("time", time)
+    value = _finite("waveform", value)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasureError("time and waveform differ in shape")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside {time[0]:g} to {time[-1]:g} s")
+    periods = np.floor((stop - start) / period * (1 + 1e-9))
+    if periods < 1:
+        raise MeasureError(f"window {start:g} to {stop:g} s is shorter than one period")
+    stop = start + periods * period
+
+    # interpolated end points make the fit span exactly whole periods
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return t, v
+
+
+def fit_tones(time, value, frequencies, start, stop, period=None):
+    # peak phasors on absolute time: value ~ dc + sum(Re(phasor exp(j 2 pi f t)))
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if np.any(frequencies <= 0):
+        raise MeasureError("tone frequencies must be positive")
+    if period is None:
+        period = 1 / np.min(frequencies)
+    t, v = _window(time, value, start, stop, period)
+
+    largest_step = np.max(np.diff(t))
+    if largest_step > 0.25 / np.max(frequencies):
+        raise MeasureError(
+            f"time step up to {largest_step:g} s, too coarse for {np.max(frequencies):g} Hz")
+
+    # trapezoid weights, because ngspice crowds points at edges and an
+    # unweighted fit over-counts those stretches of the waveform
+    step = np.diff(t)
+    weight = np.sqrt(np.concatenate(([step[0]], step[:-1] + step[1:], [step[-1]])) / 2)
+
+    columns = [np.ones_like(t)]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency * (t - t[0])
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
+    solution, _, rank, _ = np.linalg.lstsq(basis * weight[:, None], v * weight, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasureError("tone fit is singular")
+
+    offset = np.exp(-2j * np.pi * frequencies * t[0])
+    phasors = (solution[1::2] - 1j * solution[2::2]) * offset
+    return float(solution[0]), phasors
+
+
+def tone_amplitude(time, value, frequency, start, stop):
+    _, phasors = fit_tones(time, value, [frequency], start, stop)
+    return float(np.abs(phasors[0]))
+
+
+def available_power_w(dbm):
+    return 1e-3 * 10 ** (dbm / 10)
+
+
+def power_gain_db(amplitude, dbm, load_ohms=50.0):
+    if not amplitude > 0:
+        raise MeasureError("tone amplitude is zero")
+    return float(10 * np.log10(amplitude ** 2 / (2 * load_ohms) / available_power_w(dbm)))
+
+
+def compression_db(gains):
+    # gains in order of rising level
+    gains = _finite("gains", gains)
+    if len(gains) < 2:
+        raise MeasureError("compression needs two levels")
+    return gains[0] - gains[1:]
+
+
+def am_sidebands(time, value, carrier, modulation, start, stop):
+    # phase modulation cancels in the index because its sidebands are in antiphase
+    if not 0 < modulation < carrier:
+        raise MeasureError("modulation frequency must lie between zero and the carrier")
+    frequencies = [carrier, carrier - modulation, carrier + modulation]
+    _, (centre, lower, upper) = fit_tones(time, value, frequencies, start, stop, period=1 / modulation)
+    if centre == 0:
+        raise MeasureError("no carrier")
+    upper, lower = upper / centre, lower / centre
+    index = float(np.abs(upper + np.conj(lower)))
+    sideband = float(np.max(db20([upper, lower])))
+    return index, sideband
+
+
+# worst case
+
+def worst(values, bound):
+    # the least result for a min bound, the greatest for a max bound
+    values = _finite("values", np.asarray(values, dtype=float))
+    if bound == "min":
+        return float(np.min(values))
+    if bound == "max":
+        return float(np.max(values))
+    raise MeasureError(f"bound must be min or max, not {bound}")
+
+
+# run log
+
+def op_fallbacks(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path, errors="replace") as handle:
+        return [line.strip() for line in handle if OP_FALLBACK.search(line)]

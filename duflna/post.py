@@ -1,0 +1,157 @@
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from duflna import measure
+from duflna.raw import RawError, read_plot
+
+CENTRE = 2.4e9
+BAND = (2.35e9, 2.45e9)
+
+
+def _frequency_range(text):
+    low, _, high = text.partition(":")
+    try:
+        low, high = float(low), float(high)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not LOW:HIGH in Hz") from None
+    if not 0 < low < high:
+        raise argparse.ArgumentTypeError(f"'{text}' is not an increasing range")
+    return low, high
+
+
+def _tone(text):
+    parts = text.split(":")
+    try:
+        start, stop, dbm = (float(part) for part in parts)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not START:STOP:DBM") from None
+    if not 0 <= start < stop:
+        raise argparse.ArgumentTypeError(f"'{text}' has no window")
+    return start, stop, dbm
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python -m duflna.post")
+    modes = parser.add_subparsers(dest="mode", required=True)
+
+    sp = modes.add_parser("sp")
+    sp.add_argument("--file", default="sp.s2p")
+    sp.add_argument("--freq", type=float, default=CENTRE)
+    sp.add_argument("--band", type=_frequency_range, default=BAND)
+
+    wide = modes.add_parser("sp_wide")
+    wide.add_argument("--file", default="sp_wide.s2p")
+
+    noise = modes.add_parser("noise")
+    noise.add_argument("--file", default="noise.txt")
+    noise.add_argument("--freq", type=float, default=CENTRE)
+    noise.add_argument("--source-ohms", type=float, default=50.0)
+
+    supply = modes.add_parser("supply")
+    supply.add_argument("--low", default="supply_lo.s2p")
+    supply.add_argument("--high", default="supply_hi.s2p")
+    supply.add_argument("--freq", type=float, default=CENTRE)
+
+    function = modes.add_parser("function")
+    function.add_argument("--file", default="function.raw")
+    function.add_argument("--vector", default="v(out)")
+    function.add_argument("--freq", type=float, required=True)
+    function.add_argument("--tone", type=_tone, action="append", required=True,
+                          metavar="START:STOP:DBM")
+    function.add_argument("--load-ohms", type=float, default=50.0)
+    return parser
+
+
+def _check_operating_point(folder):
+    fallbacks = measure.op_fallbacks(os.path.join(folder, "run.log"))
+    if fallbacks:
+        raise measure.MeasureError("operating point did not converge directly: " + " / ".join(fallbacks))
+
+
+def sp(folder, options):
+    network = measure.read_touchstone(os.path.join(folder, options.file))
+    return {
+        "s21_db": measure.s21_db(network, options.freq),
+        "s11_max_db": measure.s11_max_db(network, *options.band),
+        "s12_db": measure.s12_db(network, options.freq),
+    }
+
+
+def sp_wide(folder, options):
+    s = measure.read_touchstone(os.path.join(folder, options.file)).s
+    return {
+        "k_min": measure.worst(measure.rollett_k(s), "min"),
+        "mu_min": measure.worst(measure.mu(s), "min"),
+        "delta_max": measure.worst(np.abs(measure.delta(s)), "max"),
+    }
+
+
+def noise(folder, options):
+    frequency, inoise = measure.read_wrdata(os.path.join(folder, options.file))
+    index = measure.point(frequency, options.freq)
+    return {"nf_db": float(measure.noise_figure_db(inoise[index], options.source_ohms))}
+
+
+def supply(folder, options):
+    low = measure.read_touchstone(os.path.join(folder, options.low))
+    high = measure.read_touchstone(os.path.join(folder, options.high))
+    change = measure.s21_db(high, options.freq) - measure.s21_db(low, options.freq)
+    return {"ds21_db": abs(change)}
+
+
+def function(folder, options):
+    plot = read_plot(os.path.join(folder, options.file))
+    if plot.complex or plot.scale.lower() != "time":
+        raise measure.MeasureError(f"{options.file} holds no transient")
+    time, value = plot[plot.scale], plot[options.vector]
+
+    tones = sorted(options.tone, key=lambda tone: tone[2])
+    levels = [tone[2] for tone in tones]
+    if len(set(levels)) != len(levels):
+        raise measure.MeasureError("two tones at the same level")
+    gains = []
+    for start, stop, dbm in tones:
+        amplitude = measure.tone_amplitude(time, value, options.freq, start, stop)
+        gains.append(measure.power_gain_db(amplitude, dbm, options.load_ohms))
+
+    figures = {"gain_db": gains[0]}
+    if len(gains) > 1:
+        # a magnitude, so that expansion is held to the same bound as compression
+        figures["compression_db"] = measure.worst(abs(measure.compression_db(gains)), "max")
+    return figures
+
+
+MODES = {"sp": sp, "sp_wide": sp_wide, "noise": noise, "supply": supply, "function": function}
+AC_MODES = ("sp", "sp_wide", "noise", "supply")
+
+
+def main(arguments=None):
+    options = _parser().parse_args(arguments)
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise measure.MeasureError("SIGNOFF_DIR is not set")
+        if not os.path.isdir(folder):
+            raise measure.MeasureError(f"{folder} is not a folder")
+        if options.mode in AC_MODES:
+            _check_operating_point(folder)
+        figures = MODES[options.mode](folder, options)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise measure.MeasureError(f"{name} is not finite")
+    except (measure.MeasureError, RawError, OSError, ValueError) as error:
+        # an '=' in a message would be read as a figure
+        print(f"duflna.post {options.mode}: {error}".replace("=", ":"), file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

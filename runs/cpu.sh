@@ -1,0 +1,20 @@
+#!/usr/bin/env bash
+# Writes runs/cpu_tt.txt: CPU seconds of every bench at tt, and the function bench's timepoints.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+out=runs/cpu_tt.txt
+benches="sp sp_wide noise supply wake power startup function sleep"
+{
+  echo "Command: signoff sim signoff/duflna.toml BENCH --corner tt (schematic of lna_core and lna_bias)"
+  echo "Machine: $(nproc) cores, one ngspice thread a run; CPU seconds are user plus system of the whole command."
+  echo
+  printf '%-10s %12s\n' bench cpu_s
+  for bench in $benches; do
+    cpu=$( { /usr/bin/time -f '%U %S' signoff sim signoff/duflna.toml "$bench" --corner tt >/dev/null; } 2>&1 | tail -n 1 | awk '{print $1 + $2}')
+    printf '%-10s %12s\n' "$bench" "$cpu"
+  done
+  raw=build/signoff/duflna.sim.function/spec/function/tt/function.raw
+  echo
+  echo "function timepoints: $(grep -a -m1 '^No. Points' "$raw" | awk '{print $3}')"
+} > "$out"
+cat "$out"

@@ -1,0 +1,34 @@
+.subckt lna_bias vdd vss sleep ibias vcas slp
+
+* sleep buffer
+xpad_pullup sleep vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ under 1 uA into a pad held low
+xbuffer_p awake sleep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xbuffer_n awake sleep vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
+xdriver_p slp awake vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 50 fF of pull-down gates
+xdriver_n slp awake vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 50 fF of pull-down gates
+
+* beta multiplier
+* k = 16 divides the pair's channel-length modulation by three, so moderate lengths hold the
+* supply row while the gate lines stay small enough to settle inside the wake time
+xn_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 25 uA near 0.15 V overdrive
+xn_wide pgate ngate source vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=8 ad=33.4 as=41.8 pd=138 ps=172 $ k = 16
+xr_set source vss vss sky130_fd_pr__res_high_po w=1 l=15 $ sets gm, 150 uA ibias at tt
+xp_diode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 as=6.96 pd=25.2 ps=50.4 $ lvt fits 1.595 V at ss_cold
+xp_mirror ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 as=6.96 pd=25.2 ps=50.4 $ drain moves with vdd
+
+* outputs
+xp_bias ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=12 ad=20.9 as=24.4 pd=156 ps=182 $ 6 times the reference
+xp_cascode vcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ half the reference, low vdsat for cold vcas
+xn_cascode_top vcas vcas stack vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=63 ps=63 $ short channel tracks m2
+xn_cascode_bottom stack stack vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123 ps=123 $ about 0.45 V for m1 vds
+
+* start-up
+xstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 100 uA kick
+xsense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of xn_diode
+xkick_pullup kick slp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt still conducts at ss_cold
+xkick_clamp kick slp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+
+* sleep switches
+xsleep_p pgate awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xsleep_n ngate slp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+.ends lna_bias

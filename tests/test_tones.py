@@ -1,0 +1,124 @@
+import numpy as np
+import pytest
+
+from conftest import run_ngspice, run_post, uneven_time, write_raw
+from duflna import measure
+
+F = 2.4e9
+
+
+def test_tone_amplitude_on_uneven_points():
+    time = uneven_time(20e-9, 1 / F / 30, seed=1)
+    value = 0.3 + 0.1 * np.sin(2 * np.pi * F * time + 0.7) + 0.02 * np.cos(2 * np.pi * 3 * F * time)
+
+    # a window of 23.6 periods, cut to 23
+    amplitude = measure.tone_amplitude(time, value, F, 5e-9, 5e-9 + 23.6 / F)
+    assert amplitude == pytest.approx(0.1, rel=2e-3)
+
+
+def test_power_gain():
+    # 0.1 V peak into 50 ohm is 0.1 mW, against 1 uW available at -30 dBm
+    assert measure.power_gain_db(0.1, -30) == pytest.approx(20.0)
+    assert measure.available_power_w(-22) == pytest.approx(10 ** -5.2 * 1e3 * 1e-3)
+
+
+def test_coarse_time_step_fails():
+    time = np.linspace(0, 20e-9, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, np.sin(2 * np.pi * F * time), F, 0, 20e-9)
+
+
+def test_window_outside_the_waveform_fails():
+    time = uneven_time(10e-9, 1 / F / 30, seed=2)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, np.sin(2 * np.pi * F * time), F, 5e-9, 15e-9)
+
+
+def function_waveform(seed, low_gain_db, high_gain_db):
+    # -30 dBm from 10 ns, -22 dBm from 60 ns, with a slow settling offset
+    time = uneven_time(110e-9, 1 / F / 25, seed)
+    levels = [(-30, low_gain_db, 10e-9), (-22, high_gain_db, 60e-9)]
+    value = 0.05 * np.exp(-time / 30e-9)
+    for dbm, gain_db, start in levels:
+        amplitude = np.sqrt(2 * 50 * measure.available_power_w(dbm) * 10 ** (gain_db / 10))
+        envelope = np.where((time >= start) & (time < start + 50e-9), amplitude, 0)
+        value = value + envelope * np.sin(2 * np.pi * F * time)
+    return time, value
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_function_mode(tmp_path, order):
+    time, value = function_waveform(3, 15.0, 14.6)
+    write_raw(tmp_path / "function.raw", time, {"v(out)": value, "v(in)": 0 * value})
+    tones = [("--tone", "15e-9:58e-9:-30"), ("--tone", "65e-9:108e-9:-22")][::order]
+    code, figures = run_post(tmp_path, "function", "--freq", F, *tones[0], *tones[1])
+    assert code == 0
+    assert figures["gain_db"] == pytest.approx(15.0, abs=0.02)
+    assert figures["compression_db"] == pytest.approx(0.4, abs=0.02)
+
+
+def test_function_mode_expansion_is_a_magnitude(tmp_path):
+    time, value = function_waveform(4, 15.0, 15.3)
+    write_raw(tmp_path / "function.raw", time, {"v(out)": value})
+    code, figures = run_post(tmp_path, "function", "--freq", F,
+                             "--tone", "15e-9:58e-9:-30", "--tone", "65e-9:108e-9:-22")
+    assert code == 0
+    assert figures["compression_db"] == pytest.approx(0.3, abs=0.02)
+
+
+def test_function_mode_missing_vector_fails(tmp_path):
+    time, value = function_waveform(5, 15.0, 14.6)
+    write_raw(tmp_path / "function.raw", time, {"v(in)": value})
+    code, _ = run_post(tmp_path, "function", "--freq", F, "--tone", "15e-9:58e-9:-30")
+    assert code == 1
+
+
+def am_tone(index, phase_index=0.0, seed=6):
+    carrier, modulation = 2.4e9, 1e6
+    time = uneven_time(3e-6, 1 / carrier / 12, seed)
+    angle = 2 * np.pi * modulation * time + 0.4
+    envelope = 1 + index * np.cos(angle)
+    return time, 0.2 * envelope * np.cos(2 * np.pi * carrier * time + phase_index * np.sin(angle))
+
+
+def test_am_index_and_sideband():
+    time, value = am_tone(0.1)
+    index, sideband = measure.am_sidebands(time, value, 2.4e9, 1e6, 0.2e-6, 2.9e-6)
+    assert index == pytest.approx(0.1, rel=2e-3)
+    assert sideband == pytest.approx(20 * np.log10(0.05), abs=0.02)
+
+
+def test_am_index_ignores_phase_modulation():
+    time, value = am_tone(0.02, phase_index=0.05)
+    index, sideband = measure.am_sidebands(time, value, 2.4e9, 1e6, 0.2e-6, 2.9e-6)
+    assert index == pytest.approx(0.02, rel=0.02)
+    assert sideband > 20 * np.log10(0.01) + 3
+
+
+PAD_TRAN = """half-power pad driven at -30 dBm, then -22 dBm
+.param amp_low = {sqrt(8 * 50 * 1e-3 * pow(10, -30 / 10))}
+.param amp_high = {sqrt(8 * 50 * 1e-3 * pow(10, -22 / 10))}
+vlow emf mid sin(0 {amp_low} 2.4e9 2n)
+vstep mid 0 sin(0 {amp_high - amp_low} 2.4e9 {2n + 120 / 2.4e9})
+rsource emf in 50
+r1 in centre 8.57864376
+r2 centre 0 141.421356
+r3 centre out 8.57864376
+rload out 0 50
+.control
+set num_threads=1
+tran 10p 105n 0 20p
+write function.raw v(out)
+.endc
+.end
+"""
+
+
+def test_function_mode_through_ngspice(tmp_path):
+    run_ngspice(PAD_TRAN, tmp_path)
+    start = 2e-9 + 120 / F
+    code, figures = run_post(tmp_path, "function", "--freq", F,
+                             "--tone", f"5e-9:{start}:-30", "--tone", f"{start + 1e-9}:105e-9:-22")
+    assert code == 0
+    assert figures["gain_db"] == pytest.approx(-10 * np.log10(2), abs=0.02)
+    assert figures["compression_db"] == pytest.approx(0, abs=0.02)
