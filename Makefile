@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test signoff check pending lock
+.PHONY: all venv test signoff check pending lock crossings runs plots
 
 all: venv signoff
 
@@ -27,8 +27,21 @@ signoff: venv
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: test signoff pending
+check: test pending signoff
 
 # refresh the project's copy of the locked limits
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# short benches at crossed corners, outside CI
+crossings: venv
+	runs/crossings.sh
+
+# recorded runs for the design review, outside CI
+runs: venv crossings
+	$(PY) runs/input_sweeps.py
+	$(PY) runs/noise_contributions.py
+	runs/cpu.sh
+
+plots: venv
+	$(PY) doc/plots.py

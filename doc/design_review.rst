@@ -26,7 +26,8 @@ that shows the fix. A run marked *not yet run* belongs to a part that is not bui
        low end of the supply row.
      - medium
      - Single long-channel PMOS mirrors, low-threshold devices where the headroom needs them, no cascodes.
-     - startup bench prints ``vdsat_margin_mv`` at every corner (ss_cold at 1.62 V).
+     - Project row ``headroom``: the startup bench's least margin beyond Vdsat over the bias devices,
+       at VDD - 25 mV, is 50 mV or more at every corner (134 mV at ss_cold).
    * - O3
      - One fixed coil Q let neither the worst gain corner nor the worst stability corner see its own Q.
      - medium
@@ -72,7 +73,8 @@ that shows the fix. A run marked *not yet run* belongs to a part that is not bui
      - A tone running for microseconds on the extracted core costs about 11 minutes a corner.
      - medium
      - The tone starts 3 us after the ramp and runs 200 ns a level; the ramp runs at large steps.
-     - ``runs/cpu_tt.txt``: CPU time and timepoints of every bench at tt.
+     - ``runs/cpu_tt.txt``: CPU time of every bench at tt and the function bench's timepoints, on
+       the schematic. The extracted core is *not yet run*.
    * - L1
      - A flat current scores 0% against its own final value, so a block that never sleeps or never wakes
        passed the wake row.
@@ -119,4 +121,5 @@ that shows the fix. A run marked *not yet run* belongs to a part that is not bui
      - medium
      - Crossed corners are run with ``make crossings`` before layout; a case that fails there is kept as
        a project row or listed.
-     - ``runs/crossings.txt``.
+     - ``runs/crossings.txt``: sp, sp_wide, supply, startup, wake and function at ff/85 C/1.62 V,
+       ss/-40 C/1.98 V, ss/85 C with low R and C, and ff/-40 C with high R and C. Every row holds.

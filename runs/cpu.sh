@@ -5,12 +5,13 @@ cd "$(dirname "$0")/.."
 out=runs/cpu_tt.txt
 benches="sp sp_wide noise supply wake power startup function sleep"
 {
-  echo "Command: signoff sim signoff/duflna.toml BENCH --corner tt (schematic of lna_core and lna_bias)"
+  echo "Command: signoff sim signoff/duflna.toml BENCH --corner tt --samples 0 (schematic of lna_core and lna_bias)"
+  echo "The sign-off repeats sp for 10 mismatch samples at tt on top of its five corners."
   echo "Machine: $(nproc) cores, one ngspice thread a run; CPU seconds are user plus system of the whole command."
   echo
   printf '%-10s %12s\n' bench cpu_s
   for bench in $benches; do
-    cpu=$( { /usr/bin/time -f '%U %S' signoff sim signoff/duflna.toml "$bench" --corner tt >/dev/null; } 2>&1 | tail -n 1 | awk '{print $1 + $2}')
+    cpu=$( { /usr/bin/time -f '%U %S' signoff sim signoff/duflna.toml "$bench" --corner tt --samples 0 >/dev/null; } 2>&1 | tail -n 1 | awk '{print $1 + $2}')
     printf '%-10s %12s\n' "$bench" "$cpu"
   done
   raw=build/signoff/duflna.sim.function/spec/function/tt/function.raw

@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# Writes runs/crossings.txt: the short benches at the crossed corners of bench/crossings.toml.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+out=runs/crossings.txt
+corners="ff_hot_low_supply ss_cold_high_supply ss_hot_low_rc ff_cold_high_rc"
+benches="sp sp_wide supply startup wake function"
+{
+  echo "Command: signoff sim bench/crossings.toml BENCH --corner CORNER --samples 0"
+  echo "Schematic of lna_core and lna_bias. Rows are judged as in signoff/duflna.toml."
+  for corner in $corners; do
+    echo
+    echo "== $corner"
+    for bench in $benches; do
+      signoff sim bench/crossings.toml "$bench" --corner "$corner" --samples 0 2>&1 | grep -E "^$bench |^row "
+    done
+  done
+} > "$out"
+cat "$out"

@@ -1,0 +1,72 @@
+"""Writes runs/noise_contributions.txt: each device's share of the output noise at 2.4 GHz, tt.
+
+The noise bench is copied with a per-device summary (.noise ... 1) and run through signoff sim.
+"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from duflna.raw import read_plot  # noqa: E402
+
+work = ROOT / "build" / "runs"
+work.mkdir(parents=True, exist_ok=True)
+
+deck = (ROOT / "bench" / "noise.sp").read_text()
+deck = deck.replace("noise v(out) vsource lin 3 2.39g 2.41g",
+                    "noise v(out) vsource lin 3 2.39g 2.41g 1")
+deck = deck.replace("wrdata noise.txt inoise_spectrum",
+                    "wrdata noise.txt inoise_spectrum\nwrite contributions.raw all")
+(work / "noise_contributions.sp").write_text(deck)
+config = (ROOT / "signoff" / "duflna.toml").read_text().split("\n[[bench]]")[0]
+config += '\n[[bench]]\nname = "noise_contributions"\ndeck = "build/runs/noise_contributions.sp"\n'
+config += 'post = ".venv/bin/python -m duflna.post noise"\n'
+(work / "noise_contributions.toml").write_text(config)
+
+command = ["signoff", "sim", "build/runs/noise_contributions.toml", "noise_contributions",
+           "--corner", "tt"]
+result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=True)
+nf = re.search(r"nf_db=([-0-9.e+]+)", result.stdout).group(1)
+
+folder = ROOT / "build/signoff/noise_contributions.sim.noise_contributions/spec/noise_contributions/tt"
+plot = read_plot(str(folder / "contributions.raw"))
+frequency = np.real(plot["frequency"])
+point = int(np.argmin(abs(frequency - 2.4e9)))
+total = np.real(plot["onoise_spectrum"][point]) ** 2
+shares = {}
+for name in plot.vectors:
+    # mos totals are onoise.DEVICE, their parts onoise.DEVICE.PART; other devices onoise_DEVICE
+    if not name.startswith(("onoise.", "onoise_")) or name in ("onoise_spectrum", "onoise_total"):
+        continue
+    device = name[len("onoise."):]
+    if name.startswith("onoise.") and not re.search(r"msky130_fd_pr__\w+$", device):
+        continue
+    if device.endswith(("_thermal", "_1overf")):
+        continue
+    shares[device] = np.real(plot[name][point]) ** 2 / total * 100
+
+lines = [
+    "Noise contributions at tt",
+    "",
+    "Run with `.venv/bin/python runs/noise_contributions.py`: bench/noise.sp with a per-device",
+    "summary (.noise ... 1), through " + " ".join(command) + ".",
+    "Schematic of lna_core and lna_bias; the 50 ohm source is held at 290 K and the load is",
+    "noiseless. The kit's M1 model has no gate resistance, so none appears here.",
+    f"NF at 2.4 GHz: {float(nf):.2f} dB. Shares are of the output noise power at 2.4 GHz.",
+    "",
+    "| share % | device |",
+    "|---|---|",
+]
+for device, share in sorted(shares.items(), key=lambda item: -item[1]):
+    if share >= 0.01:
+        lines.append(f"| {share:.2f} | {device} |")
+riso = sum(share for device, share in shares.items() if "xriso" in device)
+lines += ["", f"R_iso's share is {riso:.2f}%, which adds "
+          f"{10 * np.log10(1 / (1 - riso / 100)):.3f} dB to the noise figure."]
+(ROOT / "runs" / "noise_contributions.txt").write_text("\n".join(lines) + "\n")
+print("\n".join(lines))
