@@ -5,18 +5,17 @@ copy under build/runs, run through signoff sim at tt and ss_hot.
 """
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "runs"))
 from duflna import measure  # noqa: E402
+from scratch import WORK, simulate  # noqa: E402
 
-WORK = ROOT / "build" / "runs"
 CORNERS = ["tt", "ss_hot"]
-HEAD = (ROOT / "signoff" / "duflna.toml").read_text().split("\n[[bench]]")[0]
 
 
 def run_case(name, package=None, coils=None):
@@ -27,22 +26,15 @@ def run_case(name, package=None, coils=None):
     if coils:
         (WORK / f"{name}_coils.spice").write_text(coils)
         deck = deck.replace("spice/lna_coils.spice", f"build/runs/{name}_coils.spice")
-    (WORK / f"{name}.sp").write_text(deck)
-    config = HEAD + f'\n[[bench]]\nname = "{name}"\ndeck = "build/runs/{name}.sp"\n'
-    config += 'post = ".venv/bin/python -m duflna.post sp"\n'
-    (WORK / f"{name}.toml").write_text(config)
-
     rows = {}
     for corner in CORNERS:
-        subprocess.run(["signoff", "sim", f"build/runs/{name}.toml", name, "--corner", corner,
-                        "--samples", "0"], cwd=ROOT, capture_output=True, check=True)
-        folder = ROOT / "build" / "signoff" / f"{name}.sim.{name}" / "spec" / name / corner
+        folder = simulate(name, deck, corner, post=".venv/bin/python -m duflna.post sp")
         network = measure.read_touchstone(str(folder / "sp.s2p"))
         s11 = network.s[measure.point(network.f, 2.4e9), 0, 0]
         z11 = 50 * (1 + s11) / (1 - s11)
-        frequencies = network.f[np.argmin(np.abs(network.s[:, 0, 0]))]
+        least = network.f[np.argmin(np.abs(network.s[:, 0, 0]))]
         rows[corner] = (measure.s11_max_db(network, 2.35e9, 2.45e9), z11.real, z11.imag,
-                        frequencies / 1e9, measure.s21_db(network, 2.4e9))
+                        least / 1e9, measure.s21_db(network, 2.4e9))
     return rows
 
 

@@ -2,41 +2,32 @@
 
 The noise bench is copied with a per-device summary (.noise ... 1) and run through signoff sim.
 """
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "runs"))
+from duflna import measure  # noqa: E402
 from duflna.raw import read_plot  # noqa: E402
-
-work = ROOT / "build" / "runs"
-work.mkdir(parents=True, exist_ok=True)
+from scratch import simulate  # noqa: E402
 
 deck = (ROOT / "bench" / "noise.sp").read_text()
 deck = deck.replace("noise v(out) vsource lin 3 2.39g 2.41g",
                     "noise v(out) vsource lin 3 2.39g 2.41g 1")
 deck = deck.replace("wrdata noise.txt inoise_spectrum",
                     "wrdata noise.txt inoise_spectrum\nwrite contributions.raw all")
-(work / "noise_contributions.sp").write_text(deck)
-config = (ROOT / "signoff" / "duflna.toml").read_text().split("\n[[bench]]")[0]
-config += '\n[[bench]]\nname = "noise_contributions"\ndeck = "build/runs/noise_contributions.sp"\n'
-config += 'post = ".venv/bin/python -m duflna.post noise"\n'
-(work / "noise_contributions.toml").write_text(config)
+folder = simulate("noise_contributions", deck, "tt", post=".venv/bin/python -m duflna.post noise")
+frequency, inoise = measure.read_wrdata(str(folder / "noise.txt"))
+point = measure.point(frequency, 2.4e9)
+nf = measure.noise_figure_db(inoise[point])
 
-command = ["signoff", "sim", "build/runs/noise_contributions.toml", "noise_contributions",
-           "--corner", "tt"]
-result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=True)
-nf = re.search(r"nf_db=([-0-9.e+]+)", result.stdout).group(1)
-
-folder = ROOT / "build/signoff/noise_contributions.sim.noise_contributions/spec/noise_contributions/tt"
 plot = read_plot(str(folder / "contributions.raw"))
-frequency = np.real(plot["frequency"])
-point = int(np.argmin(abs(frequency - 2.4e9)))
+if measure.point(np.real(plot["frequency"]), 2.4e9) != point:
+    raise SystemExit("noise.txt and contributions.raw disagree on frequency points")
 total = np.real(plot["onoise_spectrum"][point]) ** 2
 shares = {}
 for name in plot.vectors:
@@ -54,10 +45,10 @@ lines = [
     "Noise contributions at tt",
     "",
     "Run with `.venv/bin/python runs/noise_contributions.py`: bench/noise.sp with a per-device",
-    "summary (.noise ... 1), through " + " ".join(command) + ".",
+    "summary (.noise ... 1), through signoff sim on a copy under build/runs, at tt.",
     "Schematic of lna_core and lna_bias; the 50 ohm source is held at 290 K and the load is",
     "noiseless. The kit's M1 model has no gate resistance, so none appears here.",
-    f"NF at 2.4 GHz: {float(nf):.2f} dB. Shares are of the output noise power at 2.4 GHz.",
+    f"NF at 2.4 GHz: {nf:.2f} dB. Shares are of the output noise power at 2.4 GHz.",
     "",
     "| share % | device |",
     "|---|---|",

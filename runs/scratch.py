@@ -1,0 +1,20 @@
+"""One-bench scratch configurations under build/runs for the recorded runs."""
+import pathlib
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+WORK = ROOT / "build" / "runs"
+
+
+def simulate(name, deck, corner, post=None):
+    """Runs DECK (text) as bench NAME through signoff sim at CORNER and returns its run folder."""
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / f"{name}.sp").write_text(deck)
+    config = (ROOT / "signoff" / "duflna.toml").read_text().split("\n[[bench]]")[0]
+    config += f'\n[[bench]]\nname = "{name}"\ndeck = "build/runs/{name}.sp"\n'
+    if post:
+        config += f'post = "{post}"\n'
+    (WORK / f"{name}.toml").write_text(config)
+    command = ["signoff", "sim", f"build/runs/{name}.toml", name, "--corner", corner, "--samples", "0"]
+    subprocess.run(command, cwd=ROOT, capture_output=True, check=True)
+    return ROOT / "build" / "signoff" / f"{name}.sim.{name}" / "spec" / name / corner
