@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test signoff check pending lock crossings runs plots
+.PHONY: all venv test signoff check pending lock crossings runs plots layout layout-png
 
 all: venv signoff
 
@@ -18,7 +18,7 @@ test: venv
 	$(PY) -m pytest -q tests
 
 # every configuration, whole; only a last line of SIGNOFF PASS is signed off
-signoff: venv
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -27,7 +27,7 @@ signoff: venv
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: test pending signoff
+check: test pending signoff layout
 
 # refresh the project's copy of the locked limits
 lock:
@@ -38,10 +38,19 @@ crossings: venv
 	runs/crossings.sh
 
 # recorded runs for the design review, outside CI
-runs: venv crossings
+runs: venv layout crossings
 	$(PY) runs/input_sweeps.py
 	$(PY) runs/noise_contributions.py
+	$(PY) runs/gate_resistance.py
 	runs/cpu.sh
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl
+
+layout-png: build/layout/lna_core.gds
+	$(PYTHON_EXE) doc/layout_png.py build/layout/lna_core.gds doc/layout.png
 
 plots: venv
 	$(PY) doc/plots.py

@@ -30,9 +30,9 @@ let margin[1] = @m.xdut.xbias.xn_wide.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xb
 let margin[2] = abs(@m.xdut.xbias.xp_diode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xp_diode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin[3] = abs(@m.xdut.xbias.xp_mirror.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xp_mirror.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin[4] = abs(@m.xdut.xbias.xp_bias.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xp_bias.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[5] = abs(@m.xdut.xbias.xp_cascode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xp_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[6] = @m.xdut.xbias.xn_cascode_top.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xn_cascode_top.msky130_fd_pr__nfet_01v8[vdsat]
-let margin[7] = @m.xdut.xbias.xn_cascode_bottom.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbias.xn_cascode_bottom.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin[5] = abs(@m.xdut.xbias.xcas_diode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xcas_diode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin[6] = abs(@m.xdut.xbias.xcas_source.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xcas_source.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin[7] = @m.xdut.xbias.xcas_sink.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xcas_sink.msky130_fd_pr__nfet_01v8[vdsat]
 print margin
 let vdsat_margin_mv = 1000 * vecmin(margin)
 echo "vdsat_margin_mv = $&vdsat_margin_mv"

@@ -15,7 +15,9 @@ vdrive drive 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 6u 0 6.001u {vdd} 8u {vdd} 8.0
 op
 let id_op = i(vmeter_rf)
 
+save i(vmeter_rf) v(xdut.xcore.gate) v(xdut.vcas) v(xdut.ibias) v(sleep_in)
 tran 2n 12u
+write wake.raw
 let id_op = op1.id_op
 meas tran off1 avg i(vmeter_rf) from=1.5u to=1.99u
 meas tran set1 avg i(vmeter_rf) from=5.8u to=5.99u
@@ -26,28 +28,36 @@ meas tran set2 avg i(vmeter_rf) from=11.8u to=11.99u
 meas tran hi2 max i(vmeter_rf) from=9.0005u to=11.99u
 meas tran lo2 min i(vmeter_rf) from=9.0005u to=11.99u
 
-* a release counts only when the block slept and woke to its operating point
-let pass = 0
+meas tran peak1 max i(vmeter_rf) from=2u to=5.99u
+meas tran peak2 max i(vmeter_rf) from=8u to=11.99u
+
+* a release counts only when the block slept and woke to its operating point, and one that
+* did not is printed as a 100% error so that both releases are always judged
+let err1 = 100
 if off1 < 0.01 * set1
   if abs(set1 - id_op) < 0.02 * id_op
     let err1 = 100 * (hi1 - set1) / set1
     if set1 - lo1 > hi1 - set1
       let err1 = 100 * (set1 - lo1) / set1
     end
-    echo "id_error_pct = $&err1"
-    let pass = pass + 1
   end
 end
+let err2 = 100
 if off2 < 0.01 * set2
   if abs(set2 - id_op) < 0.02 * id_op
     let err2 = 100 * (hi2 - set2) / set2
     if set2 - lo2 > hi2 - set2
       let err2 = 100 * (set2 - lo2) / set2
     end
-    echo "id_error_pct = $&err2"
-    let pass = pass + 1
   end
 end
-echo "wake: releases judged $&pass of 2, op current $&id_op"
+echo "id_error_pct = $&err1"
+echo "id_error_pct = $&err2"
+
+* surge on the shared supply, against the operating point so that a block that never woke fails too
+let surge1 = peak1 / id_op
+let surge2 = peak2 / id_op
+echo "id_peak_ratio = $&surge1"
+echo "id_peak_ratio = $&surge2"
 .endc
 .end

@@ -47,3 +47,47 @@ Writing the source resistor as ``dtemp = {16.85 - temper}`` read NF as -inf when
 resistors used it too, and 0.44 dB low when only the source did. The noise bench now takes the
 circuit temperature after an ``op`` and sets the source's dtemp with ``alter``, which the
 attenuator test holds to 0.05 dB at 27, 85 and -40 C.
+
+Current surge at every wake
+---------------------------
+With SLEEP released, the reference brought ibias up in about 20 ns while vcas was still
+charging through its 12.5 uA source. MBc, whose gate is vcas, was off, so the mirror slice sank
+nothing and ibias rose to 1.75 V. M1's gate followed through R_iso, and once vcas came up M1
+drew 19 mA at tt (6.1 times its settled current, 28 mA at ff_cold) for about 100 ns. The wake
+row still passed because the spike was over by 1 us. The ibias pull-down is now driven by an
+inverter on vcas (``hold``) instead of SLEEP, so ibias is held at ground until vcas is up. The
+peak current after release is now within 2% of the operating point at every corner.
+
+Whole drain swing across M2
+---------------------------
+The vcas stack (a short-channel diode on an lvt diode) tracked the threshold downwards, so M1 kept
+only 0.29 V of Vds at ff_hot, where the drain sits at 1.97 V. At -22 dBm the drain swing of
+0.46 V put 2.07 V across M2. A first repair hung vcas from vdd through a resistor, which lifted
+M1's Vds at the fast corners but left MBc with 0.05 V at ff_cold, so the slice no longer
+copied M1, and the S21 change over the supply row rose to 0.10 dB at ss_hot. vcas is now a
+replica of M2 at M2's current density on top of an lvt diode, which holds M1's Vds between 0.50
+and 0.56 V at every corner. Its 12.5 uA source is a PMOS pair of its own at a quarter of the
+density of the pgate mirrors, because a pgate mirror had no headroom left at ss_hot with vcas
+this high.
+
+Input and tank tuned low after extraction
+-----------------------------------------
+The drawn core added 176 fF to the gate net and 153 fF to the drain. With the schematic's
+coils, S11 was lowest at 2.24 GHz and S21 peaked at 2.255 GHz at tt, which left S11 at -12.1 dB
+and S21 0.8 dB down at 2.4 GHz. The drain capacitance added more than the whole 0.13 pF
+tuning MIM, so the tank could not be brought back with the MIM alone. Lg was lowered from 9.3
+to 8.1 nH and Ld from 4.5 to 4.08 nH, which centres both on 2.4 GHz at tt
+(``runs/extracted_tuning.txt``).
+
+Estimated wire loads refused by LVS
+-----------------------------------
+The schematic's estimated wire capacitors stayed in lna_core while the first layout was matched,
+and LVS refused them as ideal elements that cannot be drawn. They were removed when the layout
+key went into the sign-off, since the extracted netlist carries the real wiring.
+
+Gate contacted at one end only
+------------------------------
+The kit's Magic generator places a single gate contact on alternate ends of each finger when L
+is under 0.26 um, whatever topc and botc say. Drawn so, M1's gate would be about 6 ohm at tt and
+8 ohm at ss_hot, and S21 would lose 0.5 dB. The layout sets the generator's min_allc to 0, so
+every finger has a head at both ends, and straps each row of heads in poly, li and metal 1.

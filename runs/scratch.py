@@ -6,8 +6,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "runs"
 
 
-def simulate(name, deck, corner, post=None):
-    """Runs DECK (text) as bench NAME through signoff sim at CORNER and returns its run folder."""
+def simulate(name, deck, corner, post=None, schematic=False):
+    """Runs DECK (text) as bench NAME through signoff sim at CORNER and returns its run folder.
+
+    With schematic set, drawn blocks are simulated from their schematics instead of their layouts.
+    """
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / f"{name}.sp").write_text(deck)
     config = (ROOT / "signoff" / "duflna.toml").read_text().split("\n[[bench]]")[0]
@@ -16,5 +19,7 @@ def simulate(name, deck, corner, post=None):
         config += f'post = "{post}"\n'
     (WORK / f"{name}.toml").write_text(config)
     command = ["signoff", "sim", f"build/runs/{name}.toml", name, "--corner", corner, "--samples", "0"]
+    if schematic:
+        command.append("--schematic")
     subprocess.run(command, cwd=ROOT, capture_output=True, check=True)
     return ROOT / "build" / "signoff" / f"{name}.sim.{name}" / "spec" / name / corner

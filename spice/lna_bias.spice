@@ -1,4 +1,4 @@
-.subckt lna_bias vdd vss sleep ibias vcas slp
+.subckt lna_bias vdd vss sleep ibias vcas slp hold
 
 * sleep buffer
 xpad_pullup sleep vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ under 1 uA into a pad held low
@@ -18,9 +18,22 @@ xp_mirror ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 
 
 * outputs
 xp_bias ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=12 ad=20.9 as=24.4 pd=156 ps=182 $ 6 times the reference
-xp_cascode vcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ half the reference, low vdsat for cold vcas
-xn_cascode_top vcas vcas stack vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=63 ps=63 $ short channel tracks m2
-xn_cascode_bottom stack stack vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123 ps=123 $ about 0.45 V for m1 vds
+
+* cascode gate
+* vcas copies m2's vgs on top of an lvt diode, so m1 keeps about 0.5 V of vds at every corner.
+* the older stack left m1 0.3 V at ff_hot and put the whole drain swing across m2.
+* its source has a pmos pair of its own at a quarter of the density, because a pgate mirror
+* runs out of headroom at ss_hot with vcas this high.
+xcas_sink pcas ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the reference
+xcas_diode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=8.7 pd=50.4 ps=63 $ low vdsat
+xcas_source vcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=8.7 pd=50.4 ps=63
+xcas_sleep pcas awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xcas_replica vcas vcas stack vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ m2's current density
+xcas_level stack stack vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=63 ps=63 $ m1's vds
+
+* wake sequencing
+xhold_p hold vcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, little current with vcas up
+xhold_n hold vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * start-up
 xstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 100 uA kick

@@ -1,16 +1,16 @@
 * lna_core: cascode gain stage, mirror slice, tank tuning and tap
 
-.subckt lna_core gin drain rfout src vddrf gndrf vss ibias vcas slp
+.subckt lna_core gin drain rfout src vddrf gndrf vss ibias vcas slp hold
 
 * input pair
-xm1 mid gate src vss sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=100 ad=36.75 as=51.8 pd=21 ps=36.6 $ w_opt at 50 ohm, 3.5 um fingers
-xm2 drain vcas mid vss sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=100 ad=50.75 as=36.75 pd=29 ps=21 $ shares the mid diffusion with m1
+xm1 mid gate src vss sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=100 ad=57.75 as=59.78 pd=383 ps=398.16 $ w_opt at 50 ohm, 3.5 um fingers
+xm2 drain vcas mid vss sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=100 ad=59.78 as=57.75 pd=398.16 ps=383 $ own diffusion, joined to m1 on metal 2
 
 * mirror slice
 * mbc copies m2 so that mb sees the vds of m1. A plain diode sits about 0.45 V higher, and
 * drain-induced barrier lowering then leaves m1 near 2 mA instead of 20 times ibias.
-xmb mbdrain ibias vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 nf=5 ad=1.84 as=3.05 pd=2.1 ps=5.2 $ 1:20 slice of m1
-xmbc ibias vcas mbdrain vss sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 nf=5 ad=3.05 as=1.84 pd=5.2 ps=2.1 $ 1:20 slice of m2
+xmb mbdrain ibias vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 nf=5 ad=3.395 as=3.395 pd=22.94 ps=22.94 $ 1:20 slice of m1
+xmbc ibias vcas mbdrain vss sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 nf=5 ad=3.395 as=3.395 pd=22.94 ps=22.94 $ 1:20 slice of m2
 xcmb ibias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, filters mb noise
 
 * gate feed
@@ -25,16 +25,19 @@ xctune drain gndrf sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, centres the tan
 xc1 drain rfout sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pF, 290 ohm at the drain
 xc2 rfout gndrf sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.08 pF
 xrbleed rfout gndrf vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 31 kohm
-xcdec vddrf gndrf sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 16 pF, resonates with the wires near 1.1 GHz
+* vddrf decoupling, 16 pF in nine units of the largest MIM, resonates with the wires near 1.1 GHz
+xcdec1 vddrf gndrf sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec2 vddrf gndrf sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec3 vddrf gndrf sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec4 vddrf gndrf sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec5 vddrf gndrf sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec6 vddrf gndrf sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec7 vddrf gndrf sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec8 vddrf gndrf sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec9 vddrf gndrf sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * sleep pull-downs
-xmslb ibias slp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ibias is held low until vcas is up, because the mirror slice sinks nothing while mbc is off
+xmslb ibias hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmslc vcas slp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads, removed once the core is drawn
-cwgate gate vss 25f $ wire load
-cwmid mid vss 5f $ wire load
-cwdrain drain vss 30f $ wire load
-cwvcas vcas vss 15f $ wire load
-cwmirror ibias vss 20f $ wire load
 .ends lna_core
