@@ -7,9 +7,10 @@ whose input device is sized for power-constrained noise matching. A constant-gm 
 reference sets the current of the input device through a mirror slice, and the SLEEP pin cuts
 every current in the block. The whole circuit runs from the node's shared 1.8 V supply.
 
-Every figure on this page is from the schematic (transistors of the kit, lumped coils and
-package, estimated wire loads), because the core is not drawn yet. The run that made it is
-named beside it.
+The gain stage, lna_core, is drawn in Magic and every figure below simulates its extraction
+(each transistor finger, the MIMs and 1.57 pF of wiring capacitance). The bias block, the
+on-chip coils and the package are simulated from their schematics. The run that made each
+figure is named beside it.
 
 Pins
 ----
@@ -50,8 +51,8 @@ Operating conditions are 1.62 to 1.98 V and -40 to 85 C.
 Performance
 -----------
 
-From ``signoff run signoff/duflna.toml`` (schematic, five corners, ten mismatch samples of sp
-at tt). The worst corner is the one where the figure is closest to its limit.
+From ``signoff run signoff/duflna.toml`` (lna_core extracted, five corners, ten mismatch samples
+of sp and startup at tt). The worst corner is the one where the figure is closest to its limit.
 
 .. list-table::
    :header-rows: 1
@@ -62,48 +63,56 @@ at tt). The worst corner is the one where the figure is closest to its limit.
      - Worst (corner)
    * - S21 at 2.4 GHz
      - 11 dB or more
-     - 16.98 dB
-     - 15.71 dB (ss_hot)
+     - 16.35 dB
+     - 15.24 dB (ss_cold)
    * - Noise figure at 2.4 GHz
      - 5.0 dB or less
-     - 2.30 dB
-     - 2.92 dB (ss_hot)
+     - 2.22 dB
+     - 2.89 dB (ss_hot)
    * - S11, 2.35 to 2.45 GHz
      - -8 dB or less
-     - -22.3 dB
-     - -21.1 dB (ss_cold)
+     - -17.5 dB
+     - -15.5 dB (ff_hot)
    * - S21 change over VDD +/- 25 mV
      - 0.09 dB or less
-     - 0.046 dB
+     - 0.045 dB
      - 0.064 dB (ss_cold)
    * - M1 current error 1 us after SLEEP falls
      - 5% or less
      - 0.0002%
      - 0.0008% (ss_cold)
+   * - Peak M1 current after SLEEP falls, over settled
+     - 1.5 or less
+     - 1.00
+     - 1.02 (ss_cold)
    * - Active power
      - 8 mW or less at tt
-     - 6.18 mW
-     - 9.54 mW at ff_hot (not bounded)
+     - 6.21 mW
+     - not bounded at other corners
    * - Least Rollett K, 0.1 to 10 GHz
      - 1 or more
-     - 4.89
-     - 3.91 (ff_hot)
+     - 3.71
+     - 3.11 (ff_cold)
    * - Least mu, 0.1 to 10 GHz
      - 1 or more
      - 1.003
      - 1.003 (ss_hot)
    * - Tone gain from a supply ramp
      - 11 dB or more
-     - 16.96 dB
-     - 15.69 dB (ss_hot)
+     - 16.35 dB
+     - 15.24 dB (ss_cold)
    * - Compression at -22 dBm
      - 1 dB or less
-     - 0.07 dB
-     - 0.12 dB (ff_hot)
+     - 0.04 dB
+     - 0.09 dB (ff_cold)
+   * - Largest voltage across M1 or M2 at -22 dBm
+     - 1.98 V or less
+     - 1.58 V
+     - 1.81 V (ff_hot)
    * - Sleep current
      - 1 uA or less at ff_hot (goal)
-     - 0.0009 uA
-     - 0.11 uA (ff_hot)
+     -
+     - 0.17 uA (ff_hot)
 
 Input P1dB and the supply-ripple sidebands come from the Python model, which is not built yet,
 so neither is given here.
@@ -112,10 +121,30 @@ so neither is given here.
 
 .. image:: stability.png
 
-The curves are drawn by ``doc/plots.py`` from the sp_wide bench of the same run. The tank peaks
-near 2.28 GHz at the slow corners, where the capacitors are high, and near 2.42 GHz at the fast
-corners. mu stays within 1% of 1 below 1 GHz and above 4 GHz, where both ports reflect almost
-everything, so its margin is thin by nature.
+The curves are drawn by ``doc/plots.py`` from the sp_wide bench of the same run. mu stays within
+1% of 1 below 1 GHz and above 4 GHz, where both ports reflect almost everything, so its margin
+is thin by nature.
+
+Wake
+----
+
+When SLEEP falls, the reference restarts in about 50 ns and charges vcas with 12.5 uA. The
+ibias pull-down is driven by ``hold``, an inverter on vcas, so ibias and M1's gate stay at
+ground until vcas is up. M1's current then rises without overshoot and is within 0.001% of its
+settled value 1 us after the release. Without the hold, ibias rose to 1.75 V while the mirror
+slice's cascode was still off, and M1 drew up to eight times its current for 100 ns.
+
+.. image:: wake.png
+
+The curves are the wake bench of the same run, around the first release at 2 us. The dashed
+line is the 1 us point of the wake row.
+
+Large signals
+-------------
+
+``runs/device_voltages.txt`` steps the input from -22 to 0 dBm at every corner and gives the
+largest voltage across M1 and M2 at each level, with the highest level that keeps all of them
+at 1.98 V or less.
 
 Design values
 -------------
@@ -130,43 +159,61 @@ Design values
      - 350 um / 0.15 um, 100 fingers of 3.5 um
      - W_opt = 1/(3 omega L Cox Rs) with the kit's toxe of 4.148 nm
    * - M1 current, gm
-     - 3.21 mA, 45.7 mS (tt)
-     - 2.29 mA at ss_cold, 4.52 mA at ff_hot
+     - 3.22 mA, 45.8 mS (tt)
+     - 2.29 mA at ss_cold, 4.5 mA at ff_hot
    * - Cgs first estimate
      - 0.29 pF
      - 2/3 W L Cox
    * - C_in recomputed
-     - 0.55 pF
-     - Im(Y11) of the cascode stage, with overlaps, Miller and the gate wire load
+     - 0.60 pF extracted, 0.55 pF on the schematic
+     - from the Lg that tunes Im(Z11) of the stage, with overlaps, Miller and the gate wiring
    * - omega_T
      - 8.3e10 rad/s (13.2 GHz)
-     - gm / C_in at tt
+     - gm / C_in at tt, schematic
    * - Ls
      - 0.67 nH
      - two 1.15 mm src down-bonds coupled by 0.3, no on-chip part (omega_T Ls = 55 ohm)
    * - Lg retuned
-     - 0.99 nH bondwire plus 9.3 nH on chip
-     - the first estimate from 2/3 W L Cox was 15.8 nH on chip (``runs/lg_tuning.txt``)
+     - 0.99 nH bondwire plus 8.1 nH on chip
+     - 15.8 nH from 2/3 W L Cox, 9.3 nH on the schematic, 8.1 nH after extraction
+       (``runs/lg_tuning.txt``, ``runs/extracted_tuning.txt``)
    * - DC block Cb
      - 1.82 pF MIM (2.04 pF at high C)
      - with R_iso, 54.6 ns at ss_hot against the 58 ns wake bound
    * - R_iso
      - 18.7 kohm res_high_po (21.2 kohm at high R)
-     - adds 0.05 dB of NF (``runs/noise_contributions.txt``)
+     - adds 0.05 dB of NF (``runs/noise_contributions.txt``, schematic)
    * - Mirror
      - MB 5 fingers in series with MBc 5 fingers on vcas
-     - 1:20.8 against M1 and M2, 155 uA at tt
+     - 1:20.9 against M1 and M2 (``signoff/lna_core.toml``, extracted)
    * - vcas
-     - 1.13 V (tt), 1.00 to 1.28 V over corners
-     - M1's Vds 0.29 to 0.42 V
+     - 1.33 V (tt), 1.25 to 1.43 V over corners
+     - M2's replica on an lvt diode, M1's Vds 0.50 to 0.56 V
    * - Drain tank
-     - Ld 4.5 nH, 0.13 pF tuning MIM, Rp near 520 ohm
+     - Ld 4.08 nH, 0.13 pF tuning MIM, Rp near 475 ohm
      - C1 0.90 pF series, C2 1.08 pF shunt, about 290 ohm at the drain
+   * - vddrf decoupling
+     - 16 pF in nine 30 um MIM units
+     - resonates with the wires near 1.1 GHz
    * - Reference
      - 25 uA beta multiplier, 1:16 pair, L 1 um (n) and 2 um (p)
-     - 6x output mirror into MB, 0.5x into the vcas stack
+     - 6x output mirror into MB, 0.5x through its own PMOS pair into the vcas stack
 
-The kit's transistor model has no gate resistance and capacitance-only extraction adds none.
-The drawn gate (fingers of 3.5 um contacted at both ends, about 1.7 ohm in all and 2.2 ohm at
-the slow corners) makes the transistor figures optimistic by about 0.1 dB of NF and 0.15 dB of
-S21. Project rows hold S21 at 11.15 dB and NF at 4.9 dB to keep that room at every corner.
+The kit's transistor model has no gate resistance, and capacitance-only extraction adds none.
+M1's fingers are contacted at both ends (200 poly contacts over 100 fingers, counted in the GDS),
+which gives 2.1 ohm at tt and 3.0 ohm at ss_hot. Inserted into the extracted core, that costs up
+to 0.16 dB of S21 and 0.14 dB of NF (``runs/gate_resistance.txt``). Project rows hold S21 at
+11.26 dB and NF at 4.76 dB to keep that room, plus 0.1 dB, at every corner.
+
+Layout
+------
+
+.. image:: layout.png
+
+lna_core is 18,823 um2. The transistor rows sit in the middle of the left half inside their own
+p+ guard ring: M1 in two halves of 50 fingers with the mirror slice between them, and M2 in a
+second row above, joined to M1 on metal 2. Cb, the vcas and ibias decoupling, and the tank and
+tap capacitors surround them, and the nine vddrf decoupling units fill the right half. One p+
+ring to vss encloses the whole core, and nothing else taps the substrate.
+``layout/lna_core.tcl`` draws it with the kit's generators, and ``doc/layout_png.py`` draws the
+picture from the GDS. ``signoff run signoff/lna_core.toml`` finds no DRC error and an LVS match.

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design by reading and arithmetic on the kit's model cards, with no simulation.
-Each row below is a case that broke the plan, its severity, what was changed, and the bench, test or run
-that shows the fix. A run marked *not yet run* belongs to a part that is not built; its row stands in
+The first cut was reviewed again by rerunning it at its corners with its own benches and reading the
+waveforms (rows W1 to W6). Each row below is a case that broke the design, its severity, what was changed,
+and the bench, test or run that shows the fix. A run marked *not yet run* belongs to a part that is not built; its row stands in
 ``signoff/pending`` until then.
 
 .. list-table::
@@ -123,3 +124,46 @@ that shows the fix. A run marked *not yet run* belongs to a part that is not bui
        a project row or listed.
      - ``runs/crossings.txt``: sp, sp_wide, supply, startup, wake and function at ff/85 C/1.62 V,
        ss/-40 C/1.98 V, ss/85 C with low R and C, and ff/-40 C with high R and C. Every row holds.
+   * - W1
+     - At each SLEEP release ibias rose to about 1.6 V while vcas was still charging, so MBc was off and
+       the mirror slice sank nothing. M1 then drew 4.6 to 8.1 times its settled current for about 100 ns
+       (28 mA at ff_cold) on the shared supply. The wake row passed because the spike was over by 1 us.
+     - high
+     - The ibias pull-down is driven by ``hold``, an inverter on vcas in lna_bias, so ibias stays at
+       ground until vcas is up. The wake time is unchanged.
+     - Project row ``wake_surge``: the peak M1 current after each release over the operating point,
+       1.5 or less at every corner (1.02 at worst, lna_core extracted). ``doc/wake.png``.
+   * - W2
+     - A release that never slept or never woke printed nothing, so the wake row was judged on the
+       other release alone.
+     - medium
+     - Such a release prints ``id_error_pct = 100``, so both releases are always judged.
+     - wake bench at every corner.
+   * - W3
+     - No mismatch sample ran the startup bench, though the 1:16 pair and the sense device decide
+       whether the reference starts and the leg lets go.
+     - medium
+     - The startup and leg-off rows are also held over the ten fixed-seed samples.
+     - Project rows ``startup_mismatch`` and ``leg_off_mismatch``.
+   * - W4
+     - vcas left M1 0.3 to 0.4 V of Vds, so M2 took the whole drain swing. At -22 dBm M2's Vds reached
+       2.07 V at ff_hot, above the 1.98 V top of the supply range.
+     - medium
+     - vcas is a replica of M2 at its current density on an lvt diode, fed by a PMOS pair of its own,
+       which holds M1's Vds at 0.50 to 0.56 V at every corner (see ``doc/failures.rst``).
+     - Project row ``device_voltage``: the largest \|Vds\|, \|Vgs\| or \|Vgd\| of M1 and M2 during the
+       -22 dBm segment, 1.98 V or less at every corner. ``runs/device_voltages.txt`` gives the highest
+       level that holds it and what the devices see at 0 dBm.
+   * - W5
+     - A 2.2 ohm gate resistance at ss_hot costs 0.12 dB of NF and 0.14 dB of S21, more than the room
+       that ``nf_gate`` kept.
+     - low
+     - The room is recomputed from the drawn gate (200 contacts over 100 fingers, 2.97 ohm at
+       ss_hot), on the extracted core: ``s21_gate`` at 11.26 dB and ``nf_gate`` at 4.76 dB.
+     - ``runs/gate_resistance.txt``, and sp and noise at every corner.
+   * - W6
+     - The equivalence between the S21 supply row and the -45 dBc sideband row holds only for 50 mV of
+       ripple amplitude (-45.7 dBc), not 50 mV peak to peak (-51.7 dBc).
+     - definition
+     - The model and the ripple sweep will use 50 mV amplitude.
+     - *not yet run* (model not built).

@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
-# Writes runs/cpu_tt.txt: CPU seconds of every bench at tt, and the function bench's timepoints.
+# Writes runs/cpu_tt.txt: CPU seconds of every bench at tt, the function bench's timepoints, the
+# extracted device count and the wall time of make check.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=runs/cpu_tt.txt
 benches="sp sp_wide noise supply wake power startup function sleep"
 {
-  echo "Command: signoff sim signoff/duflna.toml BENCH --corner tt --samples 0 (schematic of lna_core and lna_bias)"
-  echo "The sign-off repeats sp for 10 mismatch samples at tt on top of its five corners."
+  echo "Command: signoff sim signoff/duflna.toml BENCH --corner tt --samples 0 (lna_core extracted, lna_bias schematic)"
+  echo "The sign-off repeats sp and startup for 10 mismatch samples at tt on top of its five corners."
   echo "Machine: $(nproc) cores, one ngspice thread a run; CPU seconds are user plus system of the whole command."
   echo
   printf '%-10s %12s\n' bench cpu_s
@@ -17,5 +18,11 @@ benches="sp sp_wide noise supply wake power startup function sleep"
   raw=build/signoff/duflna.sim.function/spec/function/tt/function.raw
   echo
   echo "function timepoints: $(grep -a -m1 '^No. Points' "$raw" | awk '{print $3}')"
+  netlist=build/signoff/duflna.sim.function/netlists/lna_core.spice
+  echo "extracted lna_core: $(grep -ci '^x' "$netlist") devices, $(grep -ci '^c' "$netlist") parasitic capacitors"
+  echo
+  start=$(date +%s)
+  make check >/dev/null 2>&1 && verdict=passed || verdict=failed
+  echo "make check: $(( $(date +%s) - start )) s wall time, $verdict"
 } > "$out"
 cat "$out"

@@ -7,7 +7,7 @@ corners="ff_hot_low_supply ss_cold_high_supply ss_hot_low_rc ff_cold_high_rc"
 benches="sp sp_wide supply startup wake function"
 {
   echo "Command: signoff sim bench/crossings.toml BENCH --corner CORNER --samples 0"
-  echo "Schematic of lna_core and lna_bias. Rows are judged as in signoff/duflna.toml."
+  echo "lna_core extracted, lna_bias schematic. Rows are judged as in signoff/duflna.toml."
   for corner in $corners; do
     echo
     echo "== $corner"

@@ -59,10 +59,12 @@ for scale in (0.8, 1.0, 1.2):
     assert edited.count(f"{1.15 * scale:.3f}*lmm") == 4
     src_cases.append((f"src wires x{scale:.1f}", run_case(f"src_{int(scale * 100)}", package=edited)))
 
+config = (ROOT / "signoff" / "duflna.toml").read_text().split("\n[[bench]]")[0]
+source = "lna_core extracted, lna_bias schematic" if "layout" in config else "Schematic of lna_core and lna_bias"
 header = [
     "Command: .venv/bin/python runs/input_sweeps.py, which runs bench/sp.sp through",
     "signoff sim CONFIG CASE --corner CORNER --samples 0 on edited copies under build/runs.",
-    "Schematic of lna_core and lna_bias. Z11 is the input impedance at 2.4 GHz seen from the",
+    f"{source}. Z11 is the input impedance at 2.4 GHz seen from the",
     "board side of the rfin wire, with port 2 in 50 ohm.",
     "",
 ]
@@ -80,13 +82,16 @@ total = 1 / ((2 * np.pi * 2.4e9) ** 2 * series)
 onchip = total - 0.67e-9 - 0.99e-9
 edited = re.sub(r"xlg rfin gin vss lna_coil_winding l=[0-9.]+n", f"xlg rfin gin vss lna_coil_winding l={onchip * 1e9:.1f}n", coils)
 assert edited != coils
-lg_cases = [("Lg to Im(Z11), 9.3 nH on chip", run_case("lg_z11")),
+lg = float(re.search(r"xlg rfin gin vss lna_coil_winding l=([0-9.]+)n", coils).group(1))
+tuned = 1 / ((2 * np.pi * 2.4e9) ** 2 * (lg * 1e-9 + 0.67e-9 + 0.99e-9))
+c_in = tuned * cb / (cb - tuned)
+lg_cases = [(f"Lg to Im(Z11), {lg:g} nH on chip", run_case("lg_z11")),
             (f"Lg to 2/3 W L Cox, {onchip * 1e9:.1f} nH on chip", run_case("lg_cox", coils=edited))]
 text = ["Lg tuning", ""] + header + [
     f"2/3 W L Cox = {cgs * 1e12:.3f} pF, in series with Cb of 1.82 pF, asks for {total * 1e9:.1f} nH",
     "in all. Less the src wires (0.67 nH) and the rfin wire (0.99 nH), the on-chip part is",
-    f"{onchip * 1e9:.1f} nH. Tuned to Im(Z11) of the stage it is 9.3 nH, because the overlaps and",
-    "the Miller part of Cgd bring C_in to 0.55 pF.", ""] + table(lg_cases) + [
+    f"{onchip * 1e9:.1f} nH. Tuned to Im(Z11) of the stage it is {lg:g} nH, because the overlaps,",
+    f"the Miller part of Cgd and the wiring bring C_in to about {c_in * 1e12:.2f} pF.", ""] + table(lg_cases) + [
     "", "A least S11 at 2.300 GHz is the lower end of the sweep, so that input resonates below the band."]
 (ROOT / "runs" / "lg_tuning.txt").write_text("\n".join(text) + "\n")
 print("\n".join(text))

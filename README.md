@@ -18,33 +18,38 @@ that cuts every current in the block. It runs from the node's shared 1.8 V suppl
 
 ## Results
 
-From `signoff run signoff/duflna.toml` on the schematic (kit transistors, lumped coils and
-package, estimated wire loads) at the five locked corners, with ten mismatch samples of S21 at
-tt. The core is not drawn yet, so no figure here is from an extracted layout.
+From `signoff run signoff/duflna.toml` at the five locked corners, with ten mismatch samples of
+S21 and start-up at tt. lna_core is simulated from its Magic extraction (every transistor finger
+and 1.57 pF of wiring capacitance), while lna_bias, the coils and the package stay schematic. The
+sign-off marks its rows "met on the schematic" because lna_bias has no layout.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| S21 at 2.4 GHz | 11 dB or more | 16.98 dB | 15.71 dB, ss_hot | schematic |
-| S21 over mismatch (10 samples) | 11 dB or more | 16.87 dB least | tt | schematic |
-| Noise figure at 2.4 GHz | 5.0 dB or less | 2.30 dB | 2.92 dB, ss_hot | schematic |
-| S11, 2.35 to 2.45 GHz | -8 dB or less | -22.3 dB | -21.1 dB, ss_cold | schematic |
-| S21 change, VDD +/- 25 mV | 0.09 dB or less | 0.046 dB | 0.064 dB, ss_cold | schematic |
-| M1 current error 1 us after wake | 5% or less | 0.0002% | 0.0008%, ss_cold | schematic |
-| Power | 8 mW or less at tt | 6.18 mW | tt only | schematic |
-| Rollett K, 0.1 to 10 GHz | 1 or more | 4.89 | 3.91, ff_hot | schematic |
-| Start-up, current after 1 us and 1 ms ramps | 0.95 to 1.05 of the op | 1.000 | 1.000 | schematic |
-| Whole circuit from a supply ramp, tone gain | 11 dB or more | 16.96 dB | 15.69 dB, ss_hot | schematic |
+| S21 at 2.4 GHz | 11 dB or more | 16.35 dB | 15.24 dB, ss_cold | lna_core extracted |
+| S21 over mismatch (10 samples) | 11 dB or more | 16.21 dB least | tt | lna_core extracted |
+| Noise figure at 2.4 GHz | 5.0 dB or less | 2.22 dB | 2.89 dB, ss_hot | lna_core extracted |
+| S11, 2.35 to 2.45 GHz | -8 dB or less | -17.5 dB | -15.5 dB, ff_hot | lna_core extracted |
+| S21 change, VDD +/- 25 mV | 0.09 dB or less | 0.045 dB | 0.064 dB, ss_cold | lna_core extracted |
+| M1 current error 1 us after wake | 5% or less | 0.0002% | 0.0008%, ss_cold | lna_core extracted |
+| Power | 8 mW or less at tt | 6.21 mW | tt only | lna_core extracted |
+| Rollett K, 0.1 to 10 GHz | 1 or more | 3.71 | 3.11, ff_cold | lna_core extracted |
+| Start-up, current after 1 us and 1 ms ramps | 0.95 to 1.05 of the op | 1.000 | 1.000 | lna_core extracted |
+| Whole circuit from a supply ramp, tone gain | 11 dB or more | 16.35 dB | 15.24 dB, ss_cold | lna_core extracted |
 | Input P1dB | -22 dBm or more | not built | | model |
 | Sidebands, 50 mV ripple at 1 MHz | -45 dBc or less | not built | | model |
 | Model S21 against transistors | 0.7 dB or less | not built | | model |
-| S21 at tt (stretch) | 15 dB or more | 16.98 dB | tt only | schematic |
-| Sleep current at ff_hot (stretch) | 1 uA or less | | 0.11 uA, ff_hot | schematic |
+| S21 at tt (stretch) | 15 dB or more | 16.35 dB | tt only | lna_core extracted |
+| Sleep current at ff_hot (stretch) | 1 uA or less | | 0.17 uA, ff_hot | lna_core extracted |
 
-The project's own rows hold the start-up leg below 1% of the reference, mu at 1 or more,
-compression at -22 dBm at 1 dB or less, the bias devices 50 mV beyond Vdsat at VDD - 25 mV,
-and S21 at 11.15 dB and NF at 4.9 dB to leave room for the drawn gate resistance that the
-kit's model lacks. All are met at every corner. Everything that is not met or not built yet
-stands in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
+The project's own rows are all met at every corner. They hold the peak M1 current after each
+wake at 1.5 times its settled value or less (1.02), the largest voltage across M1 and M2 at
+-22 dBm at 1.98 V or less (1.81 V), start-up and the leg's turn-off over the mismatch samples,
+the start-up leg below 1% of the reference, mu at 1 or more, compression at -22 dBm at 1 dB or
+less, the bias devices 50 mV beyond Vdsat at VDD - 25 mV, and S21 at 11.26 dB and NF at 4.76 dB
+to leave room for the drawn gate resistance that the kit's model lacks. `signoff run
+signoff/lna_core.toml` checks the drawn core alone (DRC, LVS, extraction and its mirror ratio)
+and ends SIGNOFF PASS. Everything that is not met or not built yet stands in `signoff/pending`.
+The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
@@ -53,15 +58,20 @@ make          # installs the Python packages in .venv and runs the sign-off
 make check    # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make runs` remakes the recorded runs under `runs/`: the short benches at crossed corners, the
-src wire and Lg tuning sweeps, the noise contributions and each bench's CPU time at tt.
-`make plots` redraws the datasheet's curves from the last sign-off run.
+`make layout` draws lna_core from `layout/lna_core.tcl` with Magic into `build/layout/`, and
+`make check` and `make` call it first. `make runs` remakes the recorded runs under `runs/`: the
+short benches at crossed corners, the src wire and Lg tuning sweeps, the coil retuning after
+extraction, the gate resistance of the drawn core, the device voltages against input level, the
+noise contributions and each bench's CPU time at tt. `make plots` redraws the datasheet's curves
+from the last sign-off run, and `make layout-png` the picture of the layout.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
-ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed
+ngspice 45, Magic and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `make
 check` prints. The configuration `signoff/duflna.toml` is of kind models and includes
-`signoff/duflna.limits.toml`, an equal copy of the locked limits.
+`signoff/duflna.limits.toml`, an equal copy of the locked limits. It simulates lna_core from the
+extraction of its layout. `signoff/lna_core.toml` is of kind analog and holds the drawn core to
+DRC, LVS and one row of its own.
 
 The IP has no clocked or synthesised logic. SLEEP is buffered by transistor inverters inside
 lna_bias, so there is no Verilog view, no Icarus reset test and no OpenROAD flow.
@@ -71,9 +81,10 @@ lna_bias, so there is no Verilog view, no Icarus reset test and no OpenROAD flow
 | Path | Contents |
 |---|---|
 | spice/ | one block a file: lna_core, lna_bias, lna_coils, and the duflna top level |
+| layout/ | the Magic Tcl script that draws lna_core from the kit's device generators |
 | bench/ | ngspice testbenches, the package model and the board around the die |
 | duflna/ | Python measurement code read by the benches' post scripts |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 | runs/ | recorded runs and the scripts that made them |
-| doc/ | datasheet, design review, design failures and plots |
+| doc/ | datasheet, design review, design failures, plots and the script that draws the layout's picture |
