@@ -74,8 +74,8 @@ and the bench, test or run that shows the fix. A run marked *not yet run* belong
      - A tone running for microseconds on the extracted core costs about 11 minutes a corner.
      - medium
      - The tone starts 3 us after the ramp and runs 200 ns a level; the ramp runs at large steps.
-     - ``runs/cpu_tt.txt``: CPU time of every bench at tt and the function bench's timepoints, on
-       the schematic. The extracted core is *not yet run*.
+     - ``runs/cpu_tt.txt``: CPU time of every bench at tt, the function bench's timepoints and the
+       wall time of ``make check``, with lna_core extracted.
    * - L1
      - A flat current scores 0% against its own final value, so a block that never sleeps or never wakes
        passed the wake row.
@@ -120,10 +120,11 @@ and the bench, test or run that shows the fix. A run marked *not yet run* belong
      - Corners tie slow devices to high R and low supply. Slow devices at 85 C with low R carry about the
        ff_hot current from 1.62 V, where mirror headroom, the supply row and compression were never run.
      - medium
-     - Crossed corners are run with ``make crossings`` before layout; a case that fails there is kept as
-       a project row or listed.
+     - Crossed corners are run with ``make crossings`` before layout and again on the extracted core;
+       a case that fails there is kept as a project row or listed.
      - ``runs/crossings.txt``: sp, sp_wide, supply, startup, wake and function at ff/85 C/1.62 V,
-       ss/-40 C/1.98 V, ss/85 C with low R and C, and ff/-40 C with high R and C. Every row holds.
+       ss/-40 C/1.98 V, ss/85 C with low R and C, and ff/-40 C with high R and C, with lna_core
+       extracted. Every row holds.
    * - W1
      - At each SLEEP release ibias rose to about 1.6 V while vcas was still charging, so MBc was off and
        the mirror slice sank nothing. M1 then drew 4.6 to 8.1 times its settled current for about 100 ns

@@ -62,7 +62,8 @@ def across(plot):
 
 
 def run_corner(corner):
-    folder = simulate(f"staircase_{corner}", staircase_deck(), corner)
+    # the top steps drive M2 into triode every cycle and take ngspice about half an hour a corner
+    folder = simulate(f"staircase_{corner}", staircase_deck(), corner, minutes=60)
     plot = read_plot(str(folder / "staircase.raw"))
     time = plot["time"]
     voltages = across(plot)
@@ -79,7 +80,7 @@ def run_corner(corner):
 
 
 def main():
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
         results = dict(pool.map(run_corner, CORNERS))
 
     names = ["m1_vds", "m1_vgs", "m1_vgd", "m2_vds", "m2_vgs", "m2_vgd"]

@@ -6,7 +6,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "runs"
 
 
-def simulate(name, deck, corner, post=None, schematic=False):
+def simulate(name, deck, corner, post=None, schematic=False, minutes=None):
     """Runs DECK (text) as bench NAME through signoff sim at CORNER and returns its run folder.
 
     With schematic set, drawn blocks are simulated from their schematics instead of their layouts.
@@ -17,6 +17,8 @@ def simulate(name, deck, corner, post=None, schematic=False):
     config += f'\n[[bench]]\nname = "{name}"\ndeck = "build/runs/{name}.sp"\n'
     if post:
         config += f'post = "{post}"\n'
+    if minutes:
+        config += f"minutes = {minutes}\n"
     (WORK / f"{name}.toml").write_text(config)
     command = ["signoff", "sim", f"build/runs/{name}.toml", name, "--corner", corner, "--samples", "0"]
     if schematic:
