@@ -142,9 +142,13 @@ line is the 1 us point of the wake row.
 Large signals
 -------------
 
-``runs/device_voltages.txt`` steps the input from -22 to 0 dBm at every corner and gives the
-largest voltage across M1 and M2 at each level, with the highest level that keeps all of them
-at 1.98 V or less.
+``runs/device_voltages.txt`` steps the input from -22 to 0 dBm at every corner, with lna_core
+extracted, and gives the largest voltage across M1 and M2 at each level. M2's Vds sets the limit
+everywhere. It stays at 1.98 V or less up to -20 dBm at the fast corners, -16 dBm at tt and
+-14 dBm at the slow corners, so the input must stay at -20 dBm or below for the devices to stay
+within the supply range. At 0 dBm M2 sees up to 3.8 V of Vds and 3.3 V of Vgd (ff_cold), and
+M1's gate up to 1.6 V against its source and drain. The gain is then 6 to 8 dB below its
+small-signal value.
 
 Design values
 -------------

@@ -153,8 +153,9 @@ and the bench, test or run that shows the fix. A run marked *not yet run* belong
      - vcas is a replica of M2 at its current density on an lvt diode, fed by a PMOS pair of its own,
        which holds M1's Vds at 0.50 to 0.56 V at every corner (see ``doc/failures.rst``).
      - Project row ``device_voltage``: the largest \|Vds\|, \|Vgs\| or \|Vgd\| of M1 and M2 during the
-       -22 dBm segment, 1.98 V or less at every corner. ``runs/device_voltages.txt`` gives the highest
-       level that holds it and what the devices see at 0 dBm.
+       -22 dBm segment, 1.98 V or less at every corner (1.81 V at ff_hot, lna_core extracted).
+       ``runs/device_voltages.txt``: the row holds up to -20 dBm at the fast corners, and M2 sees
+       up to 3.8 V at 0 dBm.
    * - W5
      - A 2.2 ohm gate resistance at ss_hot costs 0.12 dB of NF and 0.14 dB of S21, more than the room
        that ``nf_gate`` kept.

@@ -43,7 +43,8 @@ sign-off marks its rows "met on the schematic" because lna_bias has no layout.
 
 The project's own rows are all met at every corner. They hold the peak M1 current after each
 wake at 1.5 times its settled value or less (1.02), the largest voltage across M1 and M2 at
--22 dBm at 1.98 V or less (1.81 V), start-up and the leg's turn-off over the mismatch samples,
+-22 dBm at 1.98 V or less (1.81 V, and up to -20 dBm at every corner in
+`runs/device_voltages.txt`), start-up and the leg's turn-off over the mismatch samples,
 the start-up leg below 1% of the reference, mu at 1 or more, compression at -22 dBm at 1 dB or
 less, the bias devices 50 mV beyond Vdsat at VDD - 25 mV, and S21 at 11.26 dB and NF at 4.76 dB
 to leave room for the drawn gate resistance that the kit's model lacks. `signoff run
