@@ -221,3 +221,8 @@ tap capacitors surround them, and the nine vddrf decoupling units fill the right
 ring to vss encloses the whole core, and nothing else taps the substrate.
 ``layout/lna_core.tcl`` draws it with the kit's generators, and ``doc/layout_png.py`` draws the
 picture from the GDS. ``signoff run signoff/lna_core.toml`` finds no DRC error and an LVS match.
+
+Magic's capacitance extraction adds the overlap of metal 4 over metal 3 across each MIM, about
+4% of the MIM's own value (743 fF across the vddrf decoupling, 80 fF across Cb). Whether that
+counts the MIM's plates a second time was not checked. If it does, the input and the tank sit
+slightly higher in frequency than the extracted figures show.
