@@ -27,7 +27,7 @@ signoff: venv layout
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: test pending signoff layout
+check: test pending signoff
 
 # refresh the project's copy of the locked limits
 lock:

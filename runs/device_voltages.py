@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "runs"))
 from duflna import measure  # noqa: E402
 from duflna.raw import read_plot  # noqa: E402
-from scratch import simulate  # noqa: E402
+from scratch import netlist_source, simulate  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 LEVELS_DBM = list(range(-22, 1, 2))
@@ -84,18 +84,18 @@ def main():
         results = dict(pool.map(run_corner, CORNERS))
 
     names = ["m1_vds", "m1_vgs", "m1_vgd", "m2_vds", "m2_vgs", "m2_vgd"]
-    config = (ROOT / "signoff" / "duflna.toml").read_text().split("\n[[bench]]")[0]
-    source = "lna_core extracted, lna_bias schematic" if "layout" in config else "schematic"
     lines = ["Command: .venv/bin/python runs/device_voltages.py (signoff sim of a staircase copy of "
              "bench/function.sp at each corner)",
-             f"Source: {source}.",
+             f"Source: {netlist_source()}.",
              f"Largest |V| in volts over the second half of each 150 ns step, limit {LIMIT} V.",
              ""]
     for corner in CORNERS:
         rows = results[corner]
-        held = [level for level, _, peaks in rows if max(peaks.values()) <= LIMIT]
-        first_miss = next((level for level, _, peaks in rows if max(peaks.values()) > LIMIT), None)
-        highest = max((level for level in held if first_miss is None or level < first_miss), default=None)
+        highest = None
+        for level, _, peaks in rows:
+            if max(peaks.values()) > LIMIT:
+                break
+            highest = level
         lines.append(f"== {corner}: highest level that holds {LIMIT} V: "
                      + (f"{highest} dBm" if highest is not None else "none"))
         lines.append("| dBm | gain dB | " + " | ".join(names) + " |")

@@ -18,6 +18,9 @@ GDS = ROOT / "build" / "layout" / "lna_core.gds"
 WORK = ROOT / "build" / "runs" / "gate_resistance"
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "python3")
 
+sys.path.insert(0, str(ROOT / "runs"))
+from scratch import config_head  # noqa: E402
+
 RF_DEVICE, RF_FINGERS, RF_WIDTH, RF_LENGTH = "sky130_fd_pr__rf_nfet_01v8_lvt_aF04W3p00L0p15", 4, 3.0, 0.15
 
 FREQUENCY = 2.4e9
@@ -229,7 +232,7 @@ def split_gate(netlist, ohms, fingers):
 
 
 def configuration(core):
-    text = (ROOT / "signoff" / "duflna.toml").read_text().split("\n[[bench]]")[0]
+    text = config_head()
     text, count = re.subn(r'(\[\[cell\]\]\nname = "lna_core"\n(?:\w+ = [^\n]*\n)*)',
                           lambda match: match.group(1) + f'extracted = "{core}"\n', text)
     if count != 1 or "extracted = " in text.replace(f'extracted = "{core}"', ""):

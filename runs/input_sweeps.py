@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "runs"))
 from duflna import measure  # noqa: E402
-from scratch import WORK, simulate  # noqa: E402
+from scratch import WORK, netlist_source, simulate  # noqa: E402
 
 CORNERS = ["tt", "ss_hot"]
 
@@ -59,12 +59,10 @@ for scale in (0.8, 1.0, 1.2):
     assert edited.count(f"{1.15 * scale:.3f}*lmm") == 4
     src_cases.append((f"src wires x{scale:.1f}", run_case(f"src_{int(scale * 100)}", package=edited)))
 
-config = (ROOT / "signoff" / "duflna.toml").read_text().split("\n[[bench]]")[0]
-source = "lna_core extracted, lna_bias schematic" if "layout" in config else "Schematic of lna_core and lna_bias"
 header = [
     "Command: .venv/bin/python runs/input_sweeps.py, which runs bench/sp.sp through",
     "signoff sim CONFIG CASE --corner CORNER --samples 0 on edited copies under build/runs.",
-    f"{source}. Z11 is the input impedance at 2.4 GHz seen from the",
+    f"{netlist_source()}. Z11 is the input impedance at 2.4 GHz seen from the",
     "board side of the rfin wire, with port 2 in 50 ohm.",
     "",
 ]

@@ -6,6 +6,16 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "runs"
 
 
+def config_head():
+    """The part of signoff/duflna.toml ahead of its benches: limits, library, cells and spice."""
+    return (ROOT / "signoff" / "duflna.toml").read_text().split("\n[[bench]]")[0]
+
+
+def netlist_source():
+    """Which netlists the scratch runs simulate, in words for a record's header."""
+    return "lna_core extracted, lna_bias schematic" if "layout" in config_head() else "lna_core and lna_bias schematic"
+
+
 def simulate(name, deck, corner, post=None, schematic=False, minutes=None):
     """Runs DECK (text) as bench NAME through signoff sim at CORNER and returns its run folder.
 
@@ -13,7 +23,7 @@ def simulate(name, deck, corner, post=None, schematic=False, minutes=None):
     """
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / f"{name}.sp").write_text(deck)
-    config = (ROOT / "signoff" / "duflna.toml").read_text().split("\n[[bench]]")[0]
+    config = config_head()
     config += f'\n[[bench]]\nname = "{name}"\ndeck = "build/runs/{name}.sp"\n'
     if post:
         config += f'post = "{post}"\n'
