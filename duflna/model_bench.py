@@ -1,0 +1,375 @@
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from duflna import measure, model
+from duflna.raw import RawError, read_plot
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CIRCUIT = """.include spice/duflna.spice
+.include spice/lna_coils.spice
+.include bench/package.spice
+.include bench/board.spice
+"""
+CORE = "xdut.xcore"
+STEP_V = 0.025
+RIPPLE_V = 0.05
+TONE_LEVELS_DBM = [-30, -24, -18, -14]
+TONE_PERIODS = 240
+GATE_RECORD = ROOT / "runs" / "gate_resistance.txt"
+TIMEOUT_S = 1200
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# netlist of the core
+
+def subcircuit(text, name):
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"no subcircuit {name} in the netlist")
+    return match.group(0).splitlines()[1:-1]
+
+
+def core_parts(lines):
+    """M1 and M2 fingers, MIMs, poly resistors and wiring capacitors of lna_core."""
+    parts = {"m1": [], "m2": [], "mim": [], "resistor": [], "wiring": []}
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        name = words[0].lower()
+        if name.startswith("c"):
+            parts["wiring"].append((words[1], words[2], model.spice_number(words[3])))
+            continue
+        if not name.startswith("x"):
+            raise BenchError(f"unexpected line in lna_core: {line}")
+        kind = next((index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+        if kind is None:
+            raise BenchError(f"no kit device in: {line}")
+        nets, device = words[1:kind], words[kind]
+        if device == "sky130_fd_pr__nfet_01v8":
+            drain, gate, source, _ = nets
+            channel = {drain, source}
+            if gate == "gate" and channel == {"mid", "src"}:
+                parts["m1"].append((name, nets, line))
+            elif gate == "vcas" and channel == {"drain", "mid"}:
+                parts["m2"].append((name, nets, line))
+        elif device == "sky130_fd_pr__cap_mim_m3_1":
+            parts["mim"].append((name, nets))
+        elif device.startswith("sky130_fd_pr__res_high_po"):
+            inner = ".x0" if device != "sky130_fd_pr__res_high_po" else ""
+            parts["resistor"].append((name + inner, nets[:2]))
+    for key in ("m1", "m2", "mim", "resistor"):
+        if not parts[key]:
+            raise BenchError(f"lna_core has no {key}")
+    return parts
+
+
+def finger_vector(name, value):
+    return f"@m.{CORE}.{name}.msky130_fd_pr__nfet_01v8[{value}]"
+
+
+def mim_vector(name):
+    return f"@c.{CORE}.{name}.c1[capacitance]"
+
+
+def resistor_vectors(name):
+    return [f"@r.{CORE}.{name}.rhead[resistance]", f"@r.{CORE}.{name}.rbody[resistance]"]
+
+
+NODES = {"gate": "v(xdut.xcore.gate)", "mid": "v(xdut.xcore.mid)", "src": "v(src)",
+         "drain": "v(xdut.drain)", "vcas": "v(xdut.vcas)"}
+BIAS = ["@m.xdut.xbias.xcas_replica.msky130_fd_pr__nfet_01v8[gm]",
+        "@m.xdut.xbias.xcas_level.msky130_fd_pr__nfet_01v8_lvt[gm]"]
+
+
+# decks
+
+def compose(title, body):
+    return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            + body)
+
+
+def operating_point_deck(parts):
+    prints = list(NODES.values()) + ["i(vmeter_rf)"] + BIAS
+    for key in ("m1", "m2"):
+        prints += [finger_vector(name, value) for name, _, _ in parts[key] for value in model.FINGER_VALUES]
+    prints += [mim_vector(name) for name, _ in parts["mim"]]
+    prints += [vector for name, _ in parts["resistor"] for vector in resistor_vectors(name)]
+
+    def gm_sum(label):
+        lines = [f"let {label} = 0"]
+        lines += [f"let {label} = {label} + {finger_vector(name, 'gm')}" for name, _, _ in parts["m1"]]
+        return lines + [f"print {label}"]
+
+    # Rbase must sit in the const plot, made before the first analysis, for every wrs2p
+    control = ["let Rbase = 50", "op"] + [f"print {vector}" for vector in prints]
+    for label, step in (("nominal", 0.0), ("low", -STEP_V), ("high", STEP_V)):
+        control += [f"alter vstep dc = {step}", "op"] + gm_sum(f"gm1_{label}")
+        control += ["sp lin 21 2.3g 2.5g", f"wrs2p {label}.s2p"]
+    return compose("duflna model operating point and s-parameters", CIRCUIT + """
+vsupply supply_set 0 {vdd}
+vstep supply supply_set 0
+vdrive drive 0 0
+vport1 in 0 dc 0 ac 1 portnum 1 z0 50
+vport2 out 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+""" + "\n".join(control) + "\n.endc\n.end\n"), prints
+
+
+def noise_deck():
+    # the noise bench's own circuit and control, so that the model's nf sits beside the bench's
+    lines = (ROOT / "bench" / "noise.sp").read_text().splitlines()
+    return compose("duflna model transistor noise", "\n".join(lines[1:]) + "\n")
+
+
+def channel_noise_deck(label, line, voltages):
+    """One finger held at its bias, drain noise read across a noiseless 1 ohm."""
+    words = line.split("$")[0].split()
+    kind = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+    return compose(f"duflna model channel noise of {label}", f"""
+x{label} {label}_m {label}_g {label}_s {label}_b {" ".join(words[kind:])}
+vd_{label} {label}_d 0 {voltages['d']:.9g}
+rsense_{label} {label}_d {label}_m 1 noisy=0
+vg_{label} {label}_g 0 {voltages['g']:.9g} ac 1
+vs_{label} {label}_s 0 {voltages['s']:.9g}
+vb_{label} {label}_b 0 {voltages['b']:.9g}
+
+.control
+op
+print @m.x{label}.msky130_fd_pr__nfet_01v8[gm]
+noise v({label}_m) vg_{label} lin 1 2.4g 2.4g
+setplot noise1
+let {label}_sid = onoise_spectrum^2
+print {label}_sid
+.endc
+.end
+""")
+
+
+def tone_deck(amplitudes):
+    period = 1 / model.CENTRE
+    nodes = ["emf"] + [f"step{index}" for index in range(1, len(amplitudes))] + ["0"]
+    sources, previous = [], 0.0
+    for index, amplitude in enumerate(amplitudes):
+        # each level is added in phase at a whole period
+        delay = index * TONE_PERIODS * period
+        sources.append(f"vtone{index} {nodes[index]} {nodes[index + 1]} "
+                       f"sin(0 {amplitude - previous:.9g} {model.CENTRE:g} {delay:.9g})")
+        previous = amplitude
+    stop = len(amplitudes) * TONE_PERIODS * period
+    return compose("duflna model tone segments", CIRCUIT + """
+vsupply supply 0 {vdd}
+vdrive drive 0 0
+""" + "\n".join(sources) + f"""
+rsource emf in 50
+rload out 0 50
+
+.control
+save v(out) v(xdut.drain)
+tran 1n {stop:.9g} 0 25p
+write tones.raw v(out) v(xdut.drain)
+.endc
+.end
+""")
+
+
+def simulate(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        # stderr apart, because its warnings would land inside printed lines
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}.sp ran past {TIMEOUT_S} s") from None
+    log, errors = folder / f"{name}.log", folder / f"{name}.err"
+    log.write_text(result.stdout)
+    errors.write_text(result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", text, re.M | re.I):
+        raise BenchError(f"{name}.sp failed, see {log} and {errors}")
+    fallbacks = measure.op_fallbacks(str(log)) + measure.op_fallbacks(str(errors))
+    if fallbacks:
+        raise BenchError(f"{name}.sp: operating point did not converge directly: {fallbacks[0]}")
+    return log
+
+
+# model parameters
+
+def gate_ohms(corner):
+    """M1's drawn gate resistance at CORNER from the recorded gate resistance run."""
+    if not GATE_RECORD.exists():
+        raise BenchError(f"{GATE_RECORD.relative_to(ROOT)} is missing")
+    lines = GATE_RECORD.read_text().splitlines()
+    header = next((line for line in lines if line.startswith("| corner | res |")), None)
+    if header is None:
+        raise BenchError("no resistance table in the gate resistance record")
+    columns = [cell.strip() for cell in header.strip("|").split("|")]
+    column = columns.index("R_gate drawn ohm")
+    start = lines.index(header)
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if cells[0] == corner:
+            return float(cells[column])
+    raise BenchError(f"no gate resistance for {corner}")
+
+
+def device(values, fingers):
+    total = None
+    for name, nets, _ in fingers:
+        finger_values = {value: values[finger_vector(name, value)] for value in model.FINGER_VALUES}
+        finger = model.finger(finger_values, reversed_channel=finger_values["vds"] < 0)
+        total = finger if total is None else total + finger
+    return total
+
+
+def physical_voltages(values, nets):
+    drain, gate, source, body = nets
+    voltage = {**{net: values[vector] for net, vector in NODES.items()}, "vss": 0.0}
+    if voltage[drain] < voltage[source]:
+        drain, source = source, drain
+    return {"d": voltage[drain], "g": voltage[gate], "s": voltage[source], "b": voltage[body]}
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not folder.is_dir():
+        raise BenchError("SIGNOFF_DIR is not a folder")
+    corner = os.environ["SIGNOFF_CORNER"]
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    os.chdir(ROOT)
+
+    parts = core_parts(subcircuit(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "lna_core"))
+
+    # operating point and transistor s-parameters at three supplies
+    deck, prints = operating_point_deck(parts)
+    log = simulate(folder, "operating_point", deck)
+    values = model.read_values(log, prints + ["gm1_nominal", "gm1_low", "gm1_high"])
+    networks = {label: measure.read_touchstone(str(folder / f"{label}.s2p")) for label in ("nominal", "low", "high")}
+    s21 = {label: network.s[measure.point(network.f, model.CENTRE), 1, 0] for label, network in networks.items()}
+
+    # channel noise of one finger of each device
+    gamma = {}
+    for label in ("m1", "m2"):
+        _, nets, line = parts[label][0]
+        log = simulate(folder, f"noise_{label}", channel_noise_deck(label, line, physical_voltages(values, nets)))
+        gm_vector = f"@m.x{label}.msky130_fd_pr__nfet_01v8[gm]"
+        noise_values = model.read_values(log, [f"{label}_sid", gm_vector])
+        gamma[label] = noise_values[f"{label}_sid"] / (4 * model.BOLTZMANN * kelvin * noise_values[gm_vector])
+
+    m1, m2 = device(values, parts["m1"]), device(values, parts["m2"])
+    m1.gamma, m2.gamma = gamma["m1"], gamma["m2"]
+    parameters = {
+        "kelvin": kelvin,
+        "coil_q": float(os.environ["SIGNOFF_COIL_Q"]),
+        "coils": model.coil_values((ROOT / "spice" / "lna_coils.spice").read_text()),
+        "capacitors": parts["wiring"] + [(nets[0], nets[1], values[mim_vector(name)]) for name, nets in parts["mim"]],
+        "resistors": [(nets[0], nets[1], sum(values[vector] for vector in resistor_vectors(name)))
+                      for name, nets in parts["resistor"]],
+        "vcas_conductance": 1 / sum(1 / values[vector] for vector in BIAS),
+        "m1": m1,
+        "m2": m2,
+    }
+
+    # small signal
+    circuit = model.lna(parameters)
+    s21_model = model.two_port(circuit, model.CENTRE)[1, 0]
+    rgate = gate_ohms(corner)
+    nf_model = model.noise_figure_db(circuit, model.CENTRE)
+    nf_gate = model.noise_figure_db(model.lna(parameters, gate_ohms=rgate), model.CENTRE)
+    s21_gate = model.two_port(model.lna(parameters, gate_ohms=rgate), model.CENTRE)[1, 0]
+
+    log = simulate(folder, "noise", noise_deck())
+    frequency, inoise = measure.read_wrdata(str(folder / "noise.txt"))
+    nf_transistor = float(measure.noise_figure_db(inoise[measure.point(frequency, model.CENTRE)]))
+
+    # large signal: cubic from the tone segments, clip from the drain's headroom
+    amplitudes = model.emf_amplitude(TONE_LEVELS_DBM)
+    simulate(folder, "tones", tone_deck(amplitudes))
+    plot = read_plot(str(folder / "tones.raw"))
+    period = TONE_PERIODS / model.CENTRE
+    output, drain = [], []
+    for index in range(len(amplitudes)):
+        start, stop = (index + 0.5) * period, (index + 1) * period
+        output.append(measure.tone_amplitude(plot["time"], plot["v(out)"], model.CENTRE, start, stop))
+        drain.append(measure.tone_amplitude(plot["time"], plot["v(xdut.drain)"], model.CENTRE, start, stop))
+    a1, a3 = model.fit_cubic(amplitudes, output)
+    large = {
+        "cubic_a1": a1,
+        "cubic_a3": a3,
+        "cubic_top_dbm": max(TONE_LEVELS_DBM),
+        # m2 in moderate inversion keeps its current until its vds is nearly gone
+        "headroom_v": values[NODES["drain"]] - values[NODES["mid"]],
+        "drain_per_output": model.drain_per_output(circuit),
+    }
+    if large["headroom_v"] <= 0:
+        raise BenchError("M2 has no headroom at the operating point")
+    p1db = model.p1db_dbm(large)
+
+    # supply ripple
+    am, pm, sideband = model.ripple_sidebands_dbc(s21["low"], s21["high"], s21["nominal"], 2 * STEP_V, RIPPLE_V)
+    gm_slope = (values["gm1_high"] - values["gm1_low"]) / values["gm1_nominal"] / (2 * STEP_V)
+
+    figures = {
+        "p1db_dbm": p1db,
+        "sideband_dbc": sideband,
+        "s21_error_db": abs(20 * math.log10(abs(s21_model)) - 20 * math.log10(abs(s21["nominal"]))),
+        "s21_model_db": 20 * math.log10(abs(s21_model)),
+        "s21_transistor_db": 20 * math.log10(abs(s21["nominal"])),
+        "s21_model_gate_db": 20 * math.log10(abs(s21_gate)),
+        "nf_model_db": nf_model,
+        "nf_model_gate_db": nf_gate,
+        "nf_transistor_db": nf_transistor,
+        "gate_ohms": rgate,
+        "p1db_clip_dbm": model.p1db_dbm({**large, "cubic_a3": 0.0}),
+        "cubic_top_dbm": large["cubic_top_dbm"],
+        "cubic_a1": a1,
+        "cubic_a3": a3,
+        "headroom_v": large["headroom_v"],
+        "drain_per_output": large["drain_per_output"],
+        "drain_per_output_tones": float(np.mean(np.array(drain) / np.array(output))),
+        "sideband_am_dbc": am,
+        "sideband_pm_dbc": pm,
+        "gm1_supply_pct_per_v": 100 * gm_slope,
+        "gm1_ms": 1e3 * m1.gm,
+        "gds1_ms": 1e3 * m1.gds,
+        "cgs1_ff": 1e15 * m1.cgs(),
+        "cgd1_ff": 1e15 * m1.cgd(),
+        "gm2_ms": 1e3 * m2.gm,
+        "gds2_ms": 1e3 * m2.gds,
+        "cgs2_ff": 1e15 * m2.cgs(),
+        "cdb2_ff": 1e15 * m2.cdb(),
+        "gamma1": gamma["m1"],
+        "gamma2": gamma["m2"],
+        "id_ma": 1e3 * values["i(vmeter_rf)"],
+    }
+    if a3 < 0:
+        figures["iip3_dbm"] = model.iip3_dbm(a1, a3)
+        figures["p1db_cubic_dbm"] = model.p1db_dbm({**large, "headroom_v": math.inf, "cubic_top_dbm": math.inf})
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, model.ModelError, measure.MeasureError, RawError, OSError, KeyError, ValueError) as error:
+        # an '=' in a message would be read as a figure
+        print(f"duflna.model_bench: {type(error).__name__}: {error}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,314 @@
+import math
+
+import numpy as np
+import pytest
+
+from duflna import model
+from duflna.model_bench import core_parts, subcircuit
+
+# half-power pad, 50 ohm both sides
+SERIES = 50 * (math.sqrt(2) - 1) / (math.sqrt(2) + 1)
+SHUNT = 100 * math.sqrt(2)
+LOSS_DB = 10 * math.log10(2)
+
+
+def pad(kelvin):
+    circuit = model.Circuit(kelvin)
+    circuit.node("in")
+    circuit.node("out")
+    circuit.resistor("in", "mid", SERIES)
+    circuit.resistor("mid", "0", SHUNT)
+    circuit.resistor("mid", "out", SERIES)
+    return circuit
+
+
+def test_pad_s21_is_its_loss():
+    s = model.two_port(pad(model.T0), model.CENTRE)
+    assert 20 * math.log10(abs(s[1, 0])) == pytest.approx(-LOSS_DB, abs=1e-6)
+    assert abs(s[0, 0]) < 1e-6
+    assert s[1, 0].real > 0
+
+
+@pytest.mark.parametrize("celsius", [27, 85, -40])
+def test_pad_noise_figure(celsius):
+    # at T0 the noise figure is the loss, and a hot pad adds (L - 1) T / T0
+    assert model.noise_figure_db(pad(model.T0), model.CENTRE) == pytest.approx(LOSS_DB, abs=1e-6)
+    kelvin = celsius + 273.15
+    expected = 10 * math.log10(1 + (2 - 1) * kelvin / model.T0)
+    assert model.noise_figure_db(pad(kelvin), model.CENTRE) == pytest.approx(expected, abs=1e-6)
+
+
+def transconductor(gm, gamma, kelvin=model.T0):
+    device = model.Device(gm, 0.0, 0.0, np.zeros((4, 4)), gamma=gamma)
+    circuit = model.Circuit(kelvin)
+    circuit.node("in")
+    circuit.node("out")
+    circuit.device(("out", "in", "0", "0"), device)
+    return circuit
+
+
+def test_transconductor_gain_and_sign():
+    # y21 = gm between 50 ohm ports gives S21 = -2 gm Z0
+    s = model.two_port(transconductor(0.01, 1.0), model.CENTRE)
+    assert s[1, 0] == pytest.approx(-1.0, abs=1e-9)
+    assert abs(s[0, 1]) < 1e-12
+
+
+@pytest.mark.parametrize("gamma", [0.5, 1.0, 2.0])
+def test_transconductor_noise(gamma):
+    # F = 1 + gamma / (gm Z0) with the gate open and a noiseless load
+    gm = 0.01
+    expected = 10 * math.log10(1 + gamma / (gm * model.Z0))
+    assert model.noise_figure_db(transconductor(gm, gamma), model.CENTRE) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("k", [0.0, 0.3, -0.3])
+def test_coupled_inductors_in_series(k):
+    first, second, q = 1e-9, 2e-9, 10.0
+    circuit = model.Circuit(model.T0)
+    circuit.node("in")
+    circuit.node("out")
+    circuit.inductors([("in", "x", first, q), ("x", "out", second, q)], {(0, 1): k})
+    omega = 2 * math.pi * model.CENTRE
+    series = (omega * first / q + omega * second / q
+              + 1j * omega * (first + second + 2 * k * math.sqrt(first * second)))
+    s = model.two_port(circuit, model.CENTRE)
+    assert s[1, 0] == pytest.approx(2 * model.Z0 / (2 * model.Z0 + series), rel=1e-9)
+
+
+def test_coil_loss_rises_as_root_frequency():
+    circuit = model.Circuit(model.T0)
+    circuit.node("in")
+    circuit.node("out")
+    circuit.inductors([("in", "out", 1e-9, 8.0)])
+    frequency = 4 * model.CENTRE
+    omega = 2 * math.pi * frequency
+    series = 2 * (2 * math.pi * model.CENTRE * 1e-9 / 8.0) + 1j * omega * 1e-9
+    s = model.two_port(circuit, frequency)
+    assert s[1, 0] == pytest.approx(2 * model.Z0 / (2 * model.Z0 + series), rel=1e-9)
+
+
+# cubic and clip
+
+def test_cubic_fit_returns_its_coefficients():
+    a1, a3 = 3.0, -5.0
+    emf = model.emf_amplitude([-30, -24, -18, -14])
+    output = a1 * emf + 0.75 * a3 * emf ** 3
+    assert model.fit_cubic(emf, output) == pytest.approx((a1, a3), rel=1e-9)
+
+
+@pytest.mark.parametrize("a1, a3", [(3.0, -5.0), (1.0, -0.2), (10.0, -400.0)])
+def test_cubic_p1db_is_iip3_less_9p6(a1, a3):
+    parameters = {"cubic_a1": a1, "cubic_a3": a3, "cubic_top_dbm": math.inf, "headroom_v": math.inf,
+                  "drain_per_output": 1.0}
+    p1db = model.p1db_dbm(parameters)
+    assert p1db == pytest.approx(model.iip3_dbm(a1, a3) - 9.636, abs=0.01)
+
+    # textbook amplitude sqrt(0.145 |a1 / a3|)
+    assert p1db == pytest.approx(float(model.available_dbm(math.sqrt(0.145 * abs(a1 / a3)))), abs=0.01)
+
+
+def test_cubic_is_held_above_its_fitted_range():
+    parameters = {"cubic_a1": 3.0, "cubic_a3": -5.0, "cubic_top_dbm": -14, "headroom_v": math.inf,
+                  "drain_per_output": 1.0}
+    held = model.compression_db(parameters, model.emf_amplitude([-14, -10, 0]))
+    top = model.emf_amplitude(-14)
+    expected = -20 * math.log10(1 + 0.75 * -5.0 / 3.0 * top ** 2)
+    assert held == pytest.approx([expected] * 3, rel=1e-12)
+
+    # an expansion is held alike, so a clip must still bring the gain down
+    expanding = {**parameters, "cubic_a3": 5.0, "headroom_v": 0.5}
+    assert model.p1db_dbm(expanding) < 0
+
+
+def test_expanding_cubic_has_no_iip3():
+    with pytest.raises(model.ModelError):
+        model.iip3_dbm(3.0, 5.0)
+
+
+def test_cubic_needs_three_levels():
+    with pytest.raises(model.ModelError):
+        model.fit_cubic([0.01, 0.02], [0.03, 0.06])
+    with pytest.raises(model.ModelError):
+        model.fit_cubic([0.01, 0.01, 0.02], [0.03, 0.03, 0.06])
+
+
+def test_trough_clip():
+    assert model.trough_clip_gain(0.5) == pytest.approx(1.0)
+    assert model.trough_clip_gain(1.0) == pytest.approx(1.0)
+
+    # cut at half the peak: the two-sided figure is 2/pi (pi/6 + sqrt(3)/4)
+    both = 2 / math.pi * (math.pi / 6 + math.sqrt(3) / 4)
+    assert model.trough_clip_gain(2.0) == pytest.approx((1 + both) / 2, rel=1e-12)
+    assert model.trough_clip_gain(1e6) == pytest.approx(0.5, abs=1e-5)
+
+
+def test_linear_clip_p1db():
+    # no cubic: 1 dB falls where the trough clip leaves 0.891 of the fundamental
+    parameters = {"cubic_a1": 2.0, "cubic_a3": 0.0, "cubic_top_dbm": -14, "headroom_v": 1.0,
+                  "drain_per_output": 2.0}
+    p1db = model.p1db_dbm(parameters)
+    emf = model.emf_amplitude(p1db)
+    overdrive = 2.0 * emf * 2.0 / 1.0
+    assert model.trough_clip_gain(overdrive) == pytest.approx(10 ** (-1 / 20), abs=1e-4)
+    assert model.gain_curve_db(parameters, [-60])[0] == pytest.approx(20 * math.log10(4.0), abs=1e-6)
+
+
+# supply ripple
+
+@pytest.mark.parametrize("index", [0.001, 0.01, 0.05])
+def test_am_index_gives_its_sidebands(index):
+    # S21 moves by the index between the two supplies, ripple amplitude equal to their spacing
+    am, pm, total = model.ripple_sidebands_dbc(1 - index / 2, 1 + index / 2, 1.0, 0.05, 0.05)
+    assert am == pytest.approx(20 * math.log10(index / 2), abs=1e-9)
+    assert total == pytest.approx(am, abs=1e-9)
+    assert pm == -math.inf
+
+
+def test_phase_modulation_and_scale():
+    beta = 0.01
+    low, high = np.exp(-0.5j * beta), np.exp(0.5j * beta)
+    am, pm, total = model.ripple_sidebands_dbc(low, high, 1.0, 0.05, 0.05)
+    assert pm == pytest.approx(20 * math.log10(beta / 2), abs=1e-3)
+    assert am < pm - 60
+
+    # twice the ripple, twice the sidebands; the spec's equivalence of 0.09 dB and -45.7 dBc
+    doubled = model.ripple_sidebands_dbc(low, high, 1.0, 0.05, 0.1)[2]
+    assert doubled - total == pytest.approx(20 * math.log10(2), abs=1e-9)
+    step = 10 ** (0.09 / 20)
+    spec = model.ripple_sidebands_dbc(2 / (1 + step), 2 * step / (1 + step), 1.0, 0.05, 0.05)[0]
+    assert spec == pytest.approx(-45.7, abs=0.02)
+
+
+def test_sidebands_need_a_change():
+    with pytest.raises(model.ModelError):
+        model.ripple_sidebands_dbc(1.0, 1.0, 1.0, 0.05, 0.05)
+
+
+# operating point files
+
+OP_LINES = """Circuit: duflna
+v(xdut.drain) = 1.7938130631e+00
+@m.xdut.xcore.x5.msky130_fd_pr__nfet_01v8[gm] = 4.5840604040e-04
+Note: Simulation executed from .control section
+"""
+NAMES = ["v(xdut.drain)", "@m.xdut.xcore.x5.msky130_fd_pr__nfet_01v8[gm]"]
+
+
+def test_values_read(tmp_path):
+    path = tmp_path / "op.log"
+    path.write_text(OP_LINES)
+    values = model.read_values(path, NAMES)
+    assert values[NAMES[0]] == pytest.approx(1.7938130631)
+    assert values[NAMES[1]] == pytest.approx(4.584060404e-4)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="No such file"):
+        model.read_values(tmp_path / "op.log", NAMES)
+
+
+def test_truncated_file_fails(tmp_path):
+    path = tmp_path / "op.log"
+    path.write_text(OP_LINES.splitlines()[0] + "\n" + OP_LINES.splitlines()[1] + "\n")
+    with pytest.raises(model.ModelError, match="missing"):
+        model.read_values(path, NAMES)
+
+
+@pytest.mark.parametrize("garbled", ["4.58406040x0e-04", "nan", "", "4.5e-04 extra"])
+def test_garbled_value_fails(tmp_path, garbled):
+    path = tmp_path / "op.log"
+    path.write_text(OP_LINES.replace("4.5840604040e-04", garbled))
+    with pytest.raises(model.ModelError):
+        model.read_values(path, NAMES)
+
+
+def test_repeated_value_fails(tmp_path):
+    path = tmp_path / "op.log"
+    path.write_text(OP_LINES + OP_LINES.splitlines()[1] + "\n")
+    with pytest.raises(model.ModelError, match="twice"):
+        model.read_values(path, NAMES)
+
+
+# fingers
+
+def finger_values(**changes):
+    values = {name: 0.0 for name in model.FINGER_VALUES}
+    values.update(gm=1e-3, gds=1e-5, gmbs=1e-4, vds=0.5, capbd=1e-15, capbs=2e-15, cgso=0.3e-15, cgdo=0.3e-15)
+    values.update(cgg=2e-15, cgs=-2e-15, css=2e-15, csg=-2e-15)
+    values.update(changes)
+    return values
+
+
+def test_reversed_finger_swaps_its_junctions():
+    normal = model.finger(finger_values(), reversed_channel=False)
+    reversed_ = model.finger(finger_values(vds=-0.5), reversed_channel=True)
+    assert normal.cdb() == pytest.approx(1e-15)
+    assert reversed_.cdb() == pytest.approx(2e-15)
+    assert normal.cgs() == pytest.approx(2.3e-15)
+    assert normal.cgd() == pytest.approx(0.3e-15)
+
+    # a charge matrix conserves charge: every column sums to zero
+    assert np.allclose(normal.capacitance.sum(axis=0), 0, atol=1e-30)
+
+
+def test_fingers_add():
+    total = model.finger(finger_values(), False) + model.finger(finger_values(), False)
+    assert total.gm == pytest.approx(2e-3)
+    assert total.cgs() == pytest.approx(4.6e-15)
+
+
+# the core's netlist
+
+EXTRACTED = """* lna_core, extracted by Magic
+.subckt lna_core gin drain rfout src vddrf gndrf vss ibias vcas slp hold
+X0 drain vcas mid vss sky130_fd_pr__nfet_01v8 ad=0.5775 pd=3.83 as=0.5775 ps=3.83 w=3.5 l=0.15
+X5 src gate mid vss sky130_fd_pr__nfet_01v8 ad=0.5775 pd=3.83 as=0.5775 ps=3.83 w=3.5 l=0.15
+X10 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=1.085 pd=7.62 as=17.275 ps=119.7 w=3.5 l=0.15
+X19 vddrf gndrf sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X232 ibias gate vss sky130_fd_pr__res_high_po_0p35 l=17.8
+Cw4 drain mid 7.35876e-14
+.ends lna_core
+"""
+SCHEMATIC = """.subckt lna_core gin drain rfout src vddrf gndrf vss ibias vcas slp hold
+xm1 mid gate src vss sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=100
++ ad=57.75 as=59.78 $ w_opt
+xm2 drain vcas mid vss sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=100
+xmb mbdrain ibias vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 nf=5
+xriso ibias gate vss sky130_fd_pr__res_high_po w=0.35 l=17.8 $ 18.7 kohm
+xcb gin gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
+.ends lna_core
+"""
+
+
+def test_extracted_core_parts():
+    parts = core_parts(subcircuit(EXTRACTED, "lna_core"))
+    assert [name for name, _, _ in parts["m1"]] == ["x5"]
+    assert [name for name, _, _ in parts["m2"]] == ["x0"]
+    assert parts["mim"] == [("x19", ["vddrf", "gndrf"])]
+    assert parts["resistor"] == [("x232.x0", ["ibias", "gate"])]
+    assert parts["wiring"] == [("drain", "mid", pytest.approx(7.35876e-14))]
+
+
+def test_schematic_core_parts():
+    parts = core_parts(subcircuit(SCHEMATIC, "lna_core"))
+    assert [name for name, _, _ in parts["m1"]] == ["xm1"]
+    assert "ad=57.75" in parts["m1"][0][2]
+    assert [name for name, _, _ in parts["m2"]] == ["xm2"]
+    assert parts["resistor"] == [("xriso", ["ibias", "gate"])]
+
+
+def test_core_without_m2_fails():
+    lines = [line for line in subcircuit(SCHEMATIC, "lna_core") if not line.startswith("xm2")]
+    with pytest.raises(RuntimeError, match="m2"):
+        core_parts(lines)
+
+
+def test_coil_values():
+    text = "xlg rfin gin vss lna_coil_winding l=8.1n cs=80f q={coil_q} $ tuned\n" \
+           "xld vddrf drain vss lna_coil_winding l=4.08n cs=50f q={coil_q}\n"
+    coils = model.coil_values(text)
+    assert coils["xlg"] == ("rfin", "gin", pytest.approx(8.1e-9), pytest.approx(80e-15))
+    assert coils["xld"][2] == pytest.approx(4.08e-9)
+    with pytest.raises(model.ModelError):
+        model.coil_values(text.splitlines()[0])
