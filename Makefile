@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test signoff check pending lock crossings runs plots layout layout-png
+.PHONY: all venv test signoff check pending lock crossings runs compression ripple nf-band plots layout layout-png
 
 all: venv signoff
 
@@ -43,6 +43,16 @@ runs: venv layout crossings
 	$(PY) runs/noise_contributions.py
 	$(PY) runs/gate_resistance.py
 	runs/cpu.sh
+
+# long transient sweeps, recorded under runs/ and outside CI
+compression: venv layout
+	$(PY) runs/compression.py
+
+ripple: venv layout
+	$(PY) runs/ripple.py
+
+nf-band: venv layout
+	$(PY) runs/nf_band.py
 
 layout: build/layout/lna_core.gds
 

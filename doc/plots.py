@@ -1,8 +1,11 @@
-"""Datasheet curves from the last `signoff run signoff/duflna.toml` (lna_core extracted).
+"""Datasheet curves from the last `signoff run signoff/duflna.toml` and the recorded runs.
 
-Writes doc/sparameters.png and doc/stability.png from the sp_wide Touchstone files of every corner,
-and doc/wake.png from the wake bench's waveforms.
+Writes doc/sparameters.png from the sp bench at three corners, doc/stability.png from the sp_wide
+Touchstone files of every corner, doc/wake.png from the wake bench's waveforms, doc/noise.png from
+runs/nf_band.csv and doc/compression.png from runs/compression.csv with the model's curve.
 """
+import csv
+import importlib
 import pathlib
 import sys
 
@@ -17,23 +20,56 @@ from duflna import measure  # noqa: E402
 from duflna.raw import read_plot  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+BAND_CORNERS = ["tt", "ss_cold", "ff_hot"]
+NOISE_CORNERS = ["tt", "ss_hot", "ff_cold"]
 RUNS = ROOT / "build" / "signoff" / "duflna" / "spec"
 RUN = RUNS / "sp_wide"
 
+
+def read_rows(path, key):
+    if not path.is_file():
+        raise SystemExit(f"{path.relative_to(ROOT)} is missing")
+    rows = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            rows.setdefault(row["corner"], []).append((float(row[key[0]]), float(row[key[1]])))
+    return {corner: np.array(values).T for corner, values in rows.items()}
+
+
+def model_gain_curve(corner, levels_dbm):
+    """The model's gain against input level at CORNER, from the figures its bench printed."""
+    try:
+        model = importlib.import_module("duflna.model")
+    except ImportError as error:
+        raise SystemExit(f"doc/compression.png needs duflna.model ({error})") from None
+    if not hasattr(model, "gain_curve_db"):
+        raise SystemExit("doc/compression.png needs duflna.model.gain_curve_db, which is not there")
+
+    path = ROOT / "runs" / "compression_model.csv"
+    params = {}
+    if path.is_file():
+        with open(path, newline="") as handle:
+            params = {row["name"]: float(row["value"]) for row in csv.DictReader(handle) if row["corner"] == corner}
+    if not params:
+        raise SystemExit(f"runs/compression_model.csv holds no model figures at {corner}; run make compression")
+    return np.asarray(model.gain_curve_db(params, levels_dbm), dtype=float)
+
+
 networks = {corner: measure.read_touchstone(str(RUN / corner / "sp_wide.s2p")) for corner in CORNERS}
+band_networks = {corner: measure.read_touchstone(str(RUNS / "sp" / corner / "sp.s2p")) for corner in BAND_CORNERS}
 
 figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), dpi=80)
-for corner, network in networks.items():
+for corner, network in band_networks.items():
     f = network.f / 1e9
     axes[0].plot(f, measure.db20(network.s[:, 1, 0]), label=corner)
     axes[1].plot(f, measure.db20(network.s[:, 0, 0]), label=corner)
 for axis, title in zip(axes, ["S21 (dB)", "S11 (dB)"]):
-    axis.set_xlim(1.8, 3.0)
+    axis.set_xlim(2.3, 2.5)
     axis.set_xlabel("frequency (GHz)")
     axis.set_title(title)
     axis.axvspan(2.35, 2.45, color="0.9")
     axis.grid(True, color="0.8")
-axes[0].set_ylim(0, 20)
+axes[0].set_ylim(10, 18)
 axes[0].axhline(11, color="k", linestyle="--", linewidth=1)
 axes[1].set_ylim(-30, 0)
 axes[1].axhline(-8, color="k", linestyle="--", linewidth=1)
@@ -77,3 +113,37 @@ for axis in axes:
     axis.legend(fontsize=8)
 figure.tight_layout()
 figure.savefig(ROOT / "doc" / "wake.png")
+
+figure, axis = plt.subplots(figsize=(5, 3.4), dpi=80)
+for corner, (frequency, nf) in read_rows(ROOT / "runs" / "nf_band.csv", ("frequency_ghz", "nf_db")).items():
+    if corner in NOISE_CORNERS:
+        axis.plot(frequency, nf, label=corner)
+axis.axvspan(2.35, 2.45, color="0.9")
+axis.axhline(5.0, color="k", linestyle="--", linewidth=1)
+axis.set_xlim(2.3, 2.5)
+axis.set_ylim(0, 6)
+axis.set_xlabel("frequency (GHz)")
+axis.set_title("noise figure (dB)")
+axis.grid(True, color="0.8")
+axis.legend(fontsize=8)
+figure.tight_layout()
+figure.savefig(ROOT / "doc" / "noise.png")
+
+# the model's curve is required, so a missing model stops here with no picture
+transistor = read_rows(ROOT / "runs" / "compression.csv", ("level_dbm", "gain_db"))
+fine = np.arange(-30, 0.01, 0.25)
+model = {corner: model_gain_curve(corner, fine) for corner in BAND_CORNERS}
+figure, axis = plt.subplots(figsize=(5, 3.4), dpi=80)
+for corner in BAND_CORNERS:
+    if corner not in transistor:
+        raise SystemExit(f"runs/compression.csv has no rows at {corner}")
+    levels, gains = transistor[corner]
+    line, = axis.plot(levels, gains, marker="o", markersize=3, label=f"{corner} transistors")
+    axis.plot(fine, model[corner], color=line.get_color(), linestyle="--", label=f"{corner} model")
+axis.set_xlim(-30, 0)
+axis.set_xlabel("input level (dBm)")
+axis.set_title("gain at 2.4 GHz (dB)")
+axis.grid(True, color="0.8")
+axis.legend(fontsize=7)
+figure.tight_layout()
+figure.savefig(ROOT / "doc" / "compression.png")

@@ -227,6 +227,26 @@ def compression_db(gains):
     return gains[0] - gains[1:]
 
 
+def input_p1db_dbm(levels_dbm, gains_db, drop_db=1.0):
+    # first level at which the gain lies drop_db below its value at the lowest level,
+    # interpolated linearly between the two levels around it
+    levels = _finite("levels", np.asarray(levels_dbm, dtype=float))
+    gains = _finite("gains", np.asarray(gains_db, dtype=float))
+    if levels.shape != gains.shape or levels.ndim != 1 or len(levels) < 2:
+        raise MeasureError("levels and gains need the same length, two or more")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("levels do not increase")
+    if not drop_db > 0:
+        raise MeasureError("the gain drop must be positive")
+    fall = gains[0] - gains
+    beyond = np.flatnonzero(fall >= drop_db)
+    if len(beyond) == 0:
+        raise MeasureError(f"gain falls at most {np.max(fall):.2f} dB up to {levels[-1]:g} dBm")
+    index = beyond[0]
+    fraction = (drop_db - fall[index - 1]) / (fall[index] - fall[index - 1])
+    return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
+
+
 def am_sidebands(time, value, carrier, modulation, start, stop):
     # phase modulation cancels in the index because its sidebands are in antiphase
     if not 0 < modulation < carrier:
@@ -239,6 +259,18 @@ def am_sidebands(time, value, carrier, modulation, start, stop):
     index = float(np.abs(upper + np.conj(lower)))
     sideband = float(np.max(db20([upper, lower])))
     return index, sideband
+
+
+def sidebands_dbc(time, value, carrier, modulation, start, stop):
+    # lower and upper sideband amplitudes against the carrier
+    if not 0 < modulation < carrier:
+        raise MeasureError("modulation frequency must lie between zero and the carrier")
+    frequencies = [carrier, carrier - modulation, carrier + modulation]
+    _, (centre, lower, upper) = fit_tones(time, value, frequencies, start, stop, period=1 / modulation)
+    if centre == 0:
+        raise MeasureError("no carrier")
+    lower_dbc, upper_dbc = db20([lower / centre, upper / centre])
+    return float(lower_dbc), float(upper_dbc)
 
 
 # worst case

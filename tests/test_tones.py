@@ -95,6 +95,55 @@ def test_am_index_ignores_phase_modulation():
     assert sideband > 20 * np.log10(0.01) + 3
 
 
+def test_sidebands_unequal_and_in_order():
+    # lower at 1% and upper at 0.3% of a 0.2 V carrier
+    carrier, modulation = 2.4e9, 1e6
+    time = uneven_time(3e-6, 1 / carrier / 12, seed=7)
+    value = (0.2 * np.cos(2 * np.pi * carrier * time)
+             + 0.002 * np.cos(2 * np.pi * (carrier - modulation) * time + 1.1)
+             + 0.0006 * np.sin(2 * np.pi * (carrier + modulation) * time - 0.3))
+    lower, upper = measure.sidebands_dbc(time, value, carrier, modulation, 0.2e-6, 2.9e-6)
+    assert lower == pytest.approx(-40.0, abs=0.02)
+    assert upper == pytest.approx(20 * np.log10(0.003), abs=0.02)
+
+
+def test_sidebands_of_am_tone():
+    time, value = am_tone(0.1)
+    lower, upper = measure.sidebands_dbc(time, value, 2.4e9, 1e6, 0.2e-6, 2.9e-6)
+    assert lower == pytest.approx(20 * np.log10(0.05), abs=0.02)
+    assert upper == pytest.approx(20 * np.log10(0.05), abs=0.02)
+
+
+def test_sidebands_window_shorter_than_modulation_period_fails():
+    time, value = am_tone(0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.sidebands_dbc(time, value, 2.4e9, 1e6, 0.2e-6, 0.9e-6)
+
+
+def test_input_p1db_interpolates():
+    # 2 dB steps, falling 0.5 dB at -10 dBm and 1.5 dB at -8 dBm
+    levels = [-14, -12, -10, -8, -6]
+    gains = [16.0, 16.2, 15.5, 14.5, 13.0]
+    assert measure.input_p1db_dbm(levels, gains) == pytest.approx(-9.0)
+    assert measure.input_p1db_dbm(levels, gains, drop_db=3.0) == pytest.approx(-6.0)
+
+
+def test_input_p1db_takes_the_first_crossing():
+    levels = [-10, -8, -6, -4]
+    gains = [15.0, 13.6, 15.2, 12.0]
+    assert measure.input_p1db_dbm(levels, gains) == pytest.approx(-10 + 2 / 1.4)
+
+
+def test_input_p1db_not_reached_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.input_p1db_dbm([-30, -20, -10], [16.0, 15.9, 15.2])
+
+
+def test_input_p1db_unsorted_levels_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.input_p1db_dbm([-10, -20, -30], [14.0, 15.9, 16.0])
+
+
 PAD_TRAN = """half-power pad driven at -30 dBm, then -22 dBm
 .param amp_low = {sqrt(8 * 50 * 1e-3 * pow(10, -30 / 10))}
 .param amp_high = {sqrt(8 * 50 * 1e-3 * pow(10, -22 / 10))}

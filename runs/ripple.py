@@ -1,0 +1,156 @@
+"""Writes runs/ripple.txt: 1 MHz sidebands of a 2.4 GHz tone under 50 mV of supply ripple.
+
+The deck is the circuit of bench/function.sp started from its operating point, with vsupply
+carrying VDD plus a 1 MHz sine and a -30 dBm tone at the input, run through signoff sim at tt and
+ss_cold. A run at tt without ripple gives the floor of the fit. The model's sideband_dbc at each
+corner comes from the model bench of signoff/duflna.toml.
+"""
+import pathlib
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "runs"))
+import model_figures  # noqa: E402
+from compression import analysis_cpu_s  # noqa: E402
+from duflna import measure  # noqa: E402
+from duflna.raw import read_plot  # noqa: E402
+from scratch import netlist_source, simulate  # noqa: E402
+
+CORNERS = ["tt", "ss_cold"]
+FREQUENCY = 2.4e9
+RIPPLE_HZ = 1e6
+RIPPLE_V = 0.05
+LEVEL_DBM = -30
+SETTLE = 1e-6
+WINDOW = 2e-6
+MAX_STEP = 20e-12
+SOURCE_OHMS = 50.0
+DISAGREEMENT_DB = 1.0
+SAVED = ["v(out)", "v(in)", "v(supply)", "v(vdd)", "v(vddrf)", "v(xdut.xcore.gate)",
+         "v(xdut.vcas)", "v(xdut.ibias)", "i(vmeter_rf)"]
+
+
+def ripple_deck(ripple_v=RIPPLE_V, settle=SETTLE, window=WINDOW, max_step=MAX_STEP):
+    function = (ROOT / "bench" / "function.sp").read_text()
+    includes = [line for line in function.splitlines() if line.startswith(".include")]
+    amplitude = np.sqrt(8 * SOURCE_OHMS * measure.available_power_w(LEVEL_DBM))
+    return "\n".join([
+        "duflna whole circuit from its operating point, 1 MHz supply ripple under a 2.4 GHz tone",
+        *includes,
+        "",
+        "* ripple and tone both start at zero phase from the operating point",
+        f"vsupply supply 0 sin({{vdd}} {ripple_v:g} {RIPPLE_HZ:g} 0)",
+        "vdrive drive 0 0",
+        f"vtone emf 0 sin(0 {amplitude:.6g} {FREQUENCY:g} 0)",
+        f"rsource emf in {SOURCE_OHMS:g}",
+        f"rload out 0 {SOURCE_OHMS:g}",
+        "",
+        ".options trtol=1",
+        "",
+        ".control",
+        "save " + " ".join(SAVED),
+        f"tran 1n {settle + window:.9g} 0 {max_step:g}",
+        "rusage time tranpoints",
+        "write ripple.raw",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_case(case, settle=SETTLE, window=WINDOW, name="ripple"):
+    corner, ripple_v = case
+    label = corner if ripple_v else f"{corner}_floor"
+    started = time.time()
+    folder = simulate(f"{name}_{label}", ripple_deck(ripple_v, settle, window), corner, minutes=90)
+    wall = time.time() - started
+
+    fallbacks = measure.op_fallbacks(str(folder / "run.log"))
+    if fallbacks:
+        raise measure.MeasureError(f"{label}: operating point did not converge directly: " + " / ".join(fallbacks))
+    plot = read_plot(str(folder / "ripple.raw"))
+    time_s, out = plot["time"], plot["v(out)"]
+    start, stop = settle, settle + window
+    lower, upper = measure.sidebands_dbc(time_s, out, FREQUENCY, RIPPLE_HZ, start, stop)
+    index, _ = measure.am_sidebands(time_s, out, FREQUENCY, RIPPLE_HZ, start, stop)
+    gain = measure.power_gain_db(measure.tone_amplitude(time_s, out, FREQUENCY, start, stop), LEVEL_DBM)
+    middle = start + np.floor(window * RIPPLE_HZ / 2) / RIPPLE_HZ
+    halves = [measure.sidebands_dbc(time_s, out, FREQUENCY, RIPPLE_HZ, start, middle),
+              measure.sidebands_dbc(time_s, out, FREQUENCY, RIPPLE_HZ, middle, stop)]
+    log = (folder / "run.log").read_text(errors="replace")
+    return {"label": label, "corner": corner, "ripple_v": ripple_v, "folder": folder, "lower": lower,
+            "upper": upper, "index": index, "gain": gain, "halves": halves, "cpu_s": analysis_cpu_s(log), "wall_s": wall,
+            "points": len(time_s)}
+
+
+def record(results, models, settle=SETTLE, window=WINDOW, max_step=MAX_STEP):
+    lines = [
+        "Command: .venv/bin/python runs/ripple.py (make ripple), a signoff sim transient at each "
+        "corner, then signoff sim signoff/duflna.toml model --corner CORNER --samples 0 for the "
+        "model's figure.",
+        f"Source: {netlist_source()}, with the package, board, coils, {SOURCE_OHMS:g} ohm source and load.",
+        f"Corners: {', '.join(CORNERS)}, and tt without ripple for the floor of the fit.",
+        f"vsupply carries VDD plus a {RIPPLE_HZ / 1e6:g} MHz sine of {RIPPLE_V * 1e3:.0f} mV peak, and "
+        f"a {LEVEL_DBM} dBm tone at {FREQUENCY / 1e9:g} GHz drives the input. Both start from the "
+        "operating point at time zero.",
+        f"The carrier and the sidebands at {FREQUENCY / 1e9:g} GHz +/- {RIPPLE_HZ / 1e6:g} MHz are "
+        f"fitted to v(out) from {settle * 1e6:g} to {(settle + window) * 1e6:g} us "
+        f"({window * RIPPLE_HZ:.0f} ripple periods). The time step is limited to {max_step * 1e12:g} ps.",
+        "The model is compared with the larger of the two transistor sidebands.",
+        "",
+        "| case | gain dB | lower dBc | upper dBc | AM index | model dBc | model - transistor dB | agreement |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    complete = True
+    for result in results:
+        figures = f"| {result['label']} | {result['gain']:.2f} | {result['lower']:.2f} | {result['upper']:.2f} | " \
+                  f"{result['index']:.2e} |"
+        if not result["ripple_v"]:
+            lines.append(figures + " | | no ripple |")
+            continue
+        model, reason = models[result["corner"]]
+        if model is None:
+            complete = False
+            lines.append(figures + f" not run | | model not run: {reason} |")
+            continue
+        larger = max(result["lower"], result["upper"])
+        difference = model["sideband_dbc"] - larger
+        verdict = "DISAGREEMENT, above 1 dB" if abs(difference) > DISAGREEMENT_DB else "within 1 dB"
+        lines.append(figures + f" {model['sideband_dbc']:.2f} | {difference:+.2f} | {verdict} |")
+
+    lines += ["", "Settling check, the same fit over each half of the window:", "",
+              "| case | lower dBc, first half | lower dBc, second half | upper dBc, first half | "
+              "upper dBc, second half |", "|---|---|---|---|---|"]
+    for result in results:
+        if result["ripple_v"]:
+            (lower_first, upper_first), (lower_second, upper_second) = result["halves"]
+            lines.append(f"| {result['label']} | {lower_first:.2f} | {lower_second:.2f} | {upper_first:.2f} | "
+                         f"{upper_second:.2f} |")
+
+    lines += ["", "| case | ngspice analysis CPU s | wall s | time points |", "|---|---|---|---|"]
+    for result in results:
+        lines.append(f"| {result['label']} | {result['cpu_s']:.0f} | {result['wall_s']:.0f} | {result['points']} |")
+    return "\n".join(lines) + "\n", complete
+
+
+def main():
+    cases = [(corner, RIPPLE_V) for corner in CORNERS] + [("tt", 0.0)]
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        results = list(pool.map(run_case, cases))
+
+    models = {corner: model_figures.run(corner, "sideband_dbc") for corner in CORNERS}
+
+    text, complete = record(results, models)
+    (ROOT / "runs" / "ripple.txt").write_text(text)
+    print(text)
+    if not complete:
+        sys.exit("ripple: the model column is missing, see runs/ripple.txt")
+
+
+if __name__ == "__main__":
+    main()

@@ -63,8 +63,13 @@ make check    # the measurement tests, then signoff run on every configuration i
 `make check` and `make` call it first. `make runs` remakes the recorded runs under `runs/`: the
 short benches at crossed corners, the src wire and Lg tuning sweeps, the coil retuning after
 extraction, the gate resistance of the drawn core, the device voltages against input level, the
-noise contributions and each bench's CPU time at tt. `make plots` redraws the datasheet's curves
-from the last sign-off run, and `make layout-png` the picture of the layout.
+noise contributions and each bench's CPU time at tt. Three longer runs have targets of their own
+and stay out of `make runs`: `make compression` steps a 2.4 GHz tone from -30 to 0 dBm at tt,
+ss_cold and ff_hot and sets the transistor P1dB beside the model's (`runs/compression.txt`),
+`make ripple` fits the 1 MHz sidebands under 50 mV of supply ripple at tt and ss_cold
+(`runs/ripple.txt`), and `make nf-band` sweeps the noise figure from 2.3 to 2.5 GHz
+(`runs/nf_band.txt`). `make plots` redraws the datasheet's curves from the last sign-off run and
+these records, and `make layout-png` the picture of the layout.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
 ngspice 45, Magic and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed
