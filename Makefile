@@ -64,3 +64,4 @@ layout-png: build/layout/lna_core.gds
 
 plots: venv
 	$(PY) doc/plots.py
+	$(PY) doc/tables.py

@@ -113,11 +113,33 @@ of sp and startup at tt). The worst corner is the one where the figure is closes
      - 1 uA or less at ff_hot (goal)
      -
      - 0.17 uA (ff_hot)
+   * - Input P1dB (model)
+     - -22 dBm or more
+     - -8.3 dBm
+     - -9.0 dBm (ff_cold)
+   * - Sidebands, 50 mV ripple at 1 MHz (model)
+     - -45 dBc or less
+     - -49.1 dBc
+     - -46.7 dBc (ss_cold)
+   * - Model S21 against the transistors
+     - 0.7 dB or less
+     - 0.05 dB
+     - 0.05 dB (ff_cold)
 
-Input P1dB and the supply-ripple sidebands come from the Python model, which is not built yet,
-so neither is given here.
+The last three rows come from the model bench, which builds the model at each corner from that
+corner's transistor simulations (see Model). Every row at every corner is tabulated under
+Results by corner.
 
 .. image:: sparameters.png
+
+S21 and S11 at tt, ss_cold (lowest gain) and ff_hot (highest S11), from the sp bench of the
+same run.
+
+.. image:: noise.png
+
+The noise figure over the band at tt, ss_hot (highest NF) and ff_cold, from ``runs/nf_band.txt``
+(``make nf-band``, the noise bench widened to 41 points, lna_core extracted). It rises by less
+than 0.1 dB across 2.35 to 2.45 GHz.
 
 .. image:: stability.png
 
@@ -149,6 +171,68 @@ everywhere. It stays at 1.98 V or less up to -20 dBm at the fast corners, -16 dB
 within the supply range. At 0 dBm M2 sees up to 3.8 V of Vds and 3.3 V of Vgd (ff_cold), and
 M1's gate up to 1.6 V against its source and drain. The gain is then 6 to 8 dB below its
 small-signal value.
+
+.. image:: compression.png
+
+``make compression`` steps a 2.4 GHz tone from -30 to 0 dBm in 2 dB steps of 150 ns, from the
+operating point, at tt, ss_cold and ff_hot (lna_core extracted, ``runs/compression.txt``). The
+gain holds within 0.2 dB up to -12 dBm and then falls once the drain's trough reaches the cascode
+node. At ss_cold the gain first rises by 0.3 dB, because M1 runs close to weak inversion there.
+The dashed curves are the model's, from the model bench at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Model
+     - Model less transistors
+   * - tt
+     - -8.21 dBm
+     - -8.35 dBm
+     - -0.14 dB
+   * - ss_cold
+     - -7.21 dBm
+     - -7.92 dBm
+     - -0.71 dB
+   * - ff_hot
+     - -9.10 dBm
+     - -8.21 dBm
+     - +0.89 dB
+
+Above -6 dBm the model's gain stays 1 to 2.5 dB above the transistors', because its clip cuts
+only the drain's troughs. The model is built to place the 1 dB point, not the saturated gain.
+
+Supply ripple
+-------------
+
+``make ripple`` puts 1 MHz ripple of 50 mV amplitude on the shared supply under a -30 dBm tone,
+at tt and ss_cold, and fits the carrier and both sidebands over 2 us after 1 us of settling
+(lna_core extracted, ``runs/ripple.txt``). The model gives one figure for both sidebands and is
+compared with the larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lower sideband
+     - Upper sideband
+     - Model
+     - Model less larger
+   * - tt
+     - -49.3 dBc
+     - -48.6 dBc
+     - -49.1 dBc
+     - -0.5 dB
+   * - ss_cold
+     - -47.0 dBc
+     - -46.0 dBc
+     - -46.7 dBc
+     - -0.7 dB
+
+The gain moves by 0.5% (tt) to 0.8% (ss_cold) over the ripple and the phase by about 0.3
+degrees, roughly in quadrature, which is why the two sidebands differ by about 0.8 dB. A run
+without ripple puts the floor of the fit at -179 dBc.
 
 Design values
 -------------
@@ -208,6 +292,61 @@ M1's fingers are contacted at both ends (200 poly contacts over 100 fingers, cou
 which gives 2.1 ohm at tt and 3.0 ohm at ss_hot. Inserted into the extracted core, that costs up
 to 0.16 dB of S21 and 0.14 dB of NF (``runs/gate_resistance.txt``). Project rows hold S21 at
 11.26 dB and NF at 4.76 dB to keep that room, plus 0.1 dB, at every corner.
+
+Model
+-----
+
+``duflna/model.py`` is a two-port of the whole amplifier in its bench at 2.4 GHz, solved by nodal
+analysis and converted to S-parameters with scikit-rf. The model bench
+(``duflna/model_bench.py``, bench ``model`` of ``signoff/duflna.toml``) builds it at each corner
+from that corner's transistor simulations, run through the sign-off's header and netlists, and
+prints its figures beside the transistors'. It shares no result with the other benches.
+
+* Devices. The operating point of the whole circuit gives every finger of M1 and M2 in the
+  extracted core: gm, gds, gmbs, the BSIM4 intrinsic charge matrix, the overlaps and the
+  junctions. Fingers drawn with source and drain swapped are turned round, and the fingers of
+  each device are summed into one four-terminal admittance.
+* Passives. The MIMs and poly resistors take their values at the corner from the same operating
+  point. The extracted wiring capacitance between the core's nets is kept. The bias nets (ibias,
+  the slice's drain, hold and slp) are taken as ac ground, and vcas has its decoupling and the
+  conductance of the replica stack.
+* Package and coils. The bondwires of ``bench/package.spice`` (0.9 nH/mm, Q of 20, neighbour
+  coupling) and the coils of ``spice/lna_coils.spice`` at the corner's coil Q, with loss rising
+  as the square root of frequency, and the 60 fF pads.
+* Noise. Channel noise of M1 and M2 is 4kT gamma gm, with gamma taken from the .noise of one
+  finger held at its device's bias. Every resistive loss is a thermal source at the corner's
+  temperature. The drawn gate resistance of M1 (``runs/gate_resistance.txt``) can be added in
+  series with its gate as a resistor with its own noise.
+* Large signal. Four 100 ns tone segments from the operating point (-30, -24, -18 and -14 dBm)
+  fit a cubic, output = a1 E + 3/4 a3 E^3 with E the source EMF. The cubic is held at its -14 dBm
+  value above that level. The drain swing, from the model's drain-to-output ratio, is cut at its
+  trough where it meets the cascode node, M2's Vds at rest. P1dB is where the two together take
+  1 dB from the small-signal gain.
+* Supply. The transistor S21 at VDD - 25 mV and VDD + 25 mV gives the relative change of S21 per
+  volt, whose real part is the AM and imaginary part the PM. Under ripple of amplitude A each
+  1 MHz sideband is half the change over A.
+
+The model's S21 is 0.04 to 0.06 dB above the transistors' and its NF 0.02 dB below at every
+corner. With the gate resistance it loses 0.08 to 0.16 dB of S21 and gains 0.05 to 0.14 dB of
+NF, within 0.002 dB of the runs in ``runs/gate_resistance.txt`` that insert the same resistor
+into the extracted core. Its parameters by
+corner, from the model bench at each corner on the same netlists as the sign-off:
+
+.. include:: model_table.rst
+
+The planted fault ``tests/faults/reference_pmos_short.patch`` draws the reference's PMOS pair and
+output mirror at L = 0.5 um. The sign-off must see the sideband row fail with it, and it does so
+at tt (-44.4 dBc) and ss_cold (-40.4 dBc).
+
+Results by corner
+-----------------
+
+Every row of ``signoff/duflna.toml``, with its value at each corner. All come from transistor
+simulations with lna_core extracted and lna_bias, the coils and the package from their
+schematics. The model rows come from the model bench, and the other rows from the sign-off run of
+the benches. Rows over mismatch show the worst of the ten samples at tt.
+
+.. include:: corner_table.rst
 
 Layout
 ------

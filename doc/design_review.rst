@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design by reading and arithmetic on the kit's model cards, with no simulation.
 The first cut was reviewed again by rerunning it at its corners with its own benches and reading the
 waveforms (rows W1 to W6). Each row below is a case that broke the design, its severity, what was changed,
-and the bench, test or run that shows the fix. A run marked *not yet run* belongs to a part that is not built; its row stands in
-``signoff/pending`` until then.
+and the bench, test or run that shows the fix.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +44,10 @@ and the bench, test or run that shows the fix. A run marked *not yet run* belong
        read about 0.1 dB of NF and 0.15 dB of S21 better than the drawn device.
      - low
      - Narrow fingers contacted at both ends. The offsets are held by project rows ``s21_gate`` and
-       ``nf_gate`` (see R1). The model will carry the drawn gate resistance as a noise source.
-     - sp and noise at every corner. Model NF with and without it: *not yet run* (model not built).
+       ``nf_gate`` (see R1). The model carries the drawn gate resistance as a resistor with its own
+       noise in series with M1's gate.
+     - sp and noise at every corner. The model bench prints NF and S21 with and without it at every
+       corner (0.05 to 0.14 dB of NF, 0.08 to 0.16 dB of S21).
    * - B1
      - A single 1 mm source bondwire (0.9 nH) doubles Re(Zin) and leaves S11 at -5.5 to -7 dB.
      - high
@@ -62,9 +63,10 @@ and the bench, test or run that shows the fix. A run marked *not yet run* belong
      - A tap that presents the conjugate of the tank's Rp swings M2 into triode before -22 dBm at
        1.62 V, and a cubic fitted at the operating point has no clip.
      - medium
-     - The tap presents 250 to 300 ohm. The model will clip at the headroom of the operating point.
-     - function bench at -22 dBm at every corner, ``compression_db`` row. Compression sweep against the
-       model's P1dB: *not yet run* (model not built).
+     - The tap presents 250 to 300 ohm. The model cuts the drain's troughs at M2's Vds at rest.
+     - function bench at -22 dBm at every corner, ``compression_db`` row. ``make compression`` at tt,
+       ss_cold and ff_hot beside the model's P1dB (``runs/compression.txt``, within 0.9 dB). ss_hot was
+       not swept by that target; the model bench gives -8.1 dBm there.
    * - B4
      - A wake budget written in gate volts puts no upper bound on R_iso; 30 kohm with 5 pF takes 1.1 us.
      - medium
@@ -95,7 +97,8 @@ and the bench, test or run that shows the fix. A run marked *not yet run* belong
        compression at -22 dBm.
      - medium
      - Project row ``compression_db`` at 1 dB or less at -22 dBm, from the transistors, at every corner.
-     - function bench at every corner. The model's cubic from tone segments: *not yet run*.
+     - function bench at every corner. The model bench fits its cubic to four tone segments at every
+       corner, and the ``p1db`` row holds its P1dB (-9.0 dBm worst, ff_cold).
    * - L4
      - K alone passes a two-port with |Delta| above 1, and loss fixed at its 2.4 GHz value overstates the
        damping of the decoupling resonances near 1 GHz.
@@ -167,5 +170,6 @@ and the bench, test or run that shows the fix. A run marked *not yet run* belong
      - The equivalence between the S21 supply row and the -45 dBc sideband row holds only for 50 mV of
        ripple amplitude (-45.7 dBc), not 50 mV peak to peak (-51.7 dBc).
      - definition
-     - The model and the ripple sweep will use 50 mV amplitude.
-     - *not yet run* (model not built).
+     - The model and the ripple sweep use 50 mV amplitude.
+     - model bench at every corner (``sideband`` row), and ``make ripple`` at tt and ss_cold
+       (``runs/ripple.txt``, within 0.8 dB of the model).

@@ -91,3 +91,19 @@ The kit's Magic generator places a single gate contact on alternate ends of each
 is under 0.26 um, whatever topc and botc say. Drawn so, M1's gate would be about 6 ohm at tt and
 8 ohm at ss_hot, and S21 would lose 0.5 dB. The layout sets the generator's min_allc to 0, so
 every finger has a head at both ends, and straps each row of heads in poly, li and metal 1.
+
+Model P1dB below the transistors
+--------------------------------
+The model's first large-signal form carried the cubic fitted from -30 to -14 dBm to any level and
+cut the drain swing on both sides at M2's triode edge (its Vds less Vdsat). It put P1dB at
+-10.2 dBm at tt, against -8.1 dBm in the transistor staircase of ``runs/device_voltages.txt``.
+Cutting only the drain's troughs gave -9.4 dBm at tt, and at ss_cold, where the fitted cubic
+expands, the gain never fell by 1 dB below +40 dBm. Taking the larger of the two compressions
+instead of their sum left ss_cold 1.6 dB and ff_cold 1.9 dB below the staircase. Three things
+were wrong. The drain swings freely above vddrf through Ld, so only its troughs meet M2. M2 runs
+in moderate inversion and keeps its current until its Vds is nearly gone, not only down to
+Vdsat. A cubic fitted to weak compression or expansion runs away once carried past its highest
+level, while the transistors' own soft compression levels off. The model now holds the cubic at
+its value at -14 dBm and cuts the troughs at M2's Vds at rest. ``make compression`` then puts it
+0.14 dB below the transistors at tt, 0.71 dB below at ss_cold and 0.89 dB above at ff_hot
+(``runs/compression.txt``).

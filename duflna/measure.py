@@ -247,29 +247,28 @@ def input_p1db_dbm(levels_dbm, gains_db, drop_db=1.0):
     return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
 
 
-def am_sidebands(time, value, carrier, modulation, start, stop):
-    # phase modulation cancels in the index because its sidebands are in antiphase
+def _relative_sidebands(time, value, carrier, modulation, start, stop):
+    # lower and upper sideband phasors over the carrier's
     if not 0 < modulation < carrier:
         raise MeasureError("modulation frequency must lie between zero and the carrier")
     frequencies = [carrier, carrier - modulation, carrier + modulation]
     _, (centre, lower, upper) = fit_tones(time, value, frequencies, start, stop, period=1 / modulation)
     if centre == 0:
         raise MeasureError("no carrier")
-    upper, lower = upper / centre, lower / centre
+    return lower / centre, upper / centre
+
+
+def am_sidebands(time, value, carrier, modulation, start, stop):
+    # phase modulation cancels in the index because its sidebands are in antiphase
+    lower, upper = _relative_sidebands(time, value, carrier, modulation, start, stop)
     index = float(np.abs(upper + np.conj(lower)))
     sideband = float(np.max(db20([upper, lower])))
     return index, sideband
 
 
 def sidebands_dbc(time, value, carrier, modulation, start, stop):
-    # lower and upper sideband amplitudes against the carrier
-    if not 0 < modulation < carrier:
-        raise MeasureError("modulation frequency must lie between zero and the carrier")
-    frequencies = [carrier, carrier - modulation, carrier + modulation]
-    _, (centre, lower, upper) = fit_tones(time, value, frequencies, start, stop, period=1 / modulation)
-    if centre == 0:
-        raise MeasureError("no carrier")
-    lower_dbc, upper_dbc = db20([lower / centre, upper / centre])
+    lower, upper = _relative_sidebands(time, value, carrier, modulation, start, stop)
+    lower_dbc, upper_dbc = db20([lower, upper])
     return float(lower_dbc), float(upper_dbc)
 
 

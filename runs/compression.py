@@ -56,20 +56,27 @@ def staircase_deck(levels_dbm, periods=PERIODS):
         "",
         f"* {levels_dbm[0]} to {levels_dbm[-1]} dBm, {periods} periods a step",
         *sources,
+        *transient_tail(SAVED, f"tran 1n {stop:.9g}", "compression.raw"),
+    ])
+
+
+def transient_tail(saved, tran, raw):
+    """Source and load, then a transient that saves SAVED and writes RAW."""
+    return [
         f"rsource emf in {SOURCE_OHMS:g}",
         f"rload out 0 {SOURCE_OHMS:g}",
         "",
         ".options trtol=1",
         "",
         ".control",
-        "save " + " ".join(SAVED),
-        f"tran 1n {stop:.9g}",
+        "save " + " ".join(saved),
+        tran,
         "rusage time tranpoints",
-        "write compression.raw",
+        f"write {raw}",
         ".endc",
         ".end",
         "",
-    ])
+    ]
 
 
 def analysis_cpu_s(log_text):

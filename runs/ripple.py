@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "runs"))
 import model_figures  # noqa: E402
-from compression import analysis_cpu_s  # noqa: E402
+from compression import analysis_cpu_s, transient_tail  # noqa: E402
 from duflna import measure  # noqa: E402
 from duflna.raw import read_plot  # noqa: E402
 from scratch import netlist_source, simulate  # noqa: E402
@@ -47,19 +47,7 @@ def ripple_deck(ripple_v=RIPPLE_V, settle=SETTLE, window=WINDOW, max_step=MAX_ST
         f"vsupply supply 0 sin({{vdd}} {ripple_v:g} {RIPPLE_HZ:g} 0)",
         "vdrive drive 0 0",
         f"vtone emf 0 sin(0 {amplitude:.6g} {FREQUENCY:g} 0)",
-        f"rsource emf in {SOURCE_OHMS:g}",
-        f"rload out 0 {SOURCE_OHMS:g}",
-        "",
-        ".options trtol=1",
-        "",
-        ".control",
-        "save " + " ".join(SAVED),
-        f"tran 1n {settle + window:.9g} 0 {max_step:g}",
-        "rusage time tranpoints",
-        "write ripple.raw",
-        ".endc",
-        ".end",
-        "",
+        *transient_tail(SAVED, f"tran 1n {settle + window:.9g} 0 {max_step:g}", "ripple.raw"),
     ])
 
 

@@ -35,9 +35,9 @@ sign-off marks its rows "met on the schematic" because lna_bias has no layout.
 | Rollett K, 0.1 to 10 GHz | 1 or more | 3.71 | 3.11, ff_cold | lna_core extracted |
 | Start-up, current after 1 us and 1 ms ramps | 0.95 to 1.05 of the op | 1.000 | 1.000 | lna_core extracted |
 | Whole circuit from a supply ramp, tone gain | 11 dB or more | 16.35 dB | 15.24 dB, ss_cold | lna_core extracted |
-| Input P1dB | -22 dBm or more | not built | | model |
-| Sidebands, 50 mV ripple at 1 MHz | -45 dBc or less | not built | | model |
-| Model S21 against transistors | 0.7 dB or less | not built | | model |
+| Input P1dB | -22 dBm or more | -8.3 dBm | -9.0 dBm, ff_cold | model, lna_core extracted |
+| Sidebands, 50 mV ripple at 1 MHz | -45 dBc or less | -49.1 dBc | -46.7 dBc, ss_cold | model, lna_core extracted |
+| Model S21 against transistors | 0.7 dB or less | 0.05 dB | 0.05 dB, ff_cold | model, lna_core extracted |
 | S21 at tt (stretch) | 15 dB or more | 16.35 dB | tt only | lna_core extracted |
 | Sleep current at ff_hot (stretch) | 1 uA or less | | 0.17 uA, ff_hot | lna_core extracted |
 
@@ -51,6 +51,14 @@ to leave room for the drawn gate resistance that the kit's model lacks. `signoff
 signoff/lna_core.toml` checks the drawn core alone (DRC, LVS, extraction and its mirror ratio)
 and ends SIGNOFF PASS. Everything that is not met or not built yet stands in `signoff/pending`.
 The datasheet is `doc/datasheet.rst`.
+
+The model rows come from `duflna/model.py`, a two-port of the amplifier that the model bench
+builds at each corner from that corner's transistor simulations (operating point, S-parameters at
+VDD +/- 25 mV, and four short tone segments). Its P1dB is within 0.9 dB of the transistor sweep of
+`make compression` at tt, ss_cold and ff_hot, and its sidebands within 0.8 dB of the transistor
+transient of `make ripple` at tt and ss_cold. Two planted circuit faults must fail the sign-off's
+rows: a start-up sense device on the wrong gate (leg_off) and the reference's PMOS drawn short
+(sideband, a figure of the model).
 
 ## Use
 
@@ -68,8 +76,8 @@ and stay out of `make runs`: `make compression` steps a 2.4 GHz tone from -30 to
 ss_cold and ff_hot and sets the transistor P1dB beside the model's (`runs/compression.txt`),
 `make ripple` fits the 1 MHz sidebands under 50 mV of supply ripple at tt and ss_cold
 (`runs/ripple.txt`), and `make nf-band` sweeps the noise figure from 2.3 to 2.5 GHz
-(`runs/nf_band.txt`). `make plots` redraws the datasheet's curves from the last sign-off run and
-these records, and `make layout-png` the picture of the layout.
+(`runs/nf_band.txt`). `make plots` redraws the datasheet's curves and its tables by corner
+from the last sign-off run and these records, and `make layout-png` the picture of the layout.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
 ngspice 45, Magic and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed
@@ -89,8 +97,8 @@ lna_bias, so there is no Verilog view, no Icarus reset test and no OpenROAD flow
 | spice/ | one block a file: lna_core, lna_bias, lna_coils, and the duflna top level |
 | layout/ | the Magic Tcl script that draws lna_core from the kit's device generators |
 | bench/ | ngspice testbenches, the package model and the board around the die |
-| duflna/ | Python measurement code read by the benches' post scripts |
-| tests/ | pytest tests of the measurement code, their inputs in tests/cases, planted faults in tests/faults |
+| duflna/ | Python measurement code read by the benches' post scripts, the model and its bench |
+| tests/ | pytest tests of the measurement code and the model, their inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | runs/ | recorded runs and the scripts that made them |
-| doc/ | datasheet, design review, design failures, plots and the script that draws the layout's picture |
+| doc/ | datasheet, design review, design failures, plots, the generated tables by corner and their scripts |
