@@ -94,13 +94,12 @@ class Circuit:
             self.nodes.append(name)
         return self.nodes.index(name)
 
-    def resistor(self, a, b, ohms, kelvin=None, noisy=True):
+    def resistor(self, a, b, ohms):
         if not ohms > 0:
             raise ModelError(f"resistor {a}-{b} of {ohms} ohm")
-        temperature = self.kelvin if kelvin is None else kelvin
         ends = [(self.node(a), 1), (self.node(b), -1)]
-        self.elements.append(lambda omega: ([(ends, 1 / ohms)],
-                                            [(dict(ends), 4 * BOLTZMANN * temperature / ohms)] if noisy else []))
+        noise = 4 * BOLTZMANN * self.kelvin / ohms
+        self.elements.append(lambda omega: ([(ends, 1 / ohms)], [(dict(ends), noise)]))
 
     def capacitor(self, a, b, farads):
         ends = [(self.node(a), 1), (self.node(b), -1)]
