@@ -5,7 +5,6 @@ Touchstone files of every corner, doc/wake.png from the wake bench's waveforms, 
 runs/nf_band.csv and doc/compression.png from runs/compression.csv with the model's curve.
 """
 import csv
-import importlib
 import pathlib
 import sys
 
@@ -16,7 +15,7 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from duflna import measure  # noqa: E402
+from duflna import measure, model  # noqa: E402
 from duflna.raw import read_plot  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
@@ -38,13 +37,6 @@ def read_rows(path, key):
 
 def model_gain_curve(corner, levels_dbm):
     """The model's gain against input level at CORNER, from the figures its bench printed."""
-    try:
-        model = importlib.import_module("duflna.model")
-    except ImportError as error:
-        raise SystemExit(f"doc/compression.png needs duflna.model ({error})") from None
-    if not hasattr(model, "gain_curve_db"):
-        raise SystemExit("doc/compression.png needs duflna.model.gain_curve_db, which is not there")
-
     path = ROOT / "runs" / "compression_model.csv"
     params = {}
     if path.is_file():
@@ -132,14 +124,14 @@ figure.savefig(ROOT / "doc" / "noise.png")
 # the model's curve is required, so a missing model stops here with no picture
 transistor = read_rows(ROOT / "runs" / "compression.csv", ("level_dbm", "gain_db"))
 fine = np.arange(-30, 0.01, 0.25)
-model = {corner: model_gain_curve(corner, fine) for corner in BAND_CORNERS}
+model_gain = {corner: model_gain_curve(corner, fine) for corner in BAND_CORNERS}
 figure, axis = plt.subplots(figsize=(5, 3.4), dpi=80)
 for corner in BAND_CORNERS:
     if corner not in transistor:
         raise SystemExit(f"runs/compression.csv has no rows at {corner}")
     levels, gains = transistor[corner]
     line, = axis.plot(levels, gains, marker="o", markersize=3, label=f"{corner} transistors")
-    axis.plot(fine, model[corner], color=line.get_color(), linestyle="--", label=f"{corner} model")
+    axis.plot(fine, model_gain[corner], color=line.get_color(), linestyle="--", label=f"{corner} model")
 axis.set_xlim(-30, 0)
 axis.set_xlabel("input level (dBm)")
 axis.set_title("gain at 2.4 GHz (dB)")

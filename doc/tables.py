@@ -10,6 +10,9 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "runs"))
+from model_figures import parse  # noqa: E402
+
 RUN = pathlib.Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "duflna" / "spec"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 MODEL_ROWS = {"p1db", "sideband", "model_s21"}
@@ -106,10 +109,8 @@ def model_table():
         log = RUN / "model" / corner / "command.log"
         if not log.exists():
             fail(f"{log} is missing")
-        for line in log.read_text().splitlines():
-            name, equals, value = line.partition(" = ")
-            if equals:
-                figures[(name, corner)] = float(value)
+        for name, value in parse(log.read_text()).items():
+            figures[(name, corner)] = value
 
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Parameter", "     - Unit"]
     lines += [f"     - {corner}" for corner in CORNERS]

@@ -187,12 +187,18 @@ def two_port(circuit, frequency, ports=("in", "out")):
     return skrf.network.y2s(reduced[None], z0=Z0)[0]
 
 
-def noise_figure_db(circuit, frequency, ports=("in", "out")):
-    """NF with a Z0 source at T0 on the first port and a noiseless Z0 load on the second."""
+def terminated(circuit, frequency, ports=("in", "out")):
+    """Nodal matrix and noise sources with Z0 on both ports, and the two port nodes."""
     matrix, sources = circuit.assemble(2 * math.pi * frequency)
     source, load = (circuit.nodes.index(name) for name in ports)
     matrix[source, source] += 1 / Z0
     matrix[load, load] += 1 / Z0
+    return matrix, sources, source, load
+
+
+def noise_figure_db(circuit, frequency, ports=("in", "out")):
+    """NF with a Z0 source at T0 on the first port and a noiseless Z0 load on the second."""
+    matrix, sources, source, load = terminated(circuit, frequency, ports)
     unit = np.zeros(len(circuit.nodes))
     unit[load] = 1
     transfer = np.linalg.solve(matrix.T, unit)
@@ -320,10 +326,7 @@ def lna(parameters, gate_ohms=0.0):
 
 def drain_per_output(circuit, frequency=CENTRE):
     """Drain voltage over output voltage with the ports in Z0, driven from the input."""
-    matrix, _ = circuit.assemble(2 * math.pi * frequency)
-    source, load = circuit.nodes.index("in"), circuit.nodes.index("out")
-    matrix[source, source] += 1 / Z0
-    matrix[load, load] += 1 / Z0
+    matrix, _, source, load = terminated(circuit, frequency)
     drive = np.zeros(len(circuit.nodes), dtype=complex)
     drive[source] = 1 / Z0
     voltages = np.linalg.solve(matrix, drive)

@@ -113,7 +113,8 @@ def operating_point_deck(parts):
 
     # Rbase must sit in the const plot, made before the first analysis, for every wrs2p
     control = ["let Rbase = 50", "op"] + [f"print {vector}" for vector in prints]
-    for label, step in (("nominal", 0.0), ("low", -STEP_V), ("high", STEP_V)):
+    control += ["sp lin 21 2.3g 2.5g", "wrs2p nominal.s2p"]
+    for label, step in (("low", -STEP_V), ("high", STEP_V)):
         control += [f"alter vstep dc = {step}", "op"] + gm_sum(f"gm1_{label}")
         control += ["sp lin 21 2.3g 2.5g", f"wrs2p {label}.s2p"]
     return compose("duflna model operating point and s-parameters", CIRCUIT + """
@@ -257,7 +258,7 @@ def main():
     # operating point and transistor s-parameters at three supplies
     deck, prints = operating_point_deck(parts)
     log = simulate(folder, "operating_point", deck)
-    values = model.read_values(log, prints + ["gm1_nominal", "gm1_low", "gm1_high"])
+    values = model.read_values(log, prints + ["gm1_low", "gm1_high"])
     networks = {label: measure.read_touchstone(str(folder / f"{label}.s2p")) for label in ("nominal", "low", "high")}
     s21 = {label: network.s[measure.point(network.f, model.CENTRE), 1, 0] for label, network in networks.items()}
 
@@ -288,9 +289,10 @@ def main():
     circuit = model.lna(parameters)
     s21_model = model.two_port(circuit, model.CENTRE)[1, 0]
     rgate = gate_ohms(corner)
+    with_gate = model.lna(parameters, gate_ohms=rgate)
     nf_model = model.noise_figure_db(circuit, model.CENTRE)
-    nf_gate = model.noise_figure_db(model.lna(parameters, gate_ohms=rgate), model.CENTRE)
-    s21_gate = model.two_port(model.lna(parameters, gate_ohms=rgate), model.CENTRE)[1, 0]
+    nf_gate = model.noise_figure_db(with_gate, model.CENTRE)
+    s21_gate = model.two_port(with_gate, model.CENTRE)[1, 0]
 
     log = simulate(folder, "noise", noise_deck())
     frequency, inoise = measure.read_wrdata(str(folder / "noise.txt"))
@@ -321,14 +323,16 @@ def main():
 
     # supply ripple
     am, pm, sideband = model.ripple_sidebands_dbc(s21["low"], s21["high"], s21["nominal"], 2 * STEP_V, RIPPLE_V)
-    gm_slope = (values["gm1_high"] - values["gm1_low"]) / values["gm1_nominal"] / (2 * STEP_V)
+    gm_slope = (values["gm1_high"] - values["gm1_low"]) / m1.gm / (2 * STEP_V)
+    s21_model_db = 20 * math.log10(abs(s21_model))
+    s21_transistor_db = 20 * math.log10(abs(s21["nominal"]))
 
     figures = {
         "p1db_dbm": p1db,
         "sideband_dbc": sideband,
-        "s21_error_db": abs(20 * math.log10(abs(s21_model)) - 20 * math.log10(abs(s21["nominal"]))),
-        "s21_model_db": 20 * math.log10(abs(s21_model)),
-        "s21_transistor_db": 20 * math.log10(abs(s21["nominal"])),
+        "s21_error_db": abs(s21_model_db - s21_transistor_db),
+        "s21_model_db": s21_model_db,
+        "s21_transistor_db": s21_transistor_db,
         "s21_model_gate_db": 20 * math.log10(abs(s21_gate)),
         "nf_model_db": nf_model,
         "nf_model_gate_db": nf_gate,
