@@ -41,6 +41,9 @@ echo "vdsat_margin_mv = $&vdsat_margin_mv"
 alter vsupply dc = 0
 save i(vmeter_rf) @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id]
 tran 10n 21u
+meas tran peak max i(vmeter_rf)
+let surge = peak / $id_op
+echo "id_peak_ratio = $&surge"
 linearize
 let id_ramp = mean(i(vmeter_rf)[1600,2100])
 let id_ratio = id_ramp / $id_op
@@ -53,6 +56,9 @@ alterparam ramp=1m
 reset
 save i(vmeter_rf) @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id]
 tran 1u 1.021m
+meas tran peak max i(vmeter_rf)
+let surge = peak / $id_op
+echo "id_peak_ratio = $&surge"
 linearize
 let id_ramp = mean(i(vmeter_rf)[1016,1021])
 let id_ratio = id_ramp / $id_op

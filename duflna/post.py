@@ -1,34 +1,45 @@
 import argparse
 import math
 import os
+import pathlib
 import sys
 
 import numpy as np
 
-from duflna import measure
+from duflna import measure, ratings
 from duflna.raw import RawError, read_plot
 
 CENTRE = 2.4e9
 BAND = (2.35e9, 2.45e9)
 
 
-def _frequency_range(text):
-    low, _, high = text.partition(":")
+def _numbers(text, form):
+    parts = text.split(":")
     try:
-        low, high = float(low), float(high)
+        values = [float(part) for part in parts]
     except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not LOW:HIGH in Hz") from None
+        values = []
+    if len(values) != form.count(":") + 1:
+        raise argparse.ArgumentTypeError(f"'{text}' is not {form}")
+    return values
+
+
+def _frequency_range(text):
+    low, high = _numbers(text, "LOW:HIGH in Hz")
     if not 0 < low < high:
         raise argparse.ArgumentTypeError(f"'{text}' is not an increasing range")
     return low, high
 
 
+def _window(text):
+    start, stop = _numbers(text, "START:STOP in s")
+    if not 0 <= start < stop:
+        raise argparse.ArgumentTypeError(f"'{text}' has no window")
+    return start, stop
+
+
 def _tone(text):
-    parts = text.split(":")
-    try:
-        start, stop, dbm = (float(part) for part in parts)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not START:STOP:DBM") from None
+    start, stop, dbm = _numbers(text, "START:STOP:DBM")
     if not 0 <= start < stop:
         raise argparse.ArgumentTypeError(f"'{text}' has no window")
     return start, stop, dbm
@@ -63,6 +74,11 @@ def _parser():
     function.add_argument("--tone", type=_tone, action="append", required=True,
                           metavar="START:STOP:DBM")
     function.add_argument("--load-ohms", type=float, default=50.0)
+    function.add_argument("--voltages", type=_window, metavar="START:STOP")
+
+    voltages = modes.add_parser("voltages")
+    voltages.add_argument("--file", required=True)
+    voltages.add_argument("--window", type=_window, required=True, metavar="START:STOP")
     return parser
 
 
@@ -103,10 +119,32 @@ def supply(folder, options):
     return {"ds21_db": abs(change)}
 
 
-def function(folder, options):
-    plot = read_plot(os.path.join(folder, options.file))
+def _transient(folder, name):
+    plot = read_plot(os.path.join(folder, name))
     if plot.complex or plot.scale.lower() != "time":
-        raise measure.MeasureError(f"{options.file} holds no transient")
+        raise measure.MeasureError(f"{name} holds no transient")
+    return plot
+
+
+# nets that carry the 2.4 GHz signal, as the benches name them
+RF_NETS = ("xdut.gin", "xdut.xcore.gate", "src", "xdut.xcore.mid", "xdut.drain", "rfout")
+
+
+def _device_voltages(folder, plot, window):
+    subcircuits, top = ratings.parse(ratings.netlist_text(pathlib.Path(folder)))
+    devices = ratings.transistors(subcircuits, top)
+    worst = ratings.worst(ratings.device_peaks(plot, devices, *window), ratings.figure_names(devices, RF_NETS))
+    for figure, (volts, device) in sorted(worst.items()):
+        print(f"duflna.post: {figure} {volts:.4f} V on {device}", file=sys.stderr)
+    return {figure: volts for figure, (volts, _) in worst.items()}
+
+
+def voltages(folder, options):
+    return _device_voltages(folder, _transient(folder, options.file), options.window)
+
+
+def function(folder, options):
+    plot = _transient(folder, options.file)
     time, value = plot[plot.scale], plot[options.vector]
 
     tones = sorted(options.tone, key=lambda tone: tone[2])
@@ -122,10 +160,13 @@ def function(folder, options):
     if len(gains) > 1:
         # a magnitude, so that expansion is held to the same bound as compression
         figures["compression_db"] = measure.worst(abs(measure.compression_db(gains)), "max")
+    if options.voltages:
+        figures.update(_device_voltages(folder, plot, options.voltages))
     return figures
 
 
-MODES = {"sp": sp, "sp_wide": sp_wide, "noise": noise, "supply": supply, "function": function}
+MODES = {"sp": sp, "sp_wide": sp_wide, "noise": noise, "supply": supply, "function": function,
+         "voltages": voltages}
 AC_MODES = ("sp", "sp_wide", "noise", "supply")
 
 

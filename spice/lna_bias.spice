@@ -20,20 +20,30 @@ xp_mirror ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 
 xp_bias ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=12 ad=20.9 as=24.4 pd=156 ps=182 $ 6 times the reference
 
 * cascode gate
-* vcas copies m2's vgs on top of an lvt diode, so m1 keeps about 0.5 V of vds at every corner.
-* the older stack left m1 0.3 V at ff_hot and put the whole drain swing across m2.
+* vcas copies the thick m2's vgs on top of a resistor, so m1's vds follows the reference current,
+* 0.25 V at ss_cold where the supply is shortest and 0.5 V at ff_hot. A diode level left vcas
+* at 1.6 V with a thick m2, beyond what the vcas source can reach at 1.595 V.
 * its source has a pmos pair of its own at a quarter of the density, because a pgate mirror
 * runs out of headroom at ss_hot with vcas this high.
 xcas_sink pcas ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the reference
 xcas_diode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=8.7 pd=50.4 ps=63 $ low vdsat
 xcas_source vcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=8.7 pd=50.4 ps=63
 xcas_sleep pcas awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
-xcas_replica vcas vcas stack vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ m2's current density
-xcas_level stack stack vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=63 ps=63 $ m1's vds
+xcas_replica vcas vcas stack vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=0.5 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ m2's current density
+xcas_level stack vss vss sky130_fd_pr__res_high_po w=0.35 l=17.5 $ m1's vds from replica and sense current, 0.25 V at ss_cold
 
 * wake sequencing
-xhold_p hold vcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, little current with vcas up
-xhold_n hold vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ibias is released only once the thick replica carries half of its source current, because a
+* thick mbc needs about 1.1 V of vcas and a thin inverter on vcas freed ibias some 60 ns early.
+* The sense device copies the replica on the same stack and works against half the source
+* current, and the weak device on vcas holds ready high while vcas is low.
+xready_p ready vcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, off with vcas up
+xready_ref ready pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=25.2 ps=50.4 $ half of xcas_source
+xready_n ready vcas stack vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=0.5 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ replica copy
+xsquare_p ready_b ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsquare_n ready_b ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, ready sits at the stack level
+xhold_p hold ready_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xhold_n hold ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
 
 * start-up
 xstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 100 uA kick
@@ -44,4 +54,18 @@ xkick_clamp kick slp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 
 * sleep switches
 xsleep_p pgate awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xsleep_n ngate slp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+
+* supply decoupling, 18 pF in ten units of the largest MIM
+* a 0 dBm input rings the die's vss by 0.1 V, and without these the bias and sleep devices saw
+* 2.0 V across them at tt
+xdecouple1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple5 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple6 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple7 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple8 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple9 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple10 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends lna_bias

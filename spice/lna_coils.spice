@@ -1,8 +1,8 @@
 * lna_coils: on-chip gate and drain coils
 
 .subckt lna_coils rfin gin vddrf drain vss
-xlg rfin gin vss lna_coil_winding l=8.1n cs=80f q={coil_q} $ tuned to Im(Z11) of the extracted stage with the rfin wire
-xld vddrf drain vss lna_coil_winding l=4.08n cs=50f q={coil_q} $ 475 ohm tank at coil_q 7.7, centred on the extracted drain
+xlg rfin gin vss lna_coil_winding l=7.6n cs=80f q={coil_q} $ tuned to Im(Z11) of the extracted stage with the rfin wire
+xld vddrf drain vss lna_coil_winding l=4.6n cs=50f q={coil_q} $ 530 ohm tank at coil_q 7.7, centred on the extracted drain
 .ends lna_coils
 
 * l is the inductance at 2.4 GHz and q the ratio of reactance to resistance there. The two r-l
