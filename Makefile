@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test signoff check pending lock crossings runs compression ripple nf-band plots layout layout-png
+.PHONY: all venv test signoff check pending lock crossings runs compression strong ripple nf-band plots layout layout-png
 
 all: venv signoff
 
@@ -47,6 +47,9 @@ runs: venv layout crossings
 # long transient sweeps, recorded under runs/ and outside CI
 compression: venv layout
 	$(PY) runs/compression.py
+
+strong: venv layout
+	$(PY) runs/strong.py
 
 ripple: venv layout
 	$(PY) runs/ripple.py

@@ -17,12 +17,17 @@ CIRCUIT = """.include spice/duflna.spice
 .include bench/board.spice
 """
 CORE = "xdut.xcore"
+KIT_PREFIX = "sky130_fd_pr__"
 STEP_V = 0.025
 RIPPLE_V = 0.05
-TONE_LEVELS_DBM = [-30, -24, -18, -14]
+# the fit reaches -10 dBm, near P1dB, because the cubic is held above its top level and the
+# thick M2's clip now comes well after M1's own compression
+TONE_LEVELS_DBM = [-30, -24, -18, -14, -10]
 TONE_PERIODS = 240
 GATE_RECORD = ROOT / "runs" / "gate_resistance.txt"
 TIMEOUT_S = 1200
+# plausible gamma of a saturated channel; a fully-on nfet_g5v0d10v5 gets negative thermal noise from the kit
+GAMMA_RANGE = (0.3, 3.0)
 
 
 class BenchError(RuntimeError):
@@ -39,57 +44,145 @@ def subcircuit(text, name):
     return match.group(0).splitlines()[1:-1]
 
 
-def core_parts(lines):
-    """M1 and M2 fingers, MIMs, poly resistors and wiring capacitors of lna_core."""
-    parts = {"m1": [], "m2": [], "mim": [], "resistor": [], "wiring": []}
+def kit_index(words, line):
+    index = next((index for index, word in enumerate(words) if word.startswith(KIT_PREFIX)), None)
+    if index is None:
+        raise BenchError(f"no kit device in: {line}")
+    return index
+
+
+def kit_device(line):
+    """The kit model that an instance line names, as its vectors are named."""
+    words = line.split("$")[0].split()
+    return words[kit_index(words, line)]
+
+
+def instances(lines, cell):
+    """Kit instances of a subcircuit as (name, nets, model, line), and its wiring capacitors."""
+    found, wiring = [], []
     for line in lines:
         words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue
         name = words[0].lower()
         if name.startswith("c"):
-            parts["wiring"].append((words[1], words[2], model.spice_number(words[3])))
+            wiring.append((words[1], words[2], model.spice_number(words[3])))
             continue
         if not name.startswith("x"):
-            raise BenchError(f"unexpected line in lna_core: {line}")
-        kind = next((index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
-        if kind is None:
-            raise BenchError(f"no kit device in: {line}")
-        nets, device = words[1:kind], words[kind]
-        if device == "sky130_fd_pr__nfet_01v8":
+            raise BenchError(f"unexpected line in {cell}: {line}")
+        kind = kit_index(words, line)
+        found.append((name, [net.lower() for net in words[1:kind]], words[kind], line))
+    return found, wiring
+
+
+def is_mos(device):
+    return re.match(rf"{KIT_PREFIX}[np]fet_", device) is not None
+
+
+def is_resistor(device):
+    return device.startswith(f"{KIT_PREFIX}res_")
+
+
+def resistor_path(name, device):
+    # the kit's fixed-width resistors wrap the scalable one as x0
+    return name + ".x0" if device != f"{KIT_PREFIX}res_high_po" else name
+
+
+def core_parts(lines):
+    """M1 and M2 fingers, MIMs, poly resistors and wiring capacitors of lna_core.
+
+    M1 and M2 are found by their nets, whichever kit MOS they use, and a finger may have its
+    drain and source either way round, as the extraction writes them.
+    """
+    found, wiring = instances(lines, "lna_core")
+    parts = {"m1": [], "m2": [], "mim": [], "resistor": [], "wiring": wiring}
+    for name, nets, device, line in found:
+        if is_mos(device):
+            if len(nets) != 4:
+                raise BenchError(f"{name} in lna_core has {len(nets)} terminals")
             drain, gate, source, _ = nets
             channel = {drain, source}
             if gate == "gate" and channel == {"mid", "src"}:
                 parts["m1"].append((name, nets, line))
             elif gate == "vcas" and channel == {"drain", "mid"}:
                 parts["m2"].append((name, nets, line))
-        elif device == "sky130_fd_pr__cap_mim_m3_1":
+        elif device == f"{KIT_PREFIX}cap_mim_m3_1":
             parts["mim"].append((name, nets))
-        elif device.startswith("sky130_fd_pr__res_high_po"):
-            inner = ".x0" if device != "sky130_fd_pr__res_high_po" else ""
-            parts["resistor"].append((name + inner, nets[:2]))
+        elif device.startswith(f"{KIT_PREFIX}res_high_po"):
+            parts["resistor"].append((resistor_path(name, device), nets[:2]))
     for key in ("m1", "m2", "mim", "resistor"):
         if not parts[key]:
             raise BenchError(f"lna_core has no {key}")
     return parts
 
 
-def finger_vector(name, value):
-    return f"@m.{CORE}.{name}.msky130_fd_pr__nfet_01v8[{value}]"
+def bias_parts(lines):
+    """The vcas replica of lna_bias, a MOS diode from vcas to its stack node, and the level
+    element from that node to vss: a MOS diode or a resistor."""
+    found, _ = instances(lines, "lna_bias")
+    replicas = []
+    for name, nets, device, _ in found:
+        if is_mos(device) and len(nets) == 4 and nets[1] == "vcas" and "vcas" in (nets[0], nets[2]):
+            stack = nets[2] if nets[0] == "vcas" else nets[0]
+            replicas.append((name, device, stack))
+    if len(replicas) != 1:
+        raise BenchError(f"lna_bias has {len(replicas)} diodes on vcas where the replica must be one")
+    replica, replica_device, stack = replicas[0]
+    if stack == "vss":
+        raise BenchError(f"{replica} sits on vss with no level below it")
+
+    levels = []
+    for name, nets, device, _ in found:
+        if is_mos(device) and len(nets) == 4 and nets[1] == stack and {nets[0], nets[2]} == {stack, "vss"}:
+            levels.append(("diode", name, device))
+        elif is_resistor(device) and set(nets[:2]) == {stack, "vss"}:
+            levels.append(("resistor", resistor_path(name, device), device))
+    if len(levels) != 1:
+        raise BenchError(f"lna_bias has {len(levels)} level elements from {stack} to vss where it must be one")
+    kind, level, level_device = levels[0]
+    return {"replica": (replica, replica_device), "level": (kind, level, level_device)}
+
+
+def mos_vector(path, device, value):
+    # the kit wraps each MOS in a subcircuit whose one device is named m + the model
+    return f"@m.{path}.m{device}[{value}]"
+
+
+def finger_vector(name, line, value):
+    return mos_vector(f"{CORE}.{name}", kit_device(line), value)
 
 
 def mim_vector(name):
     return f"@c.{CORE}.{name}.c1[capacitance]"
 
 
-def resistor_vectors(name):
-    return [f"@r.{CORE}.{name}.rhead[resistance]", f"@r.{CORE}.{name}.rbody[resistance]"]
+def resistor_vectors(name, path=CORE):
+    return [f"@r.{path}.{name}.rhead[resistance]", f"@r.{path}.{name}.rbody[resistance]"]
 
 
 NODES = {"gate": "v(xdut.xcore.gate)", "mid": "v(xdut.xcore.mid)", "src": "v(src)",
          "drain": "v(xdut.drain)", "vcas": "v(xdut.vcas)"}
-BIAS = ["@m.xdut.xbias.xcas_replica.msky130_fd_pr__nfet_01v8[gm]",
-        "@m.xdut.xbias.xcas_level.msky130_fd_pr__nfet_01v8_lvt[gm]"]
+BIAS_PATH = "xdut.xbias"
+
+
+def bias_vectors(bias):
+    """Vectors of the replica's gm and of the level's gm or its resistance in pieces."""
+    replica, device = bias["replica"]
+    kind, level, level_device = bias["level"]
+    level_vectors = (resistor_vectors(level, BIAS_PATH) if kind == "resistor"
+                     else [mos_vector(f"{BIAS_PATH}.{level}", level_device, "gm")])
+    return [mos_vector(f"{BIAS_PATH}.{replica}", device, "gm")], level_vectors
+
+
+def vcas_conductance(values, bias):
+    """Small-signal conductance from vcas to vss through the replica and its level in series."""
+    replica_vectors, level_vectors = bias_vectors(bias)
+    replica_ohms = 1 / values[replica_vectors[0]]
+    if bias["level"][0] == "resistor":
+        level_ohms = sum(values[vector] for vector in level_vectors)
+    else:
+        level_ohms = 1 / values[level_vectors[0]]
+    return 1 / (replica_ohms + level_ohms)
 
 
 # decks
@@ -99,16 +192,16 @@ def compose(title, body):
             + body)
 
 
-def operating_point_deck(parts):
-    prints = list(NODES.values()) + ["i(vmeter_rf)"] + BIAS
+def operating_point_deck(parts, bias):
+    prints = list(NODES.values()) + ["i(vmeter_rf)"] + [vector for group in bias_vectors(bias) for vector in group]
     for key in ("m1", "m2"):
-        prints += [finger_vector(name, value) for name, _, _ in parts[key] for value in model.FINGER_VALUES]
+        prints += [finger_vector(name, line, value) for name, _, line in parts[key] for value in model.FINGER_VALUES]
     prints += [mim_vector(name) for name, _ in parts["mim"]]
     prints += [vector for name, _ in parts["resistor"] for vector in resistor_vectors(name)]
 
     def gm_sum(label):
         lines = [f"let {label} = 0"]
-        lines += [f"let {label} = {label} + {finger_vector(name, 'gm')}" for name, _, _ in parts["m1"]]
+        lines += [f"let {label} = {label} + {finger_vector(name, line, 'gm')}" for name, _, line in parts["m1"]]
         return lines + [f"print {label}"]
 
     # Rbase must sit in the const plot, made before the first analysis, for every wrs2p
@@ -134,10 +227,14 @@ def noise_deck():
     return compose("duflna model transistor noise", "\n".join(lines[1:]) + "\n")
 
 
+def channel_gm_vector(label, line):
+    return mos_vector(f"x{label}", kit_device(line), "gm")
+
+
 def channel_noise_deck(label, line, voltages):
     """One finger held at its bias, drain noise read across a noiseless 1 ohm."""
     words = line.split("$")[0].split()
-    kind = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+    kind = kit_index(words, line)
     return compose(f"duflna model channel noise of {label}", f"""
 x{label} {label}_m {label}_g {label}_s {label}_b {" ".join(words[kind:])}
 vd_{label} {label}_d 0 {voltages['d']:.9g}
@@ -148,7 +245,7 @@ vb_{label} {label}_b 0 {voltages['b']:.9g}
 
 .control
 op
-print @m.x{label}.msky130_fd_pr__nfet_01v8[gm]
+print {channel_gm_vector(label, line)}
 noise v({label}_m) vg_{label} lin 1 2.4g 2.4g
 setplot noise1
 let {label}_sid = onoise_spectrum^2
@@ -230,8 +327,8 @@ def gate_ohms(corner):
 
 def device(values, fingers):
     total = None
-    for name, nets, _ in fingers:
-        finger_values = {value: values[finger_vector(name, value)] for value in model.FINGER_VALUES}
+    for name, nets, line in fingers:
+        finger_values = {value: values[finger_vector(name, line, value)] for value in model.FINGER_VALUES}
         finger = model.finger(finger_values, reversed_channel=finger_values["vds"] < 0)
         total = finger if total is None else total + finger
     return total
@@ -253,10 +350,12 @@ def main():
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     os.chdir(ROOT)
 
-    parts = core_parts(subcircuit(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "lna_core"))
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    parts = core_parts(subcircuit(netlist, "lna_core"))
+    bias = bias_parts(subcircuit(netlist, "lna_bias"))
 
     # operating point and transistor s-parameters at three supplies
-    deck, prints = operating_point_deck(parts)
+    deck, prints = operating_point_deck(parts, bias)
     log = simulate(folder, "operating_point", deck)
     values = model.read_values(log, prints + ["gm1_low", "gm1_high"])
     networks = {label: measure.read_touchstone(str(folder / f"{label}.s2p")) for label in ("nominal", "low", "high")}
@@ -267,9 +366,13 @@ def main():
     for label in ("m1", "m2"):
         _, nets, line = parts[label][0]
         log = simulate(folder, f"noise_{label}", channel_noise_deck(label, line, physical_voltages(values, nets)))
-        gm_vector = f"@m.x{label}.msky130_fd_pr__nfet_01v8[gm]"
+        gm_vector = channel_gm_vector(label, line)
         noise_values = model.read_values(log, [f"{label}_sid", gm_vector])
         gamma[label] = noise_values[f"{label}_sid"] / (4 * model.BOLTZMANN * kelvin * noise_values[gm_vector])
+        low, high = GAMMA_RANGE
+        if not low <= gamma[label] <= high:
+            raise BenchError(f"gamma of {label} is {gamma[label]:.4g}, outside {low:g} to {high:g} for a "
+                             "saturated channel")
 
     m1, m2 = device(values, parts["m1"]), device(values, parts["m2"])
     m1.gamma, m2.gamma = gamma["m1"], gamma["m2"]
@@ -280,7 +383,7 @@ def main():
         "capacitors": parts["wiring"] + [(nets[0], nets[1], values[mim_vector(name)]) for name, nets in parts["mim"]],
         "resistors": [(nets[0], nets[1], sum(values[vector] for vector in resistor_vectors(name)))
                       for name, nets in parts["resistor"]],
-        "vcas_conductance": 1 / sum(1 / values[vector] for vector in BIAS),
+        "vcas_conductance": vcas_conductance(values, bias),
         "m1": m1,
         "m2": m2,
     }

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
-# Writes runs/cpu_tt.txt: CPU seconds of every bench at tt, the function bench's timepoints, the
-# extracted device count and the wall time of make check.
+# Writes runs/cpu_tt.txt: CPU seconds of every bench at tt, the function bench's timepoints and the
+# extracted device count.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=runs/cpu_tt.txt
-benches="sp sp_wide noise supply wake power startup function sleep"
+benches="sp sp_wide noise supply wake power startup function sleep strong strong_sleep model"
 {
   echo "Command: signoff sim signoff/duflna.toml BENCH --corner tt --samples 0 (lna_core extracted, lna_bias schematic)"
   echo "The sign-off repeats sp and startup for 10 mismatch samples at tt on top of its five corners."
@@ -20,9 +20,5 @@ benches="sp sp_wide noise supply wake power startup function sleep"
   echo "function timepoints: $(grep -a -m1 '^No. Points' "$raw" | awk '{print $3}')"
   netlist=build/signoff/duflna.sim.function/netlists/lna_core.spice
   echo "extracted lna_core: $(grep -ci '^x' "$netlist") devices, $(grep -ci '^c' "$netlist") parasitic capacitors"
-  echo
-  start=$(date +%s)
-  make check >/dev/null 2>&1 && verdict=passed || verdict=failed
-  echo "make check: $(( $(date +%s) - start )) s wall time, $verdict"
 } > "$out"
 cat "$out"

@@ -4,7 +4,7 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 out=runs/crossings.txt
 corners="ff_hot_low_supply ss_cold_high_supply ss_hot_low_rc ff_cold_high_rc"
-benches="sp sp_wide supply startup wake function"
+benches="sp sp_wide supply startup wake function strong strong_sleep"
 {
   echo "Command: signoff sim bench/crossings.toml BENCH --corner CORNER --samples 0"
   echo "lna_core extracted, lna_bias schematic. Rows are judged as in signoff/duflna.toml."

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from duflna import model
+from duflna import model, model_bench
 from duflna.model_bench import core_parts, subcircuit
 
 # half-power pad, 50 ohm both sides
@@ -302,6 +302,105 @@ def test_core_without_m2_fails():
     lines = [line for line in subcircuit(SCHEMATIC, "lna_core") if not line.startswith("xm2")]
     with pytest.raises(RuntimeError, match="m2"):
         core_parts(lines)
+
+
+THICK_EXTRACTED = """.subckt lna_core gin drain rfout src vddrf gndrf vss ibias vcas slp hold
+X3 mid vcas drain vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.5 pd=6.5 as=1.53 ps=6.63 w=6 l=0.5
+X4 drain vcas mid vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.5 pd=6.5 as=1.53 ps=6.63 w=6 l=0.5
+X12 mid gate src vss sky130_fd_pr__nfet_01v8 ad=0.5775 pd=3.83 as=0.5775 ps=3.83 w=3.5 l=0.15
+X14 ibias vcas mbdrain vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.8 pd=7.8 as=1.8 ps=7.8 w=6 l=0.5
+X19 vddrf gndrf sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X232 ibias gate vss sky130_fd_pr__res_high_po_0p35 l=17.8
+.ends lna_core
+"""
+
+
+def test_thick_m2_is_found_by_its_nets():
+    parts = core_parts(subcircuit(THICK_EXTRACTED, "lna_core"))
+    assert [name for name, _, _ in parts["m1"]] == ["x12"]
+    assert [name for name, _, _ in parts["m2"]] == ["x3", "x4"]
+
+    # the mirror slice shares vcas but not the cascode's channel
+    assert all(nets[1] == "vcas" and set(nets) - {"vcas", "vss"} == {"drain", "mid"}
+               for _, nets, _ in parts["m2"])
+
+    # vectors follow each instance's own model
+    name, _, line = parts["m2"][0]
+    assert model_bench.finger_vector(name, line, "gm") == "@m.xdut.xcore.x3.msky130_fd_pr__nfet_g5v0d10v5[gm]"
+    name, _, line = parts["m1"][0]
+    assert model_bench.finger_vector(name, line, "cgs") == "@m.xdut.xcore.x12.msky130_fd_pr__nfet_01v8[cgs]"
+    assert model_bench.channel_gm_vector("m2", parts["m2"][0][2]) == "@m.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm]"
+
+    schematic = SCHEMATIC.replace("xm2 drain vcas mid vss sky130_fd_pr__nfet_01v8 w=350 l=0.15",
+                                  "xm2 drain vcas mid vss sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5")
+    name, _, line = core_parts(subcircuit(schematic, "lna_core"))["m2"][0]
+    assert model_bench.finger_vector(name, line, "vds") == "@m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[vds]"
+
+
+def test_thick_core_without_m2_fails():
+    lines = [line for line in subcircuit(THICK_EXTRACTED, "lna_core") if "drain" not in line.split()[1:4]]
+    with pytest.raises(RuntimeError, match="no m2"):
+        core_parts(lines)
+
+
+BIAS_RESISTOR = """.subckt lna_bias vdd vss sleep ibias vcas slp hold
+xcas_source vcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4
+xcas_replica vcas vcas stack vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=0.5 nf=1 $ m2's density
+xcas_level stack vss vss sky130_fd_pr__res_high_po w=0.35 l=17.5
+xready_n ready vcas stack vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=0.5 nf=1
+xr_set source vss vss sky130_fd_pr__res_high_po w=1 l=15
+.ends lna_bias
+"""
+BIAS_DIODE = """.subckt lna_bias vdd vss sleep ibias vcas slp hold
+xcas_replica vcas vcas stack vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1
+xcas_level stack stack vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3
+xhold_n hold vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1
+.ends lna_bias
+"""
+
+
+def bias(text):
+    return model_bench.bias_parts(subcircuit(text, "lna_bias"))
+
+
+def test_resistor_level_is_found():
+    parts = bias(BIAS_RESISTOR)
+    assert parts["replica"] == ("xcas_replica", "sky130_fd_pr__nfet_g5v0d10v5")
+    assert parts["level"] == ("resistor", "xcas_level", "sky130_fd_pr__res_high_po")
+    replica, level = model_bench.bias_vectors(parts)
+    assert replica == ["@m.xdut.xbias.xcas_replica.msky130_fd_pr__nfet_g5v0d10v5[gm]"]
+    assert level == ["@r.xdut.xbias.xcas_level.rhead[resistance]", "@r.xdut.xbias.xcas_level.rbody[resistance]"]
+
+    # 1/gm of the replica in series with the resistor's two pieces
+    values = {replica[0]: 1e-4, level[0]: 500.0, level[1]: 9500.0}
+    assert model_bench.vcas_conductance(values, parts) == pytest.approx(1 / (1e4 + 1e4))
+
+
+def test_diode_level_is_found():
+    parts = bias(BIAS_DIODE)
+    assert parts["level"] == ("diode", "xcas_level", "sky130_fd_pr__nfet_01v8_lvt")
+    replica, level = model_bench.bias_vectors(parts)
+    assert level == ["@m.xdut.xbias.xcas_level.msky130_fd_pr__nfet_01v8_lvt[gm]"]
+    values = {replica[0]: 2e-4, level[0]: 2e-4}
+    assert model_bench.vcas_conductance(values, parts) == pytest.approx(1e-4)
+
+
+def test_fixed_width_level_uses_its_inner_resistor():
+    text = BIAS_RESISTOR.replace("sky130_fd_pr__res_high_po w=0.35 l=17.5", "sky130_fd_pr__res_high_po_0p35 l=17.5")
+    assert bias(text)["level"][1] == "xcas_level.x0"
+
+
+@pytest.mark.parametrize("drop, message", [("xcas_replica", "diodes on vcas"), ("xcas_level", "level elements")])
+def test_bias_without_replica_or_level_fails(drop, message):
+    text = "\n".join(line for line in BIAS_RESISTOR.splitlines() if not line.startswith(drop))
+    with pytest.raises(RuntimeError, match=message):
+        bias(text)
+
+
+def test_two_levels_fail():
+    text = BIAS_RESISTOR.replace(".ends", "xlevel2 stack vss vss sky130_fd_pr__res_high_po w=0.35 l=10\n.ends")
+    with pytest.raises(RuntimeError, match="2 level elements"):
+        bias(text)
 
 
 def test_coil_values():
