@@ -97,10 +97,21 @@ def staircase_deck(base, levels_dbm, step_s):
     return "\n".join([title] + body) + "\n", stop
 
 
+def sleeping_seeds():
+    """The asleep deck's .nodeset, because the board's seeds are for the awake state."""
+    lines = (ROOT / "bench" / "strong_sleep.sp").read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".nodeset"))
+    end = start + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    return lines[start:end]
+
+
 def release_deck(release_s, stop_s):
     """bench/wake.sp's circuit with a 0 dBm tone, asleep from the start unless RELEASE_S is None."""
     wake = (ROOT / "bench" / "wake.sp").read_text().splitlines()
     includes = [line for line in wake if line.lower().startswith(".include")]
+    seeds = []
     if release_s is None:
         title = "duflna 0 dBm tone, awake throughout"
         drive = "vdrive drive 0 0"
@@ -108,9 +119,11 @@ def release_deck(release_s, stop_s):
         # the mcu pin's edge of bench/wake.sp, behind the board's 100 ohm
         title = "duflna 0 dBm tone, SLEEP released"
         drive = f"vdrive drive 0 pwl(0 {{vdd}} {release_s:.9g} {{vdd}} {release_s + 1e-9:.9g} 0)"
+        seeds = sleeping_seeds()
     return "\n".join([
         title,
         *includes,
+        *seeds,
         "",
         "vsupply supply 0 {vdd}",
         drive,
