@@ -5,10 +5,12 @@ duflna is a 2.4 GHz ISM-band low-noise amplifier for a sensor-node receiver on S
 as a hard macro with its bondwire plan. The gain stage is an inductively degenerated cascode
 whose input device is sized for power-constrained noise matching. A constant-gm beta-multiplier
 reference sets the current of the input device through a mirror slice, and the SLEEP pin cuts
-every current in the block. The whole circuit runs from the node's shared 1.8 V supply.
+every current in the block. The cascode device is thick oxide, so a continuous 0 dBm tone from a
+neighbouring radio leaves the RF transistors within their ratings, awake and asleep. The whole
+circuit runs from the node's shared 1.8 V supply.
 
 The gain stage, lna_core, is drawn in Magic and every figure below simulates its extraction
-(each transistor finger, the MIMs and 1.57 pF of wiring capacitance). The bias block, the
+(each transistor finger, the MIMs and 1.62 pF of wiring capacitance). The bias block, the
 on-chip coils and the package are simulated from their schematics. The run that made each
 figure is named beside it.
 
@@ -48,11 +50,56 @@ Pins
 
 Operating conditions are 1.62 to 1.98 V and -40 to 85 C.
 
+Absolute maximum ratings
+------------------------
+
+Every transistor is held to its own oxide's rating: |Vds|, |Vgs| and |Vgd| at most 1.98 V for
+the thin devices (nfet_01v8, pfet_01v8 and their lvt variants) and 5.5 V for the thick ones
+(nfet_g5v0d10v5: M2, MBc, the vcas replica and its sense copy). The ratings below are the
+conditions under which that holds, with lna_core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Rating
+     - Shown by
+   * - Supply, vdd and vddrf
+     - 1.98 V
+     - the thin-oxide rating, which the fast corners of every row reach
+   * - RF input at 2.4 GHz, awake, continuous
+     - 0 dBm (RF transistors held up to +2 dBm)
+     - rows ``strong_thin`` and ``strong_thick`` at every corner, and ``runs/strong.txt``
+       (``make strong``), which steps the input from -22 to +5 dBm
+   * - RF input at 2.4 GHz, asleep, continuous
+     - 0 dBm (RF transistors held up to +5 dBm)
+     - rows ``strong_sleep_thin`` and ``strong_sleep_thick`` at every corner, and
+       ``runs/strong.txt``
+   * - SLEEP release under a 0 dBm input
+     - reaches its operating point
+     - ``runs/strong.txt``: M1's current, averaged over whole periods, against a run with the
+       same tone that never sleeps
+   * - Temperature
+     - -40 to 85 C
+     - the locked corners
+
+The bias and SLEEP devices that sit across the die's supply are the exception. A strong input
+rings the die's vss against the board by about 0.1 V at 2.4 GHz and vdd in opposite phase, and
+18 pF of MIM from vdd to vss in lna_bias holds them to 1.88 V at tt under 0 dBm and to 1.81 V
+at tt under -22 dBm. At a 1.98 V supply (ff_cold, ff_hot) they see 1.99 V at -22 dBm and up to
+2.09 V at 0 dBm, and more decoupling or more vss wires take off at most 32 mV
+(``runs/bias_rail.txt``). Supply ripple at the top of the supply range therefore reaches these
+devices directly, and only the supply itself can keep them within 1.98 V. These rows are unmet
+and listed in ``signoff/pending``.
+
 Performance
 -----------
 
-From ``signoff run signoff/duflna.toml`` (lna_core extracted, five corners, ten mismatch samples
-of sp and startup at tt). The worst corner is the one where the figure is closest to its limit.
+From ``signoff run signoff/duflna.toml`` as ``.ci/run`` ran it on a clean clone (lna_core
+extracted, five corners, ten mismatch samples of sp and startup at tt). The worst corner is the
+one where the figure is closest to its limit. The device-voltage rows judge each transistor
+against its own oxide's rating over the -22 dBm segment of the function bench and over 150 ns of
+a 0 dBm tone from the operating point (benches strong and strong_sleep).
 
 .. list-table::
    :header-rows: 1
@@ -63,68 +110,109 @@ of sp and startup at tt). The worst corner is the one where the figure is closes
      - Worst (corner)
    * - S21 at 2.4 GHz
      - 11 dB or more
-     - 16.35 dB
-     - 15.24 dB (ss_cold)
+     - 15.69 dB
+     - 14.67 dB (ss_hot)
    * - Noise figure at 2.4 GHz
      - 5.0 dB or less
-     - 2.22 dB
-     - 2.89 dB (ss_hot)
+     - 2.32 dB
+     - 3.02 dB (ss_hot)
    * - S11, 2.35 to 2.45 GHz
      - -8 dB or less
-     - -17.5 dB
-     - -15.5 dB (ff_hot)
+     - -18.4 dB
+     - -14.5 dB (ff_cold)
    * - S21 change over VDD +/- 25 mV
      - 0.09 dB or less
-     - 0.045 dB
-     - 0.064 dB (ss_cold)
+     - 0.039 dB
+     - 0.065 dB (ss_cold)
    * - M1 current error 1 us after SLEEP falls
      - 5% or less
-     - 0.0002%
-     - 0.0008% (ss_cold)
+     - 0.007%
+     - 1.28% (ss_cold)
    * - Peak M1 current after SLEEP falls, over settled
      - 1.5 or less
      - 1.00
-     - 1.02 (ss_cold)
+     - 1.002 (ff_hot)
+   * - Peak M1 current during supply ramps, over settled
+     - 1.5 or less
+     - 1.00
+     - 1.006 (ff_hot)
    * - Active power
      - 8 mW or less at tt
-     - 6.21 mW
+     - 6.15 mW
      - not bounded at other corners
    * - Least Rollett K, 0.1 to 10 GHz
      - 1 or more
-     - 3.71
-     - 3.11 (ff_cold)
+     - 3.32
+     - 2.73 (ff_cold)
    * - Least mu, 0.1 to 10 GHz
      - 1 or more
      - 1.003
      - 1.003 (ss_hot)
    * - Tone gain from a supply ramp
      - 11 dB or more
-     - 16.35 dB
-     - 15.24 dB (ss_cold)
+     - 15.68 dB
+     - 14.66 dB (ss_hot)
    * - Compression at -22 dBm
      - 1 dB or less
-     - 0.04 dB
-     - 0.09 dB (ff_cold)
-   * - Largest voltage across M1 or M2 at -22 dBm
+     - 0.06 dB
+     - 0.12 dB (ss_cold)
+   * - Thin RF transistors at -22 dBm
      - 1.98 V or less
-     - 1.58 V
-     - 1.81 V (ff_hot)
+     - 0.83 V
+     - 0.88 V (ss_cold)
+   * - Thick transistors at -22 dBm
+     - 5.5 V or less
+     - 1.78 V
+     - 2.03 V (ff_cold)
+   * - Thin bias and SLEEP devices at -22 dBm
+     - 1.98 V or less
+     - 1.81 V
+     - 1.99 V (ff_hot), unmet
+   * - Thin RF transistors at 0 dBm, awake
+     - 1.98 V or less
+     - 1.64 V
+     - 1.71 V (ss_cold)
+   * - Thick transistors at 0 dBm, awake
+     - 5.5 V or less
+     - 3.19 V
+     - 3.66 V (ff_cold)
+   * - Thin bias and SLEEP devices at 0 dBm, awake
+     - 1.98 V or less
+     - 1.88 V
+     - 2.09 V (ff_hot), unmet
+   * - Thin RF transistors at 0 dBm, asleep
+     - 1.98 V or less
+     - 1.05 V
+     - 1.07 V (ff_hot)
+   * - Thick transistors at 0 dBm, asleep
+     - 5.5 V or less
+     - 2.21 V
+     - 2.41 V (ff_cold)
+   * - Thin bias and SLEEP devices at 0 dBm, asleep
+     - 1.98 V or less
+     - 1.86 V
+     - 2.05 V (ff_hot), unmet
    * - Sleep current
      - 1 uA or less at ff_hot (goal)
      -
      - 0.17 uA (ff_hot)
    * - Input P1dB (model)
      - -22 dBm or more
-     - -8.3 dBm
-     - -9.0 dBm (ff_cold)
+     - -13.0 dBm
+     - -14.2 dBm (ss_cold)
    * - Sidebands, 50 mV ripple at 1 MHz (model)
      - -45 dBc or less
-     - -49.1 dBc
-     - -46.7 dBc (ss_cold)
+     - -49.4 dBc
+     - -45.8 dBc (ss_cold)
    * - Model S21 against the transistors
      - 0.7 dB or less
-     - 0.05 dB
-     - 0.05 dB (ff_cold)
+     - 0.30 dB
+     - 0.32 dB (ff_cold)
+
+The three unmet rows are the thin devices of the bias and the SLEEP buffer that sit across the
+die's supply. At ff_cold and ff_hot the supply is 1.98 V, the thin-oxide rating itself, and any
+ringing of the die's supply takes them above it (see Absolute maximum ratings). They are listed
+in ``signoff/pending``.
 
 The last three rows come from the model bench, which builds the model at each corner from that
 corner's transistor simulations (see Model). Every row at every corner is tabulated under
@@ -132,8 +220,8 @@ Results by corner.
 
 .. image:: sparameters.png
 
-S21 and S11 at tt, ss_cold (lowest gain) and ff_hot (highest S11), from the sp bench of the
-same run.
+S21 and S11 at tt, ss_cold and ff_hot, from the sp bench of the same run. The lowest gain is at
+ss_hot and the highest S11 at ff_cold (see Results by corner).
 
 .. image:: noise.png
 
@@ -151,10 +239,12 @@ Wake
 ----
 
 When SLEEP falls, the reference restarts in about 50 ns and charges vcas with 12.5 uA. The
-ibias pull-down is driven by ``hold``, an inverter on vcas, so ibias and M1's gate stay at
-ground until vcas is up. M1's current then rises without overshoot and is within 0.001% of its
-settled value 1 us after the release. Without the hold, ibias rose to 1.75 V while the mirror
-slice's cascode was still off, and M1 drew up to eight times its current for 100 ns.
+ibias pull-down is driven by ``hold``, which stays high until a copy of the thick vcas replica,
+on the replica's own stack, carries more than half of the vcas source current. ibias and M1's
+gate therefore stay at ground until MBc can conduct, and M1's current then rises without
+overshoot. A thin inverter on vcas, as used with the thin cascode, would release ibias near
+0.6 V of vcas while a thick MBc needs about 1.1 V, and M1 would draw 2.6 to 2.9 times its
+settled current after each release (wake bench, schematic).
 
 .. image:: wake.png
 
@@ -164,21 +254,32 @@ line is the 1 us point of the wake row.
 Large signals
 -------------
 
-``runs/device_voltages.txt`` steps the input from -22 to 0 dBm at every corner, with lna_core
-extracted, and gives the largest voltage across M1 and M2 at each level. M2's Vds sets the limit
-everywhere. It stays at 1.98 V or less up to -20 dBm at the fast corners, -16 dBm at tt and
--14 dBm at the slow corners, so the input must stay at -20 dBm or below for the devices to stay
-within the supply range. At 0 dBm M2 sees up to 3.8 V of Vds and 3.3 V of Vgd (ff_cold), and
-M1's gate up to 1.6 V against its source and drain. The gain is then 6 to 8 dB below its
-small-signal value.
+``make strong`` steps a 2.4 GHz tone from -22 to +5 dBm, 150 ns a level from the operating
+point, awake and asleep at every corner, with lna_core extracted (``runs/strong.txt``). The
+thick M2 takes the drain swing: at +5 dBm it sees at most 3.74 V awake (ff_cold) and 2.68 V
+asleep, well within its 5.5 V rating. The thin RF transistor that limits the input is then M1,
+whose gate swings against its source. M1 stays within 1.98 V up to +2 dBm awake at every corner
+(1.96 V at ss_cold) and to +5 dBm asleep (1.95 V at ff_cold). At 0 dBm awake the gain is 9 to
+10 dB below its small-signal value. With the thin cascode of the first layout, the devices held
+1.98 V only up to -16 dBm at tt and -20 dBm at the fast corners, and M2 saw 3.8 V at 0 dBm.
+
+Asleep, the input network is no longer damped by M1, and its gate swings about 1 V at 0 dBm.
+The leakage to the output is -26 to -28 dB at -22 dBm. Above -8 dBm M1 conducts on the gate's
+peaks and the leakage moves by up to 8 dB (ff_hot), which leaves the block asleep: the same
+record releases SLEEP at 100 ns under a 0 dBm tone,
+and M1's current, averaged over whole periods, is within 0.3% of a run with the same tone that
+never sleeps, 1 us after the release. The peak of that average after the release is within 0.1%
+of the settled value.
 
 .. image:: compression.png
 
 ``make compression`` steps a 2.4 GHz tone from -30 to 0 dBm in 2 dB steps of 150 ns, from the
 operating point, at tt, ss_cold and ff_hot (lna_core extracted, ``runs/compression.txt``). The
-gain holds within 0.2 dB up to -12 dBm and then falls once the drain's trough reaches the cascode
-node. At ss_cold the gain first rises by 0.3 dB, because M1 runs close to weak inversion there.
-The dashed curves are the model's, from the model bench at the same corner.
+gain holds within 0.5 dB up to -16 dBm and then falls as M1 compresses and the drain's trough
+reaches the cascode node. The tap now presents about 460 ohm at the drain, which the thick M2
+can swing, so P1dB sits 4 to 7 dB lower than with the thin cascode's 290 ohm tap and still at
+least 7 dB above the specification's -22 dBm. The dashed curves are the model's, from the model bench
+at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -188,20 +289,20 @@ The dashed curves are the model's, from the model bench at the same corner.
      - Model
      - Model less transistors
    * - tt
-     - -8.21 dBm
-     - -8.35 dBm
-     - -0.14 dB
+     - -12.23 dBm
+     - -12.97 dBm
+     - -0.74 dB
    * - ss_cold
-     - -7.21 dBm
-     - -7.92 dBm
-     - -0.71 dB
+     - -14.68 dBm
+     - -14.20 dBm
+     - +0.48 dB
    * - ff_hot
-     - -9.10 dBm
-     - -8.21 dBm
-     - +0.89 dB
+     - -10.67 dBm
+     - -11.40 dBm
+     - -0.73 dB
 
-Above -6 dBm the model's gain stays 1 to 2.5 dB above the transistors', because its clip cuts
-only the drain's troughs. The model is built to place the 1 dB point, not the saturated gain.
+The model fits its cubic to five tone segments up to -10 dBm, because with the thick M2 the
+drain's clip comes only near -6 dBm and the compression before it is M1's own.
 
 Supply ripple
 -------------
@@ -220,19 +321,22 @@ compared with the larger.
      - Model
      - Model less larger
    * - tt
-     - -49.3 dBc
-     - -48.6 dBc
-     - -49.1 dBc
-     - -0.5 dB
+     - -49.9 dBc
+     - -47.5 dBc
+     - -49.4 dBc
+     - -1.9 dB
    * - ss_cold
-     - -47.0 dBc
-     - -46.0 dBc
-     - -46.7 dBc
-     - -0.7 dB
+     - -45.6 dBc
+     - -44.2 dBc
+     - -45.8 dBc
+     - -1.6 dB
 
-The gain moves by 0.5% (tt) to 0.8% (ss_cold) over the ripple and the phase by about 0.3
-degrees, roughly in quadrature, which is why the two sidebands differ by about 0.8 dB. A run
-without ripple puts the floor of the fit at -179 dBc.
+With the thick cascode the transistors' upper sideband at ss_cold is 0.8 dB above the
+specification's -45 dBc, while the sideband row, which the specification takes from the model,
+reads -45.8 dBc. The two sidebands differ by 1.5 to 2.3 dB, against 0.7 dB with the thin
+cascode, so the phase modulation has grown beyond what the model's static S21 at VDD +/- 25 mV
+shows. The case is open in ``signoff/pending``. A run without ripple puts the floor of the fit
+at -126 dBc.
 
 Design values
 -------------
@@ -253,7 +357,7 @@ Design values
      - 0.29 pF
      - 2/3 W L Cox
    * - C_in recomputed
-     - 0.60 pF extracted, 0.55 pF on the schematic
+     - 0.60 pF extracted, 0.55 pF on the schematic, both with the thin M2
      - from the Lg that tunes Im(Z11) of the stage, with overlaps, Miller and the gate wiring
    * - omega_T
      - 8.3e10 rad/s (13.2 GHz)
@@ -262,24 +366,30 @@ Design values
      - 0.67 nH
      - two 1.15 mm src down-bonds coupled by 0.3, no on-chip part (omega_T Ls = 55 ohm)
    * - Lg retuned
-     - 0.99 nH bondwire plus 8.1 nH on chip
-     - 15.8 nH from 2/3 W L Cox, 9.3 nH on the schematic, 8.1 nH after extraction
-       (``runs/lg_tuning.txt``, ``runs/extracted_tuning.txt``)
+     - 0.99 nH bondwire plus 7.6 nH on chip
+     - 15.8 nH from 2/3 W L Cox, 9.3 nH on the first schematic, 8.1 nH on the extraction with a thin
+       M2, 7.6 nH with the thick M2 (``runs/lg_tuning.txt``, ``runs/extracted_tuning.txt``)
    * - DC block Cb
      - 1.82 pF MIM (2.04 pF at high C)
      - with R_iso, 54.6 ns at ss_hot against the 58 ns wake bound
    * - R_iso
      - 18.7 kohm res_high_po (21.2 kohm at high R)
      - adds 0.05 dB of NF (``runs/noise_contributions.txt``, schematic)
+   * - M2
+     - 600 um / 0.5 um nfet_g5v0d10v5, 100 fingers of 6 um
+     - thick oxide, so the drain swing of a 0 dBm input stays within its 5.5 V rating
    * - Mirror
-     - MB 5 fingers in series with MBc 5 fingers on vcas
-     - 1:20.9 against M1 and M2 (``signoff/lna_core.toml``, extracted)
+     - MB 5 fingers (nfet_01v8) in series with MBc 5 fingers (nfet_g5v0d10v5) on vcas
+     - 1:20.6 against M1 and M2 (``signoff/lna_core.toml``, extracted)
    * - vcas
-     - 1.33 V (tt), 1.25 to 1.43 V over corners
-     - M2's replica on an lvt diode, M1's Vds 0.50 to 0.56 V
+     - 1.39 V (tt), 1.32 to 1.48 V over corners at VDD - 25 mV
+     - M2's thick replica (2.4 um) on a res_high_po level (``runs/operating_points.txt``, schematic)
+   * - M1's Vds
+     - 0.37 V (tt), 0.24 V (ss_cold) to 0.50 V (ff_hot)
+     - at least 0.17 V beyond M1's Vdsat at every corner (``runs/operating_points.txt``)
    * - Drain tank
-     - Ld 4.08 nH, 0.13 pF tuning MIM, Rp near 475 ohm
-     - C1 0.90 pF series, C2 1.08 pF shunt, about 290 ohm at the drain
+     - Ld 4.6 nH, 34 fF tuning MIM, Rp near 530 ohm
+     - C1 0.52 pF series, C2 0.73 pF shunt, about 460 ohm at the drain
    * - vddrf decoupling
      - 16 pF in nine 30 um MIM units
      - resonates with the wires near 1.1 GHz
@@ -317,26 +427,30 @@ prints its figures beside the transistors'. It shares no result with the other b
   finger held at its device's bias. Every resistive loss is a thermal source at the corner's
   temperature. The drawn gate resistance of M1 (``runs/gate_resistance.txt``) can be added in
   series with its gate as a resistor with its own noise.
-* Large signal. Four 100 ns tone segments from the operating point (-30, -24, -18 and -14 dBm)
-  fit a cubic, output = a1 E + 3/4 a3 E^3 with E the source EMF. The cubic is held at its -14 dBm
-  value above that level. The drain swing, from the model's drain-to-output ratio, is cut at its
+* Large signal. Five 100 ns tone segments from the operating point (-30, -24, -18, -14 and
+  -10 dBm) fit a cubic, output = a1 E + 3/4 a3 E^3 with E the source EMF. The cubic is held at its
+  -10 dBm value above that level. The drain swing, from the model's drain-to-output ratio, is cut at its
   trough where it meets the cascode node, M2's Vds at rest. P1dB is where the two together take
   1 dB from the small-signal gain.
 * Supply. The transistor S21 at VDD - 25 mV and VDD + 25 mV gives the relative change of S21 per
   volt, whose real part is the AM and imaginary part the PM. Under ripple of amplitude A each
   1 MHz sideband is half the change over A.
 
-The model's S21 is 0.04 to 0.06 dB above the transistors' and its NF 0.02 dB below at every
-corner. With the gate resistance it loses 0.08 to 0.16 dB of S21 and gains 0.05 to 0.14 dB of
-NF, within 0.002 dB of the runs in ``runs/gate_resistance.txt`` that insert the same resistor
-into the extracted core. Its parameters by
+The model's S21 is 0.27 to 0.32 dB above the transistors' and its NF 0.02 to 0.03 dB below at
+every corner. With the thin cascode the S21 error was 0.04 to 0.06 dB. The model leaves out the
+bias supply's wires (vdd and sleep, and their coupling to the vss wires), and the 18 pF of vdd
+decoupling in lna_bias now ties the vdd wire to vss at 2.4 GHz. The sp bench at tt without that
+decoupling gives 15.97 dB, against 15.69 dB with it and 15.99 dB from the model, so most of the
+error is that path. With the gate resistance the model loses 0.08 to 0.16 dB of S21 and gains
+0.06 to 0.15 dB of NF. ``runs/gate_resistance.txt``, which inserts the same resistor into the
+extracted core, was run on the thin cascode. Its parameters by
 corner, from the model bench at each corner on the same netlists as the sign-off:
 
 .. include:: model_table.rst
 
 The planted fault ``tests/faults/reference_pmos_short.patch`` draws the reference's PMOS pair and
-output mirror at L = 0.5 um. The sign-off must see the sideband row fail with it, and it does so
-at tt (-44.4 dBc) and ss_cold (-40.4 dBc).
+output mirror at L = 0.5 um. The sign-off must see the sideband row fail with it, and in the
+clean-clone run it fails at three of the five corners, down to -39.9 dBc at ss_cold.
 
 Results by corner
 -----------------
@@ -353,15 +467,24 @@ Layout
 
 .. image:: layout.png
 
-lna_core is 18,823 um2. The transistor rows sit in the middle of the left half inside their own
-p+ guard ring: M1 in two halves of 50 fingers with the mirror slice between them, and M2 in a
-second row above, joined to M1 on metal 2. Cb, the vcas and ibias decoupling, and the tank and
-tap capacitors surround them, and the nine vddrf decoupling units fill the right half. One p+
-ring to vss encloses the whole core, and nothing else taps the substrate.
+lna_core is 21,919 um2. The transistor rows sit in the middle of the left half inside their own
+p+ guard ring. M1 is in two halves of 50 fingers with the mirror slice MB between them, at a
+0.48 um pitch. M2 is in a second row above, drawn with the kit's thick-oxide generator at a
+0.79 um pitch, with MBc between its halves over MB and two dummies at each end, and joined to
+M1 on metal 2. Magic writes the thick-oxide marker as one rectangle over the whole of that row.
+Cb, the vcas and ibias decoupling, and the tank and tap capacitors surround the rows, and the nine
+vddrf decoupling units fill the right half. One p+ ring to vss encloses the whole core, and
+nothing else taps the substrate. The extraction holds 237 devices (109 of them thick fingers,
+dummies included) and 1.62 pF of wiring capacitance, 183 fF of it on the drain.
 ``layout/lna_core.tcl`` draws it with the kit's generators, and ``doc/layout_png.py`` draws the
-picture from the GDS. ``signoff run signoff/lna_core.toml`` finds no DRC error and an LVS match.
+picture from the GDS. ``signoff run signoff/lna_core.toml`` finds no DRC error and an LVS match,
+with a mirror ratio of 20.4 to 21.1 at its three corners. The planted fault
+``tests/faults/thin_cascode.patch`` redraws M2 and MBc as thin devices in the schematic and the
+layout together, so that LVS still matches, and the 0 dBm row on the thin RF transistors must
+catch it (4.27 V at ff_cold in the clean-clone run).
 
 Magic's capacitance extraction adds the overlap of metal 4 over metal 3 across each MIM, about
-4% of the MIM's own value (743 fF across the vddrf decoupling, 80 fF across Cb). Whether that
+4% of the MIM's own value (743 fF across the vddrf decoupling and 80 fF across Cb, read from the
+extraction with the thin cascode). Whether that
 counts the MIM's plates a second time was not checked. If it does, the input and the tank sit
 slightly higher in frequency than the extracted figures show.

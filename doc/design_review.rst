@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reading and arithmetic on the kit's model cards, with no simulation.
 The first cut was reviewed again by rerunning it at its corners with its own benches and reading the
-waveforms (rows W1 to W6). Each row below is a case that broke the design, its severity, what was changed,
+waveforms (rows W1 to W6), and the drawn core with its model against independent decks (D1), with the
+plan for strong inputs read against the landed files (S1 to S5). Each row below is a case that broke the design, its severity, what was changed,
 and the bench, test or run that shows the fix.
 
 .. list-table::
@@ -27,7 +28,7 @@ and the bench, test or run that shows the fix.
      - medium
      - Single long-channel PMOS mirrors, low-threshold devices where the headroom needs them, no cascodes.
      - Project row ``headroom``: the startup bench's least margin beyond Vdsat over the bias devices,
-       at VDD - 25 mV, is 50 mV or more at every corner (134 mV at ss_cold).
+       at VDD - 25 mV, is 50 mV or more at every corner (88 mV at ss_hot).
    * - O3
      - One fixed coil Q let neither the worst gain corner nor the worst stability corner see its own Q.
      - medium
@@ -63,10 +64,11 @@ and the bench, test or run that shows the fix.
      - A tap that presents the conjugate of the tank's Rp swings M2 into triode before -22 dBm at
        1.62 V, and a cubic fitted at the operating point has no clip.
      - medium
-     - The tap presents 250 to 300 ohm. The model cuts the drain's troughs at M2's Vds at rest.
+     - The tap presents 250 to 300 ohm with a thin M2. The thick M2 takes a larger swing, and the tap now
+       presents about 460 ohm. The model cuts the drain's troughs at M2's Vds at rest.
      - function bench at -22 dBm at every corner, ``compression_db`` row. ``make compression`` at tt,
-       ss_cold and ff_hot beside the model's P1dB (``runs/compression.txt``, within 0.9 dB). ss_hot was
-       not swept by that target; the model bench gives -8.1 dBm there.
+       ss_cold and ff_hot beside the model's P1dB (``runs/compression.txt``, within 0.75 dB). ss_hot
+       was not swept by that target; the model bench gives -13.0 dBm there.
    * - B4
      - A wake budget written in gate volts puts no upper bound on R_iso; 30 kohm with 5 pF takes 1.1 us.
      - medium
@@ -97,8 +99,8 @@ and the bench, test or run that shows the fix.
        compression at -22 dBm.
      - medium
      - Project row ``compression_db`` at 1 dB or less at -22 dBm, from the transistors, at every corner.
-     - function bench at every corner. The model bench fits its cubic to four tone segments at every
-       corner, and the ``p1db`` row holds its P1dB (-9.0 dBm worst, ff_cold).
+     - function bench at every corner. The model bench fits its cubic to five tone segments at every
+       corner, and the ``p1db`` row holds its P1dB (-14.2 dBm worst, ss_cold).
    * - L4
      - K alone passes a two-port with |Delta| above 1, and loss fixed at its 2.4 GHz value overstates the
        damping of the decoupling resonances near 1 GHz.
@@ -125,18 +127,20 @@ and the bench, test or run that shows the fix.
      - medium
      - Crossed corners are run with ``make crossings`` before layout and again on the extracted core;
        a case that fails there is kept as a project row or listed.
-     - ``runs/crossings.txt``: sp, sp_wide, supply, startup, wake and function at ff/85 C/1.62 V,
-       ss/-40 C/1.98 V, ss/85 C with low R and C, and ff/-40 C with high R and C, with lna_core
-       extracted. Every row holds.
+     - ``runs/crossings.txt``: sp, sp_wide, supply, startup, wake, function, strong and strong_sleep
+       at ff/85 C/1.62 V, ss/-40 C/1.98 V, ss/85 C with low R and C, and ff/-40 C with high R and C,
+       with lna_core extracted. With the thick cascode the headroom row falls to 25.6 mV at ss/85 C
+       with low R and C, and the bias rows miss at the two 1.98 V crossings as at ff. Both are
+       listed in ``signoff/pending``.
    * - W1
      - At each SLEEP release ibias rose to about 1.6 V while vcas was still charging, so MBc was off and
        the mirror slice sank nothing. M1 then drew 4.6 to 8.1 times its settled current for about 100 ns
        (28 mA at ff_cold) on the shared supply. The wake row passed because the spike was over by 1 us.
      - high
-     - The ibias pull-down is driven by ``hold``, an inverter on vcas in lna_bias, so ibias stays at
-       ground until vcas is up. The wake time is unchanged.
+     - The ibias pull-down is driven by ``hold`` in lna_bias, so ibias stays at ground until vcas is
+       up (an inverter on vcas then, a copy of the thick replica since S2). The wake time is unchanged.
      - Project row ``wake_surge``: the peak M1 current after each release over the operating point,
-       1.5 or less at every corner (1.02 at worst, lna_core extracted). ``doc/wake.png``.
+       1.5 or less at every corner (1.002 at worst, lna_core extracted). ``doc/wake.png``.
    * - W2
      - A release that never slept or never woke printed nothing, so the wake row was judged on the
        other release alone.
@@ -155,10 +159,9 @@ and the bench, test or run that shows the fix.
      - medium
      - vcas is a replica of M2 at its current density on an lvt diode, fed by a PMOS pair of its own,
        which holds M1's Vds at 0.50 to 0.56 V at every corner (see ``doc/failures.rst``).
-     - Project row ``device_voltage``: the largest \|Vds\|, \|Vgs\| or \|Vgd\| of M1 and M2 during the
-       -22 dBm segment, 1.98 V or less at every corner (1.81 V at ff_hot, lna_core extracted).
-       ``runs/device_voltages.txt``: the row holds up to -20 dBm at the fast corners, and M2 sees
-       up to 3.8 V at 0 dBm.
+     - Superseded by D1. The row then held up to -20 dBm at the fast corners, and the thin M2 saw
+       up to 3.8 V at 0 dBm. M2 is now thick, and the -22 dBm rows judge every transistor against its
+       own rating (``device_voltage_thin``, ``device_voltage_thick``).
    * - W5
      - A 2.2 ohm gate resistance at ss_hot costs 0.12 dB of NF and 0.14 dB of S21, more than the room
        that ``nf_gate`` kept.
@@ -173,3 +176,64 @@ and the bench, test or run that shows the fix.
      - The model and the ripple sweep use 50 mV amplitude.
      - model bench at every corner (``sideband`` row), and ``make ripple`` at tt and ss_cold
        (``runs/ripple.txt``, within 0.8 dB of the model).
+   * - D1
+     - A 0 dBm tone puts 3.38 V of Vds and 2.74 V of Vgd on the thin M2 at tt awake (3.83 V and 3.26 V
+       at ff_cold) and 2.20 V of Vds asleep. The devices held 1.98 V only up to -16 dBm at tt and
+       -20 dBm at the fast corners, while a Wi-Fi access point a metre or two away delivers about
+       -20 dBm.
+     - high
+     - M2, MBc and the vcas replica are nfet_g5v0d10v5 at L = 0.5 um (M2 600 um in 6 um fingers).
+       Every transistor is judged against its own oxide's rating, 1.98 V thin and 5.5 V thick.
+     - Project rows ``strong_thin``, ``strong_thick``, ``strong_sleep_thin`` and
+       ``strong_sleep_thick`` (150 ns of 0 dBm awake and asleep) and ``device_voltage_thin`` and
+       ``device_voltage_thick`` (-22 dBm) at every corner. The planted fault
+       ``tests/faults/thin_cascode.patch`` must fail ``strong_thin``. ``make strong``
+       (``runs/strong.txt``) steps the input to +5 dBm awake and asleep at every corner.
+   * - S1
+     - The model bench found M2 only as an nfet_01v8 on vcas and typed that model into its vector
+       names, so a thick M2 failed p1db, sideband and model_s21 at every corner, with M2's channel
+       noise unchecked.
+     - medium
+     - M1, M2 and the replica are found by their nets whatever their model, and vector names come
+       from the instance line. The bench fails when gamma of M1 or M2 is outside 0.3 to 3.
+     - model bench at every corner (``gamma2`` in the model table), ``tests/test_model.py``.
+   * - S2
+     - ``hold`` released ibias at a thin inverter's trip point on vcas, while a thick MBc conducts only
+       near 1.1 V, so ibias was free with the slice off (2.6 to 2.9 times the settled current on the
+       schematic).
+     - high
+     - ``hold`` comes from a copy of the thick replica on the same stack, working against half the
+       vcas source current, squared up by two thin inverters (see ``doc/failures.rst``).
+     - Project rows ``wake_surge`` (both releases) and ``ramp_surge`` (1 us and 1 ms supply ramps),
+       1.5 or less at every corner.
+   * - S3
+     - Under a 0 dBm tone M1 conducts in large signal and the 2.4 GHz current reaches the meter, so the
+       wake bench's test against the tone-free operating point reads 100% whatever the circuit does.
+     - medium
+     - A release under the tone is judged against a run with the same tone that never sleeps, on the
+       current averaged over whole periods.
+     - ``make strong`` at every corner (``runs/strong.txt``), a recorded run outside CI.
+   * - S4
+     - With a thick M2 needing about 1.1 V of Vgs, vcas on the old stack came to 1.6 V at ss_cold,
+       beyond what its source can reach at 1.595 V.
+     - high
+     - The replica sits on a res_high_po level, so M1's Vds follows the reference current (0.24 V at
+       ss_cold, 0.50 V at ff_hot) and vcas is 1.32 to 1.48 V at VDD - 25 mV.
+     - Project row ``headroom`` at every corner. ``runs/operating_points.txt`` (schematic) gives M1's
+       Vds against its Vdsat. ``s21_supply``, ``compression`` and ``mirror_ratio`` at their corners.
+   * - S5
+     - A 0 dBm tone costs about 1 s of CPU a nanosecond on the extracted core, so a wake with
+       microseconds of tone would cost hours a corner in CI.
+     - medium
+     - The 0 dBm rows run 150 ns from the operating point. The wake under a tone is a make target.
+     - ``runs/cpu_tt.txt`` (every bench at tt) and the CPU column of ``runs/strong.txt``.
+   * - R3
+     - Under a 0 dBm input the die's vss rings against the board by about 0.1 V and vdd in opposite
+       phase, so the bias and SLEEP devices across the supply saw 2.0 V at tt and 2.2 V at the fast
+       corners.
+     - medium
+     - 18 pF of MIM from vdd to vss in lna_bias holds tt to 1.88 V. At the fast corners the supply is
+       already 1.98 V, so any ripple exceeds the rating. The rows stay in ``signoff/pending`` with
+       their best figures.
+     - Project rows ``device_voltage_bias``, ``strong_bias`` and ``strong_sleep_bias``, and
+       ``runs/bias_rail.txt`` with three further changes at tt and the fast corners.

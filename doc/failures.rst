@@ -96,7 +96,7 @@ Model P1dB below the transistors
 --------------------------------
 The model's first large-signal form carried the cubic fitted from -30 to -14 dBm to any level and
 cut the drain swing on both sides at M2's triode edge (its Vds less Vdsat). It put P1dB at
--10.2 dBm at tt, against -8.1 dBm in the transistor staircase of ``runs/device_voltages.txt``.
+-10.2 dBm at tt, against -8.1 dBm in a transistor staircase of the thin cascode of that time.
 Cutting only the drain's troughs gave -9.4 dBm at tt, and at ss_cold, where the fitted cubic
 expands, the gain never fell by 1 dB below +40 dBm. Taking the larger of the two compressions
 instead of their sum left ss_cold 1.6 dB and ff_cold 1.9 dB below the staircase. Three things
@@ -107,3 +107,76 @@ level, while the transistors' own soft compression levels off. The model now hol
 its value at -14 dBm and cuts the troughs at M2's Vds at rest. ``make compression`` then puts it
 0.14 dB below the transistors at tt, 0.71 dB below at ss_cold and 0.89 dB above at ff_hot
 (``runs/compression.txt``).
+
+Cascode gate out of reach with a thick M2
+-----------------------------------------
+With M2 as a 400 um nfet_g5v0d10v5 on the old vcas stack (replica on an lvt diode), vcas came
+to 1.60 V at ss_cold, from a 1.62 V supply, and the vcas source had no headroom left. A 600 um
+M2 with a 60 um lvt level gave 1.59 V, because the lvt diode still sat at 0.49 V at ss_cold.
+The level is now a res_high_po resistor carrying the replica's and the sense device's current,
+so M1's Vds follows the reference current. It is 0.25 V at ss_cold and 0.52 V at ff_hot, and
+vcas is 1.33 to 1.53 V (schematic operating points, ``signoff sim --schematic``).
+
+Wake surge with a thick mirror slice
+------------------------------------
+With MBc and the replica thick, the thin inverter on vcas released ibias near 0.6 V of vcas,
+while MBc conducts only near 1.1 V. M1 then drew 2.6 times its settled current at tt, 2.3 at
+ss_hot and 2.9 at ff_cold after each release (wake bench, schematic). A sense device copying the
+replica on the same stack, against only a weak PMOS on vcas, still released at 0.85 V of vcas
+at ss_hot and gave 1.78. The sense device now works against half of the vcas source current as
+well, so ibias is released once the replica carries half its current. The peak after release
+is within 0.1% of the operating point at tt and ss_hot on the schematic.
+
+Tap retuned past the sideband row
+---------------------------------
+The thick M2 can take a larger drain swing, so the tap was first moved to about 1 kohm at the
+drain (Ld 5.7 nH, C1 12 um). S21 rose to 16.9 dB at tt and 15.9 dB at ss_hot, but the 1 MHz
+sideband at ss_cold reached -43.4 dBc. The thick drain's capacitance moves with the supply, and
+the higher loaded Q turned that into phase modulation. Ld is now 4.6 nH with about 460 ohm at
+the drain, chosen against the sideband from the supply bench's complex S21. A 14 um C2 on the
+way dropped Rollett K to 1.18 at ff_cold through a resonance of the tap with the output wire
+near 4.3 GHz, and C2 is 19 um (``runs/extracted_tuning.txt``, lna_core extracted).
+
+Model P1dB held above the thick cascode's compression
+-----------------------------------------------------
+With the thick M2 the drain's clip moved out to about -6 dBm, and the model's cubic, fitted up to
+-14 dBm and held there, then set P1dB on its own. It gave -7.3 dBm at tt against -11.9 dBm in a
+transistor staircase on the schematic. The model bench now adds a -10 dBm tone segment to the
+fit, which brings it within 0.6 dB of the staircase at tt, ss_hot, ff_cold and ff_hot.
+
+Operating points found by gmin stepping after the bias change
+-------------------------------------------------------------
+The board's seed for the vcas stack (0.5 V) no longer fitted the resistor level, and at ss_cold
+the awake operating point fell back to gmin stepping, which the AC benches refuse. The seed is
+now 0.3 V. The asleep deck sets seeds of its own for the sleeping state, because the awake seeds
+sent its operating point to gmin stepping at ff_cold.
+
+Die supply ringing under a 0 dBm input
+--------------------------------------
+At 0 dBm the RF current into vss rings the die's vss against the board by about 0.1 V at
+2.4 GHz, and the die's vdd in opposite phase. The bias and SLEEP devices that sit across the
+supply saw 2.0 V at tt and 2.2 V at the fast corners (``runs/bias_rail.py`` before lna_bias had
+any decoupling, lna_core extracted). lna_bias now carries 18 pF of MIM from vdd to vss, which
+brings tt to 1.88 V awake and 1.86 V asleep. At the fast corners the supply is already at the
+1.98 V rating, so any ripple exceeds it. A further 18 pF and five vss wires in place of three
+take off at most 32 mV (``runs/bias_rail.txt``). On the schematic, returning the vcas decoupling
+to gndrf instead of vss cut the vss ringing from 0.11 to 0.075 V at tt, and was not drawn. The
+rows stay listed in ``signoff/pending``.
+
+Ripple sidebands above the model's
+----------------------------------
+``make ripple`` on the thick cascode puts the upper 1 MHz sideband at -44.2 dBc at ss_cold and
+-47.5 dBc at tt under 50 mV of ripple, while the model, built from S21 at VDD +/- 25 mV, gives
+-45.8 and -49.4 dBc (``runs/ripple.txt``, lna_core extracted). The two sidebands now differ by
+1.5 to 2.3 dB, against 0.7 dB with the thin cascode, so the change of phase under ripple has grown.
+The resistor level leaves vcas on a higher impedance than the old lvt diode, which may delay
+vcas against the ripple, but that was not checked. The cause is not found and the case is listed
+in ``signoff/pending``.
+
+Headroom at a crossed corner
+----------------------------
+At ss, 85 C, low R and C and 1.62 V, the reference current rises with the low resistors, and vcas
+with it, so the vcas source keeps only 25.6 mV beyond its Vdsat at VDD - 25 mV
+(``runs/crossings.txt``). Every other row of that crossing holds, and the mirror still copies
+(start-up ratio 1.000). A smaller level resistor or a wider vcas source would mend it, and the
+case is listed in ``signoff/pending`` until then.
