@@ -374,7 +374,7 @@ Design values
      - with R_iso, 54.6 ns at ss_hot against the 58 ns wake bound
    * - R_iso
      - 18.7 kohm res_high_po (21.2 kohm at high R)
-     - adds 0.05 dB of NF (``runs/noise_contributions.txt``, schematic)
+     - adds 0.05 dB of NF (``runs/noise_contributions.txt``, schematic with the thin M2)
    * - M2
      - 600 um / 0.5 um nfet_g5v0d10v5, 100 fingers of 6 um
      - thick oxide, so the drain swing of a 0 dBm input stays within its 5.5 V rating

@@ -39,7 +39,7 @@ and the bench, test or run that shows the fix.
        230 ohm through the input network.
      - low
      - R_iso is 16 kohm or more, with R_iso (Cb + C_in) kept under 58 ns at the high-R, high-C corner.
-     - ``runs/noise_contributions.txt`` (tt) and the wake bench at ss_hot.
+     - ``runs/noise_contributions.txt`` (tt, run with the thin M2) and the wake bench at ss_hot.
    * - O5
      - The kit's model has no gate resistance and C-only extraction adds none, so the transistor rows
        read about 0.1 dB of NF and 0.15 dB of S21 better than the drawn device.
@@ -53,13 +53,15 @@ and the bench, test or run that shows the fix.
      - A single 1 mm source bondwire (0.9 nH) doubles Re(Zin) and leaves S11 at -5.5 to -7 dB.
      - high
      - The source is several short parallel down-bonds with mutual inductance in ``bench/package.spice``.
-     - ``runs/src_sweep.txt``: src wires swept by 20% at tt, with s11_max_db and Re(Z11).
+     - ``runs/src_sweep.txt``: src wires swept by 20% at tt, with s11_max_db and Re(Z11), run with the
+       thin M2. sp at every corner on the thick one.
    * - B2
      - With the intrinsic Cgs alone the input tunes near 2.0 GHz, because overlap and Miller raise C_in
        to 0.44 to 0.50 pF.
      - high
      - C_in is taken from the kit's operating point and Lg is tuned to Im(Z11) of the stage.
-     - ``runs/lg_tuning.txt``: s11_max_db with Lg tuned both ways at tt.
+     - ``runs/lg_tuning.txt``: s11_max_db with Lg tuned both ways at tt, run with the thin M2.
+       ``runs/extracted_tuning.txt`` retunes Lg on the thick one.
    * - B3
      - A tap that presents the conjugate of the tank's Rp swings M2 into triode before -22 dBm at
        1.62 V, and a cubic fitted at the operating point has no clip.
