@@ -62,7 +62,7 @@ device lna_core_dummy sky130_fd_pr__nfet_01v8 [dict merge $mos {nf 2}]
 foreach {kind nf} {half 50 slice 5 dummy 2} {
     device lna_core_cascode_$kind sky130_fd_pr__nfet_g5v0d10v5 [dict merge $cascode [list nf $nf]]
 }
-device lna_core_switch sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0}
+device lna_core_switch sky130_fd_pr__nfet_g5v0d10v5 {w 1 l 0.5 nf 1 guard 0}
 device lna_core_riso sky130_fd_pr__res_high_po_0p35 {l 17.8 guard 0}
 device lna_core_rbleed sky130_fd_pr__res_high_po_0p35 {l 30 guard 0}
 foreach size {30 22 19 16 4} {
@@ -240,10 +240,10 @@ stack 45.0 -43.15 55.0 -42.85 1 3
 place lna_core_switch 40.0 -8.0
 rect m1 39.855 -7.34 40.145 -6.9
 rect m1 39.855 -9.1 40.145 -8.66
-rect m1 38.6 -8.4 39.895 -7.6
+rect m1 38.6 -8.4 39.72 -7.6
 stack 38.66 -8.34 39.14 -7.66 1 4
 rect m4 38.6 -8.4 39.2 -5.4
-rect m1 40.105 -8.4 41.2 -7.6
+rect m1 40.28 -8.4 41.2 -7.6
 rect m1 40.7 -8.4 41.2 -2.8
 
 # cascode gate: Cvcas and the vcas pull-down
@@ -256,9 +256,9 @@ stack -0.74 11.45 0.74 11.75 1 3
 place lna_core_switch 24.0 14.2
 rect m1 23.855 14.86 24.145 15.3
 rect m1 23.855 13.1 24.145 13.54
-rect m1 22.6 13.8 23.895 14.6
+rect m1 22.6 13.8 23.72 14.6
 rect m1 22.6 11.4 23.1 14.6
-rect m1 24.105 13.8 25.5 14.6
+rect m1 24.28 13.8 25.5 14.6
 stack 24.96 13.86 25.44 14.54 1 2
 rect m2 24.9 13.8 28.985 14.6
 
