@@ -7,7 +7,7 @@ duflna 0 dBm tone, asleep
 
 * the board's seeds are for the awake state, and at ff_cold they sent the sleeping operating
 * point to gmin stepping
-.nodeset v(xdut.xbias.ngate)=0 v(xdut.xbias.pgate)={vdd} v(xdut.xbias.source)=0 v(xdut.xbias.stack)=0
+.nodeset v(xdut.xbias.ngate)=0 v(xdut.xbias.pgate)=0 v(xdut.xbias.source)=0 v(xdut.xbias.stack)=0 v(xdut.xbias.rail)=0
 + v(xdut.xbias.awake)=0 v(xdut.slp)={vdd} v(xdut.vcas)=0 v(xdut.ibias)=0 v(xdut.hold)={vdd}
 
 .param amp = {sqrt(8 * 50 * 1e-3)}

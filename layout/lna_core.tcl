@@ -63,6 +63,7 @@ foreach {kind nf} {half 50 slice 5 dummy 2} {
     device lna_core_cascode_$kind sky130_fd_pr__nfet_g5v0d10v5 [dict merge $cascode [list nf $nf]]
 }
 device lna_core_switch sky130_fd_pr__nfet_g5v0d10v5 {w 1 l 0.5 nf 1 guard 0}
+device lna_core_hold_switch sky130_fd_pr__nfet_g5v0d10v5 {w 5 l 0.5 nf 1 guard 0}
 device lna_core_riso sky130_fd_pr__res_high_po_0p35 {l 17.8 guard 0}
 device lna_core_rbleed sky130_fd_pr__res_high_po_0p35 {l 30 guard 0}
 foreach size {30 22 19 16 4} {
@@ -237,9 +238,7 @@ rect m4 33.7 -8.66 34.3 -5.4
 rect m4 46.0 -10.6 50.0 -5.4
 rect m3 45.0 -43.2 55.0 -32.0
 stack 45.0 -43.15 55.0 -42.85 1 3
-place lna_core_switch 40.0 -8.0
-rect m1 39.855 -7.34 40.145 -6.9
-rect m1 39.855 -9.1 40.145 -8.66
+place lna_core_hold_switch 40.0 -8.0
 rect m1 38.6 -8.4 39.72 -7.6
 stack 38.66 -8.34 39.14 -7.66 1 4
 rect m4 38.6 -8.4 39.2 -5.4
@@ -303,7 +302,7 @@ tag vss m1 -23.2 10.0 -22.8 12.0
 tag ibias m4 30.0 -6.2 32.0 -5.4
 tag vcas m2 27.985 12.0 28.985 13.0
 tag slp m1 23.855 14.86 24.145 15.09
-tag hold m1 39.855 -8.89 40.145 -8.66
+tag hold m1 39.855 -10.88 40.145 -10.7
 tag gate m3 10.0 -3.2 12.0 -2.14
 tag mid m3 10.0 1.0 12.0 2.35
 tag mbdrain m2 27.985 1.9 28.985 2.6

@@ -39,6 +39,6 @@ xcdec9 vddrf gndrf sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * sleep pull-downs
 * ibias is held low until vcas is up, because the mirror slice sinks nothing while mbc is off.
 * Both gates come from the pad's supply, which rings above 1.98 V under a strong input.
-xmslb ibias hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmslb ibias hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ holds ibias near 0.1 V against all of its current at ff_hot
 xmslc vcas slp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends lna_core
