@@ -13,6 +13,7 @@ OXIDE = {
     "sky130_fd_pr__pfet_01v8_lvt": "thin",
     "sky130_fd_pr__pfet_01v8_hvt": "thin",
     "sky130_fd_pr__nfet_g5v0d10v5": "thick",
+    "sky130_fd_pr__pfet_g5v0d10v5": "thick",
 }
 KIT_PREFIX = "sky130_fd_pr__"
 

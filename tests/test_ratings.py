@@ -51,6 +51,13 @@ def test_figures_by_oxide_and_net():
                      "xdut.xcore.xp": "bias_thin_v_max"}
 
 
+def test_thick_pmos_is_rated_as_thick():
+    found = devices(cells=CELLS.replace("sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_g5v0d10v5"))
+    names = ratings.figure_names(found, RF_NETS)
+    assert names["xdut.xcore.xp"] == "thick_v_max"
+    assert ratings.RATING_V[ratings.OXIDE["sky130_fd_pr__pfet_g5v0d10v5"]] == 5.5
+
+
 def test_unrated_transistor_fails():
     with pytest.raises(MeasureError, match="no rating"):
         devices(cells=CELLS.replace("nfet_g5v0d10v5", "nfet_20v0"))
