@@ -15,7 +15,10 @@ vdrive drive 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 6u 0 6.001u {vdd} 8u {vdd} 8.0
 op
 let id_op = i(vmeter_rf)
 
-save i(vmeter_rf) v(xdut.xcore.gate) v(xdut.vcas) v(xdut.ibias) v(sleep_in)
+* the post step reads the operating point and the transient from one file
+write wake.raw i(vmeter_rf)
+set appendwrite
+save i(vmeter_rf) v(xdut.xcore.gate) v(xdut.vcas) v(xdut.ibias) v(sleep_in) v(drive)
 tran 2n 12u
 write wake.raw
 let id_op = op1.id_op

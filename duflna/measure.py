@@ -272,6 +272,68 @@ def sidebands_dbc(time, value, carrier, modulation, start, stop):
     return float(lower_dbc), float(upper_dbc)
 
 
+# settling
+
+def _waveform(time, value):
+    time = _finite("time", time)
+    value = _finite("waveform", value)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasureError("time and waveform differ in shape")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, value
+
+
+def crossings(time, value, level, direction):
+    """Times at which VALUE passes LEVEL going DIRECTION (rise or fall), interpolated."""
+    time, value = _waveform(time, value)
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"direction must be rise or fall, not {direction}")
+    above = value > level
+    if direction == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def window_mean(time, value, start, stop):
+    time, value = _waveform(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def settling_time(time, value, start, stop, final, tolerance=0.05):
+    """Time from START until VALUE enters, and stays up to STOP, within TOLERANCE of FINAL."""
+    time, value = _waveform(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside {time[0]:g} to {time[-1]:g} s")
+    if not final:
+        raise MeasureError("the settled value is zero")
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], value[inside]
+    if len(t) < 2:
+        raise MeasureError(f"fewer than two points from {start:g} to {stop:g} s")
+
+    half_band = tolerance * abs(final)
+    outside = np.abs(v - final) > half_band
+    if outside[-1]:
+        raise MeasureError(f"not within {100 * tolerance:g}% of {final:g} at {stop:g} s")
+    if not np.any(outside):
+        return 0.0
+
+    # last exit, interpolated onto the edge of the band
+    last = np.flatnonzero(outside)[-1]
+    edge = final + np.sign(v[last] - final) * half_band
+    fraction = (edge - v[last]) / (v[last + 1] - v[last])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
 # worst case
 
 def worst(values, bound):

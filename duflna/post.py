@@ -79,6 +79,13 @@ def _parser():
     voltages = modes.add_parser("voltages")
     voltages.add_argument("--file", required=True)
     voltages.add_argument("--window", type=_window, required=True, metavar="START:STOP")
+
+    wake = modes.add_parser("wake")
+    wake.add_argument("--file", default="wake.raw")
+    wake.add_argument("--current", default="i(vmeter_rf)")
+    wake.add_argument("--pin", default="v(drive)")
+    wake.add_argument("--releases", type=int, required=True)
+    wake.add_argument("--band", type=float, default=0.05)
     return parser
 
 
@@ -165,8 +172,55 @@ def function(folder, options):
     return figures
 
 
+# stretches that judge a release, in s: asleep before it, settled before SLEEP returns
+ASLEEP = (500e-9, 10e-9)
+SETTLED = (200e-9, 10e-9)
+
+
+def _release(time, current, release, end, op_current, band):
+    """Time to settle after one release, or None with the reason for a release that does not count."""
+    asleep = measure.window_mean(time, current, release - ASLEEP[0], release - ASLEEP[1])
+    settled = measure.window_mean(time, current, end - SETTLED[0], end - SETTLED[1])
+    if not abs(asleep) < 0.01 * abs(settled):
+        return None, f"{1e3 * asleep:.4g} mA before it, against {1e3 * settled:.4g} mA settled"
+    if not abs(settled - op_current) < 0.02 * abs(op_current):
+        return None, f"settled at {1e3 * settled:.4g} mA, operating point {1e3 * op_current:.4g} mA"
+    try:
+        settling = measure.settling_time(time, current, release, end, settled, band)
+    except measure.MeasureError as error:
+        return None, str(error)
+    if release + settling > end - SETTLED[0]:
+        return None, "still outside the band where its settled value is taken"
+    return settling, None
+
+
+def wake(folder, options):
+    path = os.path.join(folder, options.file)
+    op_current = float(np.real(read_plot(path, "operating point")[options.current][0]))
+    plot = read_plot(path, "transient")
+    time, current, pin = plot[plot.scale], plot[options.current], plot[options.pin]
+
+    level = (np.max(pin) + np.min(pin)) / 2
+    releases = measure.crossings(time, pin, level, "fall")
+    sleeps = measure.crossings(time, pin, level, "rise")
+    if len(releases) != options.releases:
+        raise measure.MeasureError(f"{options.pin} falls {len(releases)} times, expected {options.releases}")
+
+    # a release that never slept, never reached its operating point or did not settle before
+    # SLEEP returned is given its whole awake stretch, which the row must not allow
+    times = []
+    for release in releases:
+        end = min([sleep for sleep in sleeps if sleep > release], default=time[-1])
+        settling, reason = _release(time, current, release, end, op_current, options.band)
+        if settling is None:
+            settling = end - release
+            print(f"duflna.post: release at {1e6 * release:.4g} us does not count, {reason}", file=sys.stderr)
+        times.append(1e9 * settling)
+    return {"wake_time_ns": times}
+
+
 MODES = {"sp": sp, "sp_wide": sp_wide, "noise": noise, "supply": supply, "function": function,
-         "voltages": voltages}
+         "voltages": voltages, "wake": wake}
 AC_MODES = ("sp", "sp_wide", "noise", "supply")
 
 
@@ -181,16 +235,18 @@ def main(arguments=None):
         if options.mode in AC_MODES:
             _check_operating_point(folder)
         figures = MODES[options.mode](folder, options)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise measure.MeasureError(f"{name} is not finite")
+        figures = {name: value if isinstance(value, list) else [value] for name, value in figures.items()}
+        for name, values in figures.items():
+            if not values or not all(math.isfinite(value) for value in values):
+                raise measure.MeasureError(f"{name} is missing or not finite")
     except (measure.MeasureError, RawError, OSError, ValueError) as error:
         # an '=' in a message would be read as a figure
         print(f"duflna.post {options.mode}: {error}".replace("=", ":"), file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for name, values in figures.items():
+        for value in values:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

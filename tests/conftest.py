@@ -25,6 +25,12 @@ def run_ngspice(deck, folder, name="deck"):
 
 
 def run_post(folder, *arguments):
+    code, figures = run_post_values(folder, *arguments)
+    return code, {name: values[-1] for name, values in figures.items()}
+
+
+def run_post_values(folder, *arguments):
+    # every value printed under each name, in order
     output, errors = io.StringIO(), io.StringIO()
     previous = os.environ.get("SIGNOFF_DIR")
     os.environ["SIGNOFF_DIR"] = str(folder)
@@ -40,7 +46,7 @@ def run_post(folder, *arguments):
     figures = {}
     for line in output.getvalue().splitlines():
         name, _, value = line.partition(" = ")
-        figures[name] = float(value)
+        figures.setdefault(name, []).append(float(value))
     return code, figures
 
 
@@ -53,15 +59,17 @@ def write_s2p(path, frequencies, s):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_raw(path, time, vectors, title="test waveform"):
-    names = ["time"] + list(vectors)
-    header = [f"Title: {title}", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+def write_raw(path, time, vectors, title="test waveform", plot="Transient Analysis", scale="time",
+              append=False):
+    names = [scale] + list(vectors)
+    header = [f"Title: {title}", "Date: none", f"Plotname: {plot}", "Flags: real",
               f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
     header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}"
                for index, name in enumerate(names)]
     header.append("Binary:")
     data = np.column_stack([time] + list(vectors.values())).astype("<f8")
-    Path(path).write_bytes(("\n".join(header) + "\n").encode() + data.tobytes())
+    with open(path, "ab" if append else "wb") as handle:
+        handle.write(("\n".join(header) + "\n").encode() + data.tobytes())
 
 
 def uneven_time(stop, step, seed):

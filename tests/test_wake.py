@@ -1,0 +1,158 @@
+import numpy as np
+import pytest
+
+from conftest import run_post_values, uneven_time, write_raw
+from duflna import measure
+
+LN20 = np.log(20)
+VDD = 1.8
+CURRENT = 3e-3
+# the mcu pin of bench/wake.sp: asleep, released at 2 us, asleep at 6 us, released at 8 us
+EDGES = [0, 2e-6, 2.001e-6, 6e-6, 6.001e-6, 8e-6, 8.001e-6, 12e-6]
+LEVELS = [VDD, VDD, 0, 0, VDD, VDD, 0, 0]
+RELEASES = (2.0005e-6, 8.0005e-6)
+SLEEP = 6.0005e-6
+
+
+def fine_time(stop=12e-6, step=2e-9, seed=3):
+    return np.union1d(uneven_time(stop, step, seed), [edge for edge in EDGES if edge <= stop])
+
+
+# settling time
+
+@pytest.mark.parametrize("tau", [40e-9, 230e-9])
+def test_exponential_from_below(tau):
+    time = fine_time(3e-6)
+    value = 2.0 * (1 - np.exp(-time / tau))
+    assert measure.settling_time(time, value, 0, 3e-6, 2.0) == pytest.approx(tau * LN20, rel=2e-3)
+
+
+@pytest.mark.parametrize("tau", [40e-9, 230e-9])
+def test_exponential_from_above(tau):
+    time = fine_time(3e-6)
+    value = 2.0 * (1 + np.exp(-time / tau))
+    assert measure.settling_time(time, value, 0, 3e-6, 2.0) == pytest.approx(tau * LN20, rel=2e-3)
+
+
+def test_start_counts_from_the_release():
+    time = fine_time(3e-6)
+    value = np.where(time < 1e-6, 0.0, 1 - np.exp(-(time - 1e-6) / 100e-9))
+    assert measure.settling_time(time, value, 1e-6, 3e-6, 1.0) == pytest.approx(100e-9 * LN20, rel=2e-3)
+
+
+def test_ringing_is_judged_by_its_last_exit():
+    # 10% ringing at 10 MHz up to 1 us, 2% after: the last exit from the 5% band lies where the
+    # last negative half-wave of the large ringing comes back through -5%, at phase 11 pi / 6
+    time = fine_time(3e-6, step=0.2e-9)
+    ringing = np.where(time < 1e-6, 0.1, 0.02) * np.sin(2 * np.pi * 10e6 * time)
+    value = 1.0 + ringing
+    expected = 0.9e-6 + 11 / 12 * 100e-9
+    assert measure.settling_time(time, value, 0, 3e-6, 1.0) == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_never_settling_fails():
+    time = fine_time(3e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, time / 1e-6, 0, 3e-6, 2.0)
+    ringing = 1.0 + 0.1 * np.sin(2 * np.pi * 10e6 * time + 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, ringing, 0, 3e-6, 1.0)
+
+
+def test_window_outside_the_waveform_fails():
+    time = fine_time(1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, np.ones_like(time), 0.5e-6, 2e-6, 1.0)
+
+
+def test_crossings_find_both_edges():
+    time = fine_time()
+    drive = np.interp(time, EDGES, LEVELS)
+    assert measure.crossings(time, drive, VDD / 2, "fall") == pytest.approx(RELEASES, abs=1e-15)
+    assert measure.crossings(time, drive, VDD / 2, "rise") == pytest.approx([SLEEP], abs=1e-15)
+
+
+# post step on a wake bench's raw file
+
+def current_after(time, release, tau, sleep=None):
+    rise = np.where(time >= release, 1 - np.exp(-(time - release) / tau), 0.0)
+    if sleep is not None:
+        rise = np.where(time >= sleep, 0.0, rise)
+    return CURRENT * rise
+
+
+def write_wake(folder, current, op_current=CURRENT, drive=None, operating=True):
+    time = fine_time()
+    if drive is None:
+        drive = np.interp(time, EDGES, LEVELS)
+    path = folder / "wake.raw"
+    if operating:
+        write_raw(path, [VDD], {"i(vmeter_rf)": [op_current]}, plot="Operating Point", scale="v(supply)")
+    write_raw(path, time, {"v(drive)": drive, "i(vmeter_rf)": current(time)}, append=operating)
+    return path
+
+
+def two_releases(first_tau, second_tau):
+    return lambda time: (current_after(time, RELEASES[0], first_tau, SLEEP)
+                         + current_after(time, RELEASES[1], second_tau))
+
+
+@pytest.mark.parametrize("taus", [(150e-9, 250e-9), (250e-9, 150e-9)])
+def test_each_release_is_printed(tmp_path, taus):
+    write_wake(tmp_path, two_releases(*taus))
+    code, figures = run_post_values(tmp_path, "wake", "--releases", 2)
+    assert code == 0
+    assert figures["wake_time_ns"] == pytest.approx([1e9 * tau * LN20 for tau in taus], rel=2e-3)
+
+
+def test_release_that_never_slept_fails_the_row(tmp_path):
+    # awake from the first release to the end
+    write_wake(tmp_path, lambda time: current_after(time, RELEASES[0], 150e-9))
+    code, figures = run_post_values(tmp_path, "wake", "--releases", 2)
+    assert code == 0
+    first, second = figures["wake_time_ns"]
+    assert first == pytest.approx(1e9 * 150e-9 * LN20, rel=2e-3)
+    assert second == pytest.approx(1e9 * (12e-6 - RELEASES[1]))
+
+
+def test_release_that_never_woke_fails_the_row(tmp_path):
+    write_wake(tmp_path, lambda time: current_after(time, RELEASES[0], 150e-9, SLEEP))
+    code, figures = run_post_values(tmp_path, "wake", "--releases", 2)
+    assert code == 0
+    assert figures["wake_time_ns"][1] == pytest.approx(1e9 * (12e-6 - RELEASES[1]))
+
+
+def test_release_away_from_the_operating_point_fails_the_row(tmp_path):
+    write_wake(tmp_path, two_releases(150e-9, 150e-9), op_current=1.1 * CURRENT)
+    code, figures = run_post_values(tmp_path, "wake", "--releases", 2)
+    assert code == 0
+    assert figures["wake_time_ns"] == pytest.approx([1e9 * (SLEEP - RELEASES[0]), 1e9 * (12e-6 - RELEASES[1])])
+
+
+def test_release_that_never_settles_fails_the_row(tmp_path):
+    def ringing(time):
+        tone = 0.1 * CURRENT * np.sin(2 * np.pi * 10e6 * time)
+        return two_releases(150e-9, 150e-9)(time) + np.where(time > RELEASES[1], tone, 0.0)
+
+    write_wake(tmp_path, ringing)
+    code, figures = run_post_values(tmp_path, "wake", "--releases", 2)
+    assert code == 0
+    assert figures["wake_time_ns"][1] == pytest.approx(1e9 * (12e-6 - RELEASES[1]))
+
+
+def test_missing_release_fails(tmp_path):
+    time = fine_time()
+    write_wake(tmp_path, two_releases(150e-9, 150e-9), drive=np.interp(time, EDGES[:5], LEVELS[:5]))
+    assert run_post_values(tmp_path, "wake", "--releases", 2)[0] == 1
+
+
+def test_missing_operating_point_fails(tmp_path):
+    write_wake(tmp_path, two_releases(150e-9, 150e-9), operating=False)
+    assert run_post_values(tmp_path, "wake", "--releases", 2)[0] == 1
+
+
+def test_missing_or_garbled_raw_fails(tmp_path):
+    assert run_post_values(tmp_path, "wake", "--releases", 2)[0] == 1
+    path = write_wake(tmp_path, two_releases(150e-9, 150e-9))
+    path.write_bytes(path.read_bytes()[:-100])
+    assert run_post_values(tmp_path, "wake", "--releases", 2)[0] == 1

@@ -63,6 +63,12 @@ and ends SIGNOFF PASS. `signoff run signoff/duflna.toml` ends SIGNOFF OPEN, with
 rows above open. The datasheet is `doc/datasheet.rst`, and its absolute maximum ratings name
 the runs that show them.
 
+The wake time row came after that run and is open as well. `signoff sim signoff/duflna.toml wake
+--corner ss_cold --samples 0` (lna_core extracted) has M1's current enter and stay within 5% of
+its settled value 937 ns after the first release and 932 ns after the second, against 800 ns,
+because vcas ramps for about 580 ns before hold frees ibias. At tt it takes 572 ns. The row
+stands in `signoff/pending` until the vcas level is lowered.
+
 Two recorded runs outside CI show cases that no row catches, and both stand in `signoff/pending`.
 `make ripple` puts the transistors' upper sideband at -44.2 dBc at ss_cold, 0.8 dB above the
 specification's -45 dBc, while the model's sideband row reads -45.8 dBc there. `make crossings`
