@@ -24,18 +24,10 @@ set id_op = "$&id_op"
 * headroom at the low end of the supply row
 alter vsupply dc = $&supply_set - 0.025
 op
-let margin = vector(8)
-let margin[0] = @m.xdut.xbias.xn_diode.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xn_diode.msky130_fd_pr__nfet_01v8[vdsat]
-let margin[1] = @m.xdut.xbias.xn_wide.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xn_wide.msky130_fd_pr__nfet_01v8[vdsat]
-let margin[2] = abs(@m.xdut.xbias.xp_diode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xp_diode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[3] = abs(@m.xdut.xbias.xp_mirror.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xp_mirror.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[4] = abs(@m.xdut.xbias.xp_bias.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xp_bias.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[5] = abs(@m.xdut.xbias.xcas_diode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xcas_diode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[6] = abs(@m.xdut.xbias.xcas_source.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xcas_source.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[7] = @m.xdut.xbias.xcas_sink.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xcas_sink.msky130_fd_pr__nfet_01v8[vdsat]
-print margin
-let vdsat_margin_mv = 1000 * vecmin(margin)
-echo "vdsat_margin_mv = $&vdsat_margin_mv"
+* every transistor by its full instance name, so that the post step finds each bias device
+* whatever its model
+set altshow
+show m : vds vdsat > headroom.txt
 
 * fast ramp
 alter vsupply dc = 0

@@ -334,6 +334,72 @@ def settling_time(time, value, start, stop, final, tolerance=0.05):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
 
 
+# device operating points
+
+def read_show(path):
+    """Parameters of every device in the output of ngspice's show with altshow set,
+    as {device: {parameter: value}}, with None where the device has no such parameter."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    devices, current = {}, None
+    with open(path, errors="replace") as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if not line[0].isspace() and len(words) == 1 and words[0].endswith(":"):
+                name = words[0][:-1].lower()
+                if name in devices:
+                    raise MeasureError(f"{path}:{number}: {name} is listed twice")
+                current = devices[name] = {}
+                continue
+            if current is None:
+                raise MeasureError(f"{path}:{number}: parameter before any device")
+            if len(words) == 3 and words[1] == "=":
+                current[words[0].lower()] = words[2]
+                continue
+            if len(words) != 2:
+                raise MeasureError(f"{path}:{number}: unreadable line '{line.strip()}'")
+            if set(words[1]) == {"?"}:
+                current[words[0].lower()] = None
+                continue
+            try:
+                current[words[0].lower()] = float(words[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: '{words[1]}' is not a number") from None
+    if not devices:
+        raise MeasureError(f"{path}: no device")
+    return devices
+
+
+def pick_devices(devices, path, instances):
+    """The device inside each of INSTANCES under the instance PATH, whatever its model.
+
+    A kit transistor is a subcircuit around one element named after its model, so the
+    instance xdut.xbias.xp_bias appears as m.xdut.xbias.xp_bias.msky130_fd_pr__pfet_01v8_lvt.
+    """
+    picked = {}
+    for instance in instances:
+        prefix = f"m.{path}.{instance}.".lower()
+        names = [name for name in devices
+                 if name.startswith(prefix) and "." not in name[len(prefix):]]
+        if len(names) != 1:
+            found = ", ".join(names) or "none"
+            raise MeasureError(f"{path}.{instance}: needs exactly one transistor, found {found}")
+        picked[instance] = devices[names[0]]
+    return picked
+
+
+def saturation_margin(parameters):
+    # ngspice reports vds and vdsat of either polarity as positive in forward operation,
+    # so a reversed device comes out negative here
+    values = [parameters.get(name) for name in ("vds", "vdsat")]
+    if any(not isinstance(value, float) or not np.isfinite(value) for value in values):
+        raise MeasureError(f"vds and vdsat are not both given ({values})")
+    vds, vdsat = values
+    return vds - vdsat
+
+
 # worst case
 
 def worst(values, bound):

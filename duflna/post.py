@@ -86,6 +86,11 @@ def _parser():
     wake.add_argument("--pin", default="v(drive)")
     wake.add_argument("--releases", type=int, required=True)
     wake.add_argument("--band", type=float, default=0.05)
+
+    headroom = modes.add_parser("headroom")
+    headroom.add_argument("--file", default="headroom.txt")
+    headroom.add_argument("--under", required=True, metavar="PATH")
+    headroom.add_argument("instances", nargs="+")
     return parser
 
 
@@ -219,8 +224,19 @@ def wake(folder, options):
     return {"wake_time_ns": times}
 
 
+def headroom(folder, options):
+    _check_operating_point(folder)
+    devices = measure.read_show(os.path.join(folder, options.file))
+    margins = []
+    for instance, parameters in measure.pick_devices(devices, options.under, options.instances).items():
+        margin = measure.saturation_margin(parameters)
+        print(f"duflna.post: {options.under}.{instance} {1e3 * margin:.1f} mV beyond Vdsat", file=sys.stderr)
+        margins.append(margin)
+    return {"vdsat_margin_mv": 1e3 * measure.worst(margins, "min")}
+
+
 MODES = {"sp": sp, "sp_wide": sp_wide, "noise": noise, "supply": supply, "function": function,
-         "voltages": voltages, "wake": wake}
+         "voltages": voltages, "wake": wake, "headroom": headroom}
 AC_MODES = ("sp", "sp_wide", "noise", "supply")
 
 

@@ -1,6 +1,7 @@
 # Test cases
 
 These inputs are written by the project. Each log is the output of the deck of the same name, made with `ngspice -b op_NAME.sp > op_NAME.log 2>&1` under ngspice 45, and the tests rerun every deck to check that the log still matches the simulator.
+show_bias.txt is written by its deck itself (`ngspice -b show_bias.sp`), and is checked the same way.
 
 | File | Contents |
 |---|---|
@@ -10,3 +11,5 @@ These inputs are written by the project. Each log is the output of the deck of t
 | op_tranop.sp | the same sink with both steppings turned off, so the operating point comes from a transient |
 | op_fail.sp | sink with no DC solution, where every fallback fails |
 | garbled.s2p | Touchstone file of the RC network in test_sparams.py with one row cut short |
+| show_bias.sp | transistors named as the kit names them under xdut.xbias, the vcas source on another PMOS model, and a core device with a bias device's instance name |
+| show_bias.txt | the vds and vdsat of every transistor of show_bias.sp, printed by show with altshow set |
