@@ -272,6 +272,134 @@ def sidebands_dbc(time, value, carrier, modulation, start, stop):
     return float(lower_dbc), float(upper_dbc)
 
 
+# settling
+
+def _waveform(time, value):
+    time = _finite("time", time)
+    value = _finite("waveform", value)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasureError("time and waveform differ in shape")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, value
+
+
+def crossings(time, value, level, direction):
+    """Times at which VALUE passes LEVEL going DIRECTION (rise or fall), interpolated."""
+    time, value = _waveform(time, value)
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"direction must be rise or fall, not {direction}")
+    above = value > level
+    if direction == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def window_mean(time, value, start, stop):
+    time, value = _waveform(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def settling_time(time, value, start, stop, final, tolerance=0.05):
+    """Time from START until VALUE enters, and stays up to STOP, within TOLERANCE of FINAL."""
+    time, value = _waveform(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside {time[0]:g} to {time[-1]:g} s")
+    if not final:
+        raise MeasureError("the settled value is zero")
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], value[inside]
+    if len(t) < 2:
+        raise MeasureError(f"fewer than two points from {start:g} to {stop:g} s")
+
+    half_band = tolerance * abs(final)
+    outside = np.abs(v - final) > half_band
+    if outside[-1]:
+        raise MeasureError(f"not within {100 * tolerance:g}% of {final:g} at {stop:g} s")
+    if not np.any(outside):
+        return 0.0
+
+    # last exit, interpolated onto the edge of the band
+    last = np.flatnonzero(outside)[-1]
+    edge = final + np.sign(v[last] - final) * half_band
+    fraction = (edge - v[last]) / (v[last + 1] - v[last])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+# device operating points
+
+def read_show(path):
+    """Parameters of every device in the output of ngspice's show with altshow set,
+    as {device: {parameter: value}}, with None where the device has no such parameter."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    devices, current = {}, None
+    with open(path, errors="replace") as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if not line[0].isspace() and len(words) == 1 and words[0].endswith(":"):
+                name = words[0][:-1].lower()
+                if name in devices:
+                    raise MeasureError(f"{path}:{number}: {name} is listed twice")
+                current = devices[name] = {}
+                continue
+            if current is None:
+                raise MeasureError(f"{path}:{number}: parameter before any device")
+            if len(words) == 3 and words[1] == "=":
+                current[words[0].lower()] = words[2]
+                continue
+            if len(words) != 2:
+                raise MeasureError(f"{path}:{number}: unreadable line '{line.strip()}'")
+            if set(words[1]) == {"?"}:
+                current[words[0].lower()] = None
+                continue
+            try:
+                current[words[0].lower()] = float(words[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: '{words[1]}' is not a number") from None
+    if not devices:
+        raise MeasureError(f"{path}: no device")
+    return devices
+
+
+def pick_devices(devices, path, instances):
+    """The device inside each of INSTANCES under the instance PATH, whatever its model.
+
+    A kit transistor is a subcircuit around one element named after its model, so the
+    instance xdut.xbias.xp_bias appears as m.xdut.xbias.xp_bias.msky130_fd_pr__pfet_01v8_lvt.
+    """
+    picked = {}
+    for instance in instances:
+        prefix = f"m.{path}.{instance}.".lower()
+        names = [name for name in devices
+                 if name.startswith(prefix) and "." not in name[len(prefix):]]
+        if len(names) != 1:
+            found = ", ".join(names) or "none"
+            raise MeasureError(f"{path}.{instance}: needs exactly one transistor, found {found}")
+        picked[instance] = devices[names[0]]
+    return picked
+
+
+def saturation_margin(parameters):
+    # ngspice reports vds and vdsat of either polarity as positive in forward operation,
+    # so a reversed device comes out negative here
+    values = [parameters.get(name) for name in ("vds", "vdsat")]
+    if any(not isinstance(value, float) or not np.isfinite(value) for value in values):
+        raise MeasureError(f"vds and vdsat are not both given ({values})")
+    vds, vdsat = values
+    return vds - vdsat
+
+
 # worst case
 
 def worst(values, bound):
