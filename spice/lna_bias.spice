@@ -13,14 +13,15 @@ xbuffer_p awake sleep_inner vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 
 xbuffer_n awake sleep_inner vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdriver_p slp awake vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the rail in a few ns
 xdriver_n slp awake vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, the header opens over about 20 ns
-xhold_pullup hold vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold is high asleep and until vcas is up
-xhold_awake hold awake hold_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_ready hold_stack ready_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ready_b meets only gates referred to vss
+xhold_awake_p hold awake vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold is high asleep
+xhold_ready_p hold ready_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and until vcas is up, ahead of the rail on a supply ramp
+xhold_awake_n hold awake hold_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_ready_n hold_stack ready_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * local rail
 * the header drops more than the ringing that passes the rail's RC, so no thin device sees the
 * full 1.98 V, and cuts the rail asleep so that none is left across the supply
-xheader rail slp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=112.9 ps=124.2 $ 100 to 210 ohm over the corners
+xheader rail slp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 nf=30 ad=21.75 as=23.2 pd=167.4 ps=178.7 $ 65 to 140 ohm over the corners
 xbleeder rail slp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ rail to vss asleep
 
 * beta multiplier
@@ -45,7 +46,7 @@ xcas_sink pcas ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.3
 xcas_diode pcas pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.9 as=15.7 pd=101 ps=113 $ low vdsat
 xcas_source vcas pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.9 as=15.7 pd=101 ps=113
 xcas_replica vcas vcas stack vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=0.5 nf=1 ad=1.39 as=1.39 pd=10.2 ps=10.2 $ m2's current density
-xcas_level stack vss vss sky130_fd_pr__res_high_po w=0.35 l=7.4 $ m1's vds from replica and sense current, 0.2 V at ss_cold
+xcas_level stack vss vss sky130_fd_pr__res_high_po w=0.35 l=7.0 $ m1's vds from replica and sense current, 0.19 V at ss_cold
 
 * wake sequencing
 * ibias is released only once the thick replica carries half of its source current, because a
@@ -59,7 +60,7 @@ xready_switch ready ready_b ready_extra rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 
 xready_n ready vcas stack vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=0.5 nf=1 ad=1.39 as=1.39 pd=10.2 ps=10.2 $ replica copy
 xsquare_p ready_b ready rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsquare_n ready_b ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, ready sits at the stack level
-xready_filter ready_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, vcas carries the input's ringing through m2's gate
+xready_filter ready_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF against ringing from vcas and from the hold gate's pmos
 
 * start-up
 * the rail ramps from vss at every release, so the leg starts the reference each time
