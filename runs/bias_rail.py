@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "runs"))
 from duflna import post, ratings  # noqa: E402
 from duflna.raw import read_plot  # noqa: E402
-from scratch import WORK, netlist_source, simulate  # noqa: E402
+from single_bench import WORK, netlist_source, simulate  # noqa: E402
 
 CORNERS = ["tt", "ff_cold", "ff_hot"]
 BENCHES = {"awake": "strong", "asleep": "strong_sleep"}

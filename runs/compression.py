@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "runs"))
 import model_figures  # noqa: E402
 from duflna import measure  # noqa: E402
 from duflna.raw import read_plot  # noqa: E402
-from scratch import netlist_source, simulate  # noqa: E402
+from single_bench import netlist_source, simulate  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 LEVELS_DBM = list(range(-30, 1, 2))

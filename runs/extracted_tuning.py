@@ -18,7 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "runs"))
 from duflna import measure  # noqa: E402
-from scratch import config_head  # noqa: E402
+from single_bench import config_head  # noqa: E402
 
 # tank, Lg nH, Ld nH, then Ctune, C1 and C2 as MIM sides in um
 CASES = [("previous", 8.1, 4.08, 8, 21, 23), ("retuned", 7.6, 4.6, 4, 16, 19)]

@@ -19,7 +19,7 @@ WORK = ROOT / "build" / "runs" / "gate_resistance"
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "python3")
 
 sys.path.insert(0, str(ROOT / "runs"))
-from scratch import config_head  # noqa: E402
+from single_bench import config_head  # noqa: E402
 
 RF_DEVICE, RF_FINGERS, RF_WIDTH, RF_LENGTH = "sky130_fd_pr__rf_nfet_01v8_lvt_aF04W3p00L0p15", 4, 3.0, 0.15
 

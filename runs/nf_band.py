@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "runs"))
 from duflna import measure  # noqa: E402
-from scratch import netlist_source, simulate  # noqa: E402
+from single_bench import netlist_source, simulate  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 SWEEP = "noise v(out) vsource lin 3 2.39g 2.41g"

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "runs"))
 from duflna import measure  # noqa: E402
 from duflna.raw import read_plot  # noqa: E402
-from scratch import simulate  # noqa: E402
+from single_bench import simulate  # noqa: E402
 
 deck = (ROOT / "bench" / "noise.sp").read_text()
 deck = deck.replace("noise v(out) vsource lin 3 2.39g 2.41g",

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "runs"))
-from scratch import simulate  # noqa: E402
+from single_bench import simulate  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 THIN = "msky130_fd_pr__nfet_01v8"

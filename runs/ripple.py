@@ -19,7 +19,7 @@ import model_figures  # noqa: E402
 from compression import analysis_cpu_s, transient_tail  # noqa: E402
 from duflna import measure  # noqa: E402
 from duflna.raw import read_plot  # noqa: E402
-from scratch import netlist_source, simulate  # noqa: E402
+from single_bench import netlist_source, simulate  # noqa: E402
 
 CORNERS = ["tt", "ss_cold"]
 FREQUENCY = 2.4e9

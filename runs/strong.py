@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "runs"))
 from duflna import measure, post, ratings  # noqa: E402
 from duflna.raw import RawError, read_plot  # noqa: E402
-from scratch import config_head, netlist_source  # noqa: E402
+from single_bench import config_head, netlist_source  # noqa: E402
 
 FREQUENCY = 2.4e9
 SOURCE_OHMS = 50.0

@@ -1,4 +1,4 @@
-"""One-bench scratch configurations under build/runs for the recorded runs."""
+"""Runs one bench through signoff sim, in a configuration of its own under build/runs, for the recorded runs."""
 import pathlib
 import subprocess
 
@@ -12,7 +12,7 @@ def config_head():
 
 
 def netlist_source():
-    """Which netlists the scratch runs simulate, in words for a record's header."""
+    """Which netlists these runs simulate, in words for a record's header."""
     return "lna_core extracted, lna_bias schematic" if "layout" in config_head() else "lna_core and lna_bias schematic"
 
 
