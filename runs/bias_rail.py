@@ -1,87 +1,65 @@
-"""Writes runs/bias_rail.txt: the bias and SLEEP logic devices under a 0 dBm tone, as designed
-and with three further changes to the die supply, at tt and at the fast corners, where the
-supply is 1.98 V.
+"""Writes runs/bias_rail.txt: the thin bias devices on the local rail under a 0 dBm tone, awake and
+asleep, at tt and at the fast corners, where the supply is 1.98 V.
 
-Each case runs bench/strong.sp (awake) and bench/strong_sleep.sp (asleep) through signoff sim. The
-decoupling case adds 18 pF of kit MIMs between the die's vdd and vss nodes at the top of the deck,
-beside the 18 pF inside lna_bias. The wire case gives vss five down-bonds in place of three in a
-copy of the package model.
+Each case runs bench/strong.sp (awake) or bench/strong_sleep.sp (asleep) through signoff sim. The
+earlier tries on the pad's supply are kept in runs/bias_rail_pad_supply.txt.
 """
 import pathlib
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "runs"))
 from duflna import post, ratings  # noqa: E402
 from duflna.raw import read_plot  # noqa: E402
-from single_bench import WORK, netlist_source, simulate  # noqa: E402
+from single_bench import netlist_source, simulate  # noqa: E402
 
 CORNERS = ["tt", "ff_cold", "ff_hot"]
 BENCHES = {"awake": "strong", "asleep": "strong_sleep"}
 WINDOW = (0.0, 150e-9)
 
 
-def decoupling(units):
-    return "".join(f"xrail{index} vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30\n" for index in range(units))
-
-
-def five_vss_wires():
-    text = (ROOT / "bench" / "package.spice").read_text()
-    extra = ""
-    for index in (4, 5):
-        extra += (f"lvss{index}b 0 w{index}b {{0.6*lmm*(1-0.730/qw)}}\n"
-                  f"xvss{index}b w{index}b vss bondwire_loss r24={{w24*0.6*lmm/qw}}\n"
-                  f"k{index}b lvss3 lvss{index}b {{kpair}}\n")
-    text = text.replace("* neighbour coupling", extra + "\n* neighbour coupling")
-    path = WORK / "package_five_vss.spice"
-    WORK.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path.relative_to(ROOT)
-
-
-CASES = {
-    "as designed": lambda deck: deck,
-    "36 pF vdd to vss": lambda deck: deck.replace(".control", decoupling(10) + "\n.control"),
-    "five vss wires": lambda deck: deck.replace("bench/package.spice", str(five_vss_wires())),
-    "36 pF and five vss wires": lambda deck: deck.replace(".control", decoupling(10) + "\n.control")
-    .replace("bench/package.spice", str(five_vss_wires())),
-}
-
-
 def run(job):
-    case, corner, state = job
+    corner, state = job
     bench = BENCHES[state]
-    deck = CASES[case]((ROOT / "bench" / f"{bench}.sp").read_text())
-    name = f"rail_{list(CASES).index(case)}_{state}_{corner}"
     start = time.time()
-    folder = simulate(name, deck, corner)
+    folder = simulate(f"rail_{state}_{corner}", (ROOT / "bench" / f"{bench}.sp").read_text(), corner)
     plot = read_plot(str(folder / f"{bench}.raw"))
     subcircuits, top = ratings.parse(ratings.netlist_text(folder))
     devices = ratings.transistors(subcircuits, top)
     worst = ratings.worst(ratings.device_peaks(plot, devices, *WINDOW), ratings.figure_names(devices, post.RF_NETS))
     volts, device = worst["bias_thin_v_max"]
-    return case, corner, state, volts, device, time.time() - start
+
+    time_s = np.real(plot[plot.scale])
+    inside = (time_s >= WINDOW[0]) & (time_s <= WINDOW[1])
+    vss, vdd, rail = (np.real(plot[f"v({net})"])[inside] for net in ("vss", "vdd", "xdut.xbias.rail"))
+    return {"corner": corner, "state": state, "volts": volts, "device": device,
+            "rail_peak": float(np.max(rail - vss)), "vdd_peak": float(np.max(vdd - vss)),
+            "drop": float(np.mean(vdd - rail)), "seconds": time.time() - start}
 
 
 def main():
-    jobs = [(case, corner, state) for case in CASES for corner in CORNERS for state in BENCHES]
+    jobs = [(corner, state) for corner in CORNERS for state in BENCHES]
     with ThreadPoolExecutor(3) as pool:
         results = list(pool.map(run, jobs))
     lines = [
         "Command: .venv/bin/python runs/bias_rail.py (signoff sim of bench/strong.sp and bench/strong_sleep.sp, "
         "one corner a run)",
         f"Source: {netlist_source()}.",
-        "Largest |Vds|, |Vgs| or |Vgd| of the bias and SLEEP logic transistors over the 150 ns of a 0 dBm tone,",
-        "limit 1.98 V, the top of the supply range. Wall seconds of each run in the last column.",
+        "Over the 150 ns of a 0 dBm tone: the largest |Vds|, |Vgs| or |Vgd| of the thin bias and SLEEP logic",
+        "transistors (limit 1.98 V), the highest rail and pad vdd against the die's vss, and the header's mean drop.",
         "",
-        "| case | corner | state | bias_thin_v_max V | device | s |",
-        "|---|---|---|---|---|---|",
+        "| corner | state | bias_thin_v_max V | device | rail - vss peak V | vdd - vss peak V | header drop mV | s |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for case, corner, state, volts, device, seconds in results:
-        lines.append(f"| {case} | {corner} | {state} | {volts:.3f} | {device} | {seconds:.0f} |")
+    for result in results:
+        lines.append(f"| {result['corner']} | {result['state']} | {result['volts']:.3f} | {result['device']} | "
+                     f"{result['rail_peak']:.3f} | {result['vdd_peak']:.3f} | {1e3 * result['drop']:.1f} | "
+                     f"{result['seconds']:.0f} |")
     (ROOT / "runs" / "bias_rail.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
