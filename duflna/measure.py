@@ -272,6 +272,22 @@ def sidebands_dbc(time, value, carrier, modulation, start, stop):
     return float(lower_dbc), float(upper_dbc)
 
 
+def modulation_indices(time, value, carrier, modulation, start, stop):
+    """AM and PM phasors on the modulation: the carrier is (1 + Re(am e^jwt)) e^(j Re(pm e^jwt)).
+
+    Their magnitudes are the AM index and the PM index in radians, and their angles are taken
+    against cos(wt) on absolute time, so two runs that start their ripple alike can be compared.
+    """
+    lower, upper = _relative_sidebands(time, value, carrier, modulation, start, stop)
+    return sidebands_to_modulation(lower, upper)
+
+
+def sidebands_to_modulation(lower, upper):
+    # the upper sideband is (am + j pm) / 2 and the lower one conj(am - j pm) / 2
+    lower, upper = complex(_finite("lower sideband", lower)), complex(_finite("upper sideband", upper))
+    return upper + np.conj(lower), (upper - np.conj(lower)) / 1j
+
+
 # worst case
 
 def worst(values, bound):

@@ -171,3 +171,51 @@ def test_function_mode_through_ngspice(tmp_path):
     assert code == 0
     assert figures["gain_db"] == pytest.approx(-10 * np.log10(2), abs=0.02)
     assert figures["compression_db"] == pytest.approx(0, abs=0.02)
+
+
+def modulated_tone(am_index, am_phase, pm_index, pm_phase, seed=8):
+    # 0.2 V carrier, (1 + m cos(wt + a)) in amplitude and beta cos(wt + b) in phase
+    carrier, modulation = 2.4e9, 1e6
+    time = uneven_time(3e-6, 1 / carrier / 12, seed)
+    angle = 2 * np.pi * modulation * time
+    envelope = 1 + am_index * np.cos(angle + am_phase)
+    return time, 0.2 * envelope * np.cos(2 * np.pi * carrier * time + pm_index * np.cos(angle + pm_phase))
+
+
+def test_modulation_indices_of_pure_am():
+    time, value = modulated_tone(0.02, 0.7, 0.0, 0.0)
+    am, pm = measure.modulation_indices(time, value, 2.4e9, 1e6, 0.2e-6, 2.9e-6)
+    assert abs(am) == pytest.approx(0.02, rel=5e-3)
+    assert np.angle(am) == pytest.approx(0.7, abs=5e-3)
+    assert abs(pm) < 1e-4
+
+
+def test_modulation_indices_of_pure_pm():
+    time, value = modulated_tone(0.0, 0.0, 0.03, -1.2)
+    am, pm = measure.modulation_indices(time, value, 2.4e9, 1e6, 0.2e-6, 2.9e-6)
+    assert abs(pm) == pytest.approx(0.03, rel=5e-3)
+    assert np.angle(pm) == pytest.approx(-1.2, abs=5e-3)
+    assert abs(am) < 1e-4
+
+
+def test_modulation_indices_with_a_lag():
+    # pm 10 degrees behind am lifts the upper sideband by 1.48 dB over the lower
+    lag = np.radians(10)
+    time, value = modulated_tone(8.9e-3, 0.4, 7.1e-3, 0.4 - lag)
+    am, pm = measure.modulation_indices(time, value, 2.4e9, 1e6, 0.2e-6, 2.9e-6)
+    assert abs(am) == pytest.approx(8.9e-3, rel=1e-2)
+    assert abs(pm) == pytest.approx(7.1e-3, rel=1e-2)
+    assert np.angle(am / pm) == pytest.approx(lag, abs=0.01)
+    lower, upper = measure.sidebands_dbc(time, value, 2.4e9, 1e6, 0.2e-6, 2.9e-6)
+    assert upper - lower == pytest.approx(1.48, abs=0.02)
+
+
+def test_modulation_indices_garbled_fail():
+    time, value = modulated_tone(0.02, 0.7, 0.01, 0.0)
+    value[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.modulation_indices(time, value, 2.4e9, 1e6, 0.2e-6, 2.9e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.sidebands_to_modulation(np.nan, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.modulation_indices(time[:50], value[:50], 2.4e9, 1e6, 0.2e-6, 2.9e-6)
