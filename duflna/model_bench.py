@@ -16,6 +16,8 @@ CIRCUIT = """.include spice/duflna.spice
 .include bench/package.spice
 .include bench/board.spice
 """
+SPLIT_METERS = {"vmeter_rf supply vddrf_b 0": "vmeter_rf supply_rf vddrf_b 0",
+                "vmeter_dd supply vdd_b 0": "vmeter_dd supply_dd vdd_b 0"}
 CORE = "xdut.xcore"
 KIT_PREFIX = "sky130_fd_pr__"
 STEP_V = 0.025
@@ -32,6 +34,16 @@ GAMMA_RANGE = (0.3, 3.0)
 
 class BenchError(RuntimeError):
     pass
+
+
+def split_board():
+    """The board of bench/board.spice with vddrf fed from supply_rf and vdd from supply_dd."""
+    text = (ROOT / "bench" / "board.spice").read_text()
+    for shared, split in SPLIT_METERS.items():
+        if text.count(shared) != 1:
+            raise BenchError(f"the board has no single line '{shared}'")
+        text = text.replace(shared, split)
+    return text
 
 
 # netlist of the core
