@@ -13,11 +13,13 @@ xdriver_n slp awake vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xn_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 25 uA near 0.15 V overdrive
 xn_wide pgate ngate source vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=8 ad=33.4 as=41.8 pd=138 ps=172 $ k = 16
 xr_set source vss vss sky130_fd_pr__res_high_po w=1 l=15 $ sets gm, 150 uA ibias at tt
-xp_diode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 as=6.96 pd=25.2 ps=50.4 $ lvt fits 1.595 V at ss_cold
-xp_mirror ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 as=6.96 pd=25.2 ps=50.4 $ drain moves with vdd
+* the pmos pair and the output mirror are 8 um long, because at l = 2 their output conductance
+* moved m1's current by 15%/V of supply and set most of the 1 MHz ripple sideband
+xp_diode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 nf=2 ad=3.48 as=6.96 pd=25.2 ps=50.4 $ lvt fits 1.595 V at ss_cold
+xp_mirror ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 nf=2 ad=3.48 as=6.96 pd=25.2 ps=50.4 $ drain moves with vdd, long for its gds
 
 * outputs
-xp_bias ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=12 ad=20.9 as=24.4 pd=156 ps=182 $ 6 times the reference
+xp_bias ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=8 nf=12 ad=20.9 as=24.4 pd=156 ps=182 $ 6 times the reference, long for its gds
 
 * cascode gate
 * vcas copies the thick m2's vgs on top of a resistor, so m1's vds follows the reference current,
@@ -46,7 +48,7 @@ xhold_p hold ready_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 xhold_n hold ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
 
 * start-up
-xstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 100 uA kick
+xstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the old kick, as the long pmos put four times the gate area on pgate
 xsense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of xn_diode
 xkick_pullup kick slp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt still conducts at ss_cold
 xkick_clamp kick slp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
