@@ -420,3 +420,50 @@ def ripple_sidebands_dbc(s21_low, s21_high, s21_nominal, step_v, ripple_v):
     def dbc(index):
         return 20 * math.log10(abs(index) / 2) if index else -math.inf
     return dbc(relative.real), dbc(relative.imag), dbc(abs(relative))
+
+
+def bias_sensitivities(node_steps, s21_ratios):
+    """d(ln S21)/dV of each bias node, from as many perturbations as nodes.
+
+    Row k of NODE_STEPS holds every node's change under perturbation k, and S21_RATIOS[k] is S21
+    after it over S21 before, so that ln(S21_RATIOS) = NODE_STEPS @ sensitivities.
+    """
+    steps = np.asarray(node_steps, dtype=float)
+    ratios = np.asarray(s21_ratios, dtype=complex)
+    if steps.ndim != 2 or steps.shape[0] != steps.shape[1] or ratios.shape != (steps.shape[0],):
+        raise ModelError("the sensitivities need one perturbation a node")
+    if not np.all(np.isfinite(steps)) or not np.all(np.isfinite(ratios)) or np.any(ratios == 0):
+        raise ModelError("a perturbation is not finite or S21 vanished")
+    if np.linalg.cond(steps) > 1e6:
+        raise ModelError("the perturbations do not separate the nodes")
+    return np.linalg.solve(steps, np.log(ratios))
+
+
+def supply_modulation(sensitivities, transfers, ripple_v):
+    """AM and PM phasors of the output under a ripple of RIPPLE_V peak on one supply.
+
+    With S21's sensitivities s_n to the bias nodes and each node's transfer H_n from that supply at
+    the ripple frequency, the gain moves by Re(s_n) and the phase by Im(s_n) per volt on node n:
+    am = A sum Re(s_n) H_n and pm = A sum Im(s_n) H_n.
+    """
+    sensitivities = np.asarray(sensitivities, dtype=complex)
+    transfers = np.asarray(transfers, dtype=complex)
+    if sensitivities.shape != transfers.shape:
+        raise ModelError("one transfer a sensitivity")
+    return (complex(ripple_v * np.sum(sensitivities.real * transfers)),
+            complex(ripple_v * np.sum(sensitivities.imag * transfers)))
+
+
+def modulation_sidebands_dbc(am, pm):
+    """Lower and upper sideband over the carrier for AM and PM phasors on the ripple.
+
+    The upper sideband is (am + j pm) / 2 and the lower one conj(am - j pm) / 2, so a lag between
+    the two lifts one side and lowers the other.
+    """
+    upper, lower = abs(am + 1j * pm) / 2, abs(am - 1j * pm) / 2
+    if not (math.isfinite(upper) and math.isfinite(lower)) or upper == lower == 0:
+        raise ModelError("no finite sideband")
+
+    def dbc(magnitude):
+        return 20 * math.log10(magnitude) if magnitude else -math.inf
+    return dbc(lower), dbc(upper)

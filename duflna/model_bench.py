@@ -22,6 +22,11 @@ CORE = "xdut.xcore"
 KIT_PREFIX = "sky130_fd_pr__"
 STEP_V = 0.025
 RIPPLE_V = 0.05
+RIPPLE_HZ = 1e6
+# s21 is taken against these nodes, perturbed by a current into gate, one into vcas and a vddrf step
+RIPPLE_NODES = ["gate", "vcas", "drain"]
+PERTURBATIONS = [("igate", "current", 0.25e-6), ("ivcas", "current", 0.12e-6), ("vsupply_rf", "supply", STEP_V)]
+SUPPLIES = {"vdd": "vsupply_dd", "vddrf": "vsupply_rf"}
 # the fit reaches -10 dBm, near P1dB, because the cubic is held above its top level and the
 # thick M2's clip now comes well after M1's own compression
 TONE_LEVELS_DBM = [-30, -24, -18, -14, -10]
@@ -233,6 +238,69 @@ vport2 out 0 dc 0 ac 0 portnum 2 z0 50
 """ + "\n".join(control) + "\n.endc\n.end\n"), prints
 
 
+def ripple_deck():
+    """S21 at 2.4 GHz on either side of each perturbation, then each bias node's transfer at
+    RIPPLE_HZ from each supply wire alone."""
+    control = []
+    for source, kind, step in PERTURBATIONS:
+        for side, sign in (("low", -1), ("high", 1)):
+            label = f"{source}_{side}"
+            value = f"{sign * step:g}" if kind == "current" else f"$&supply_set + {sign * step:g}"
+            control += [f"alter {source} dc = {value}", "op"]
+            # a let lives in the plot of its analysis, so each is printed before the next one
+            control += [f"let {label}_{node} = {NODES[node]}" for node in RIPPLE_NODES]
+            control += [f"print {label}_{node}" for node in RIPPLE_NODES]
+            control += ["sp lin 1 2.4g 2.4g", f"let {label}_re = real(s_2_1)", f"let {label}_im = imag(s_2_1)"]
+            control += [f"print {label}_re", f"print {label}_im"]
+        control.append(f"alter {source} dc = {0 if kind == 'current' else '$&supply_set'}")
+
+    # the input port's ac source would ride on the transfers, so it is switched off
+    control += ["op", "alter @vport1[acmag] = 0"]
+    for supply, source in SUPPLIES.items():
+        control += [f"alter @{source}[acmag] = 1", f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}"]
+        for node in RIPPLE_NODES:
+            control += [f"let {supply}_{node}_re = real({NODES[node]})", f"let {supply}_{node}_im = imag({NODES[node]})",
+                        f"print {supply}_{node}_re", f"print {supply}_{node}_im"]
+        control.append(f"alter @{source}[acmag] = 0")
+    return compose("duflna model supply ripple paths", f""".include spice/duflna.spice
+.include spice/lna_coils.spice
+.include bench/package.spice
+{split_board()}
+vsupply_dd supply_dd 0 dc {{vdd}} ac 0
+vsupply_rf supply_rf 0 dc {{vdd}} ac 0
+.csparam supply_set={{vdd}}
+igate 0 {NODES["gate"][2:-1]} dc 0
+ivcas 0 {NODES["vcas"][2:-1]} dc 0
+vdrive drive 0 0
+vport1 in 0 dc 0 ac 1 portnum 1 z0 50
+vport2 out 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+""" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def ripple_names():
+    names = [f"{source}_{side}_{name}" for source, _, _ in PERTURBATIONS for side in ("low", "high")
+             for name in RIPPLE_NODES + ["re", "im"]]
+    return names + [f"{supply}_{node}_{part}" for supply in SUPPLIES for node in RIPPLE_NODES for part in ("re", "im")]
+
+
+def ripple_paths(values):
+    """S21's sensitivities to the bias nodes and, for each supply, its AM and PM phasors."""
+    steps, ratios = [], []
+    for source, _, _ in PERTURBATIONS:
+        low, high = (f"{source}_{side}" for side in ("low", "high"))
+        steps.append([values[f"{high}_{node}"] - values[f"{low}_{node}"] for node in RIPPLE_NODES])
+        ratios.append(complex(values[f"{high}_re"], values[f"{high}_im"])
+                      / complex(values[f"{low}_re"], values[f"{low}_im"]))
+    sensitivities = model.bias_sensitivities(steps, ratios)
+    paths = {}
+    for supply in SUPPLIES:
+        transfers = [complex(values[f"{supply}_{node}_re"], values[f"{supply}_{node}_im"]) for node in RIPPLE_NODES]
+        paths[supply] = model.supply_modulation(sensitivities, transfers, RIPPLE_V)
+    return sensitivities, paths
+
+
 def noise_deck():
     # the noise bench's own circuit and control, so that the model's nf sits beside the bench's
     lines = (ROOT / "bench" / "noise.sp").read_text().splitlines()
@@ -436,15 +504,20 @@ def main():
         raise BenchError("M2 has no headroom at the operating point")
     p1db = model.p1db_dbm(large)
 
-    # supply ripple
-    am, pm, sideband = model.ripple_sidebands_dbc(s21["low"], s21["high"], s21["nominal"], 2 * STEP_V, RIPPLE_V)
+    # supply ripple: each wire's path at 1 MHz, and the static figure from s21 at vdd +/- 25 mV beside it
+    log = simulate(folder, "ripple", ripple_deck())
+    sensitivities, paths = ripple_paths(model.read_values(log, ripple_names()))
+    am = sum(am for am, _ in paths.values())
+    pm = sum(pm for _, pm in paths.values())
+    lower, upper = model.modulation_sidebands_dbc(am, pm)
+    _, _, static = model.ripple_sidebands_dbc(s21["low"], s21["high"], s21["nominal"], 2 * STEP_V, RIPPLE_V)
     gm_slope = (values["gm1_high"] - values["gm1_low"]) / m1.gm / (2 * STEP_V)
     s21_model_db = 20 * math.log10(abs(s21_model))
     s21_transistor_db = 20 * math.log10(abs(s21["nominal"]))
 
     figures = {
         "p1db_dbm": p1db,
-        "sideband_dbc": sideband,
+        "sideband_dbc": max(lower, upper),
         "s21_error_db": abs(s21_model_db - s21_transistor_db),
         "s21_model_db": s21_model_db,
         "s21_transistor_db": s21_transistor_db,
@@ -460,8 +533,20 @@ def main():
         "headroom_v": large["headroom_v"],
         "drain_per_output": large["drain_per_output"],
         "drain_per_output_tones": float(np.mean(np.array(drain) / np.array(output))),
-        "sideband_am_dbc": am,
-        "sideband_pm_dbc": pm,
+        "sideband_lower_dbc": lower,
+        "sideband_upper_dbc": upper,
+        "sideband_am_dbc": 20 * math.log10(abs(am) / 2),
+        "sideband_pm_dbc": 20 * math.log10(abs(pm) / 2),
+        "sideband_static_dbc": static,
+        "am_index": abs(am),
+        "pm_index_rad": abs(pm),
+        "am_vdd": abs(paths["vdd"][0]),
+        "pm_vdd_rad": abs(paths["vdd"][1]),
+        "am_vddrf": abs(paths["vddrf"][0]),
+        "pm_vddrf_rad": abs(paths["vddrf"][1]),
+        "s21_gate_pct_per_mv": 0.1 * sensitivities[0].real,
+        "s21_vcas_pct_per_mv": 0.1 * sensitivities[1].real,
+        "s21_drain_mrad_per_mv": sensitivities[2].imag,
         "gm1_supply_pct_per_v": 100 * gm_slope,
         "gm1_ms": 1e3 * m1.gm,
         "gds1_ms": 1e3 * m1.gds,

@@ -185,6 +185,60 @@ def test_sidebands_need_a_change():
         model.ripple_sidebands_dbc(1.0, 1.0, 1.0, 0.05, 0.05)
 
 
+# supply paths at the ripple frequency
+
+SENSITIVITIES = np.array([8.0 + 0.6j, 0.6 + 0.05j, 0.03 + 0.13j])
+
+
+def test_bias_sensitivities_solve_the_steps():
+    # unequal cross terms, as a current into one node moves the others a little
+    steps = np.array([[0.01, 0.0002, -0.0004], [-0.0003, 0.008, 0.0], [0.0, 0.0001, 0.05]])
+    ratios = np.exp(steps @ SENSITIVITIES)
+    assert model.bias_sensitivities(steps, ratios) == pytest.approx(SENSITIVITIES, rel=1e-9)
+
+
+@pytest.mark.parametrize("steps, ratios", [
+    ([[0.01, 0.0], [0.0, 0.01]], [1.0, 1.0, 1.0]),
+    ([[0.01, 0.02], [0.01, 0.02]], [1.01, 1.02]),
+    ([[0.01, 0.0], [0.0, math.nan]], [1.01, 1.02]),
+    ([[0.01, 0.0], [0.0, 0.01]], [1.01, 0.0]),
+])
+def test_bias_sensitivities_garbled_fail(steps, ratios):
+    with pytest.raises(model.ModelError):
+        model.bias_sensitivities(steps, ratios)
+
+
+def test_supply_modulation_splits_gain_and_phase():
+    # 0.1 V on the gate node in phase, 0.2 V on vcas lagging 90 degrees, drain still
+    transfers = [0.1, -0.2j, 0.0]
+    am, pm = model.supply_modulation(SENSITIVITIES, transfers, 0.05)
+    assert am == pytest.approx(0.05 * (0.8 - 0.12j))
+    assert pm == pytest.approx(0.05 * (0.06 - 0.01j))
+    with pytest.raises(model.ModelError):
+        model.supply_modulation(SENSITIVITIES, [0.1, 0.2], 0.05)
+
+
+def test_modulation_sidebands():
+    # pure AM and pure PM are symmetric at index / 2
+    assert model.modulation_sidebands_dbc(0.01, 0.0) == pytest.approx((20 * math.log10(0.005),) * 2)
+    assert model.modulation_sidebands_dbc(0.0, 0.02j) == pytest.approx((20 * math.log10(0.01),) * 2)
+
+    # pm lagging am by 90 degrees puts everything in the upper sideband, leading in the lower
+    lower, upper = model.modulation_sidebands_dbc(0.01, -0.01j)
+    assert upper == pytest.approx(20 * math.log10(0.01))
+    assert lower == -math.inf
+    lower, upper = model.modulation_sidebands_dbc(0.01, 0.01j)
+    assert lower == pytest.approx(20 * math.log10(0.01))
+
+    # pm 10 degrees behind am: |10.133e-3 + 6.992e-3j| / 2 above, |7.667e-3 - 6.992e-3j| / 2 below
+    lower, upper = model.modulation_sidebands_dbc(8.9e-3, 7.1e-3 * np.exp(-1j * math.radians(10)))
+    assert upper == pytest.approx(20 * math.log10(12.311e-3 / 2), abs=0.005)
+    assert lower == pytest.approx(20 * math.log10(10.376e-3 / 2), abs=0.005)
+    for garbled in [(0.0, 0.0), (math.nan, 0.01j)]:
+        with pytest.raises(model.ModelError):
+            model.modulation_sidebands_dbc(*garbled)
+
+
 # operating point files
 
 OP_LINES = """Circuit: duflna
@@ -411,3 +465,61 @@ def test_coil_values():
     assert coils["xld"][2] == pytest.approx(4.08e-9)
     with pytest.raises(model.ModelError):
         model.coil_values(text.splitlines()[0])
+
+
+def ripple_values(sensitivities, transfers):
+    # central steps of each perturbation, and s21 before and after them
+    steps = {"igate": [0.01, 0.0, -0.0003], "ivcas": [0.0002, 0.008, 0.0], "vsupply_rf": [0.0, 0.0001, 0.05]}
+    nominal = 0.26 + 5.7j
+    values = {}
+    for source, step in steps.items():
+        for side, sign in (("low", -0.5), ("high", 0.5)):
+            for node, move in zip(model_bench.RIPPLE_NODES, step):
+                values[f"{source}_{side}_{node}"] = 0.8 + sign * move
+            s21 = nominal * np.exp(sign * np.dot(step, sensitivities))
+            values[f"{source}_{side}_re"], values[f"{source}_{side}_im"] = s21.real, s21.imag
+    for supply, nodes in transfers.items():
+        for node, transfer in zip(model_bench.RIPPLE_NODES, nodes):
+            values[f"{supply}_{node}_re"], values[f"{supply}_{node}_im"] = transfer.real, transfer.imag
+    return values
+
+
+def test_ripple_paths():
+    transfers = {"vdd": [0.008j, 0.18 + 0.0j, 0.0], "vddrf": [0.0, 0.04j, 1.0 + 0.0j]}
+    values = ripple_values(SENSITIVITIES, transfers)
+    assert sorted(values) == sorted(model_bench.ripple_names())
+    sensitivities, paths = model_bench.ripple_paths(values)
+    assert sensitivities == pytest.approx(SENSITIVITIES, rel=1e-9)
+
+    # vdd: gain 0.05 (8.0 * 0.008j + 0.6 * 0.18), phase 0.05 (0.6 * 0.008j + 0.05 * 0.18)
+    am, pm = paths["vdd"]
+    assert am == pytest.approx(0.05 * (0.108 + 0.064j))
+    assert pm == pytest.approx(0.05 * (0.009 + 0.0048j))
+    am, pm = paths["vddrf"]
+    assert am == pytest.approx(0.05 * (0.03 + 0.024j))
+    assert pm == pytest.approx(0.05 * (0.13 + 0.002j))
+
+
+def test_ripple_paths_missing_value_fails():
+    values = ripple_values(SENSITIVITIES, {"vdd": [0.1, 0.1, 0.1], "vddrf": [0.1, 0.1, 0.1]})
+    del values["ivcas_high_re"]
+    with pytest.raises(KeyError):
+        model_bench.ripple_paths(values)
+
+
+def test_split_board_feeds_each_wire_alone():
+    board = model_bench.split_board()
+    assert "vmeter_rf supply_rf vddrf_b 0" in board
+    assert "vmeter_dd supply_dd vdd_b 0" in board
+    assert "vmeter_rf supply vddrf_b" not in board and "vmeter_dd supply vdd_b" not in board
+
+
+def test_ripple_deck_drives_one_wire_at_a_time(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    deck = model_bench.ripple_deck()
+    control = deck[deck.index(".control"):]
+    assert control.count("alter @vsupply_dd[acmag] = 1") == 1
+    assert control.index("alter @vsupply_dd[acmag] = 0") < control.index("alter @vsupply_rf[acmag] = 1")
+    assert control.index("alter @vport1[acmag] = 0") < control.index("ac lin")
+    assert "igate 0 xdut.xcore.gate dc 0" in deck and "ivcas 0 xdut.vcas dc 0" in deck
