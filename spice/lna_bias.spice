@@ -45,8 +45,8 @@ xp_bias ibias pgate rail rail sky130_fd_pr__pfet_01v8_lvt w=144 l=8 nf=12 ad=20.
 * its source has a pmos pair of its own at a quarter of the density, because a pgate mirror
 * runs out of headroom at ss_hot with vcas this high.
 xcas_sink pcas ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ the reference current, so vcas charges in half the time
-xcas_diode pcas pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.9 as=15.7 pd=101 ps=113 $ low vdsat
-xcas_source vcas pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.9 as=15.7 pd=101 ps=113
+xcas_diode pcas pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=16 ad=27.8 as=29.6 pd=202 ps=214 $ low vdsat
+xcas_source vcas pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=16 ad=27.8 as=29.6 pd=202 ps=214 $ 2 um long, its gds set most of vcas's move with the supply
 xcas_replica vcas vcas stack vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=0.5 nf=1 ad=1.39 as=1.39 pd=10.2 ps=10.2 $ m2's current density
 xcas_level stack vss vss sky130_fd_pr__res_high_po w=0.35 l=7.0 $ m1's vds from replica and sense current, 0.19 V at ss_cold
 
@@ -56,8 +56,8 @@ xcas_level stack vss vss sky130_fd_pr__res_high_po w=0.35 l=7.0 $ m1's vds from 
 * The sense device copies the replica on the same stack and works against half the source
 * current, and the weak device on vcas holds ready high while vcas is low.
 xready_p ready vcas rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, off with vcas up
-xready_ref ready pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=25.2 ps=50.4 $ a quarter of xcas_source
-xready_extra ready_extra pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=25.2 ps=50.4 $ another quarter until ready trips
+xready_ref ready pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=8.7 pd=50.4 ps=63 $ a quarter of xcas_source
+xready_extra ready_extra pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=8.7 pd=50.4 ps=63 $ another quarter until ready trips
 xready_switch ready ready_b ready_extra rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hysteresis against the dip of vcas as m1 turns on
 xready_n ready vcas stack vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=0.5 nf=1 ad=1.39 as=1.39 pd=10.2 ps=10.2 $ replica copy
 xsquare_p ready_b ready rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
