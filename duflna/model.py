@@ -344,16 +344,42 @@ def available_dbm(emf):
     return 10 * np.log10(np.asarray(emf, dtype=float) ** 2 / (8 * Z0) / 1e-3)
 
 
+# a cubic describes weak compression, so levels past this are left out of its fit
+WEAK_COMPRESSION_DB = 3.0
+
+
 def fit_cubic(emf, output):
-    """a1 and a3 of output = a1 E + (3/4) a3 E^3, the fundamental of a memoryless cubic."""
+    """a1 and a3 of output = a1 E + (3/4) a3 E^3, the fundamental of a memoryless cubic.
+
+    The fit is made on the gain, output over E, so that every level counts alike and the largest
+    swing does not set the curve alone.
+    """
     emf, output = np.asarray(emf, dtype=float), np.asarray(output, dtype=float)
     if len(emf) < 3 or len(set(emf)) != len(emf):
         raise ModelError("the cubic needs at least three distinct levels")
     if np.any(emf <= 0) or np.any(output <= 0):
         raise ModelError("tone amplitudes must be positive")
-    basis = np.column_stack([emf, 0.75 * emf ** 3])
-    (a1, a3), *_ = np.linalg.lstsq(basis, output, rcond=None)
+    basis = np.column_stack([np.ones_like(emf), 0.75 * emf ** 2])
+    (a1, a3), *_ = np.linalg.lstsq(basis, output / emf, rcond=None)
     return float(a1), float(a3)
+
+
+def weak_levels(emf, output, limit_db=WEAK_COMPRESSION_DB):
+    """Indices of the levels, from the lowest up, whose gain stays within LIMIT_DB of the lowest
+    level's, either way."""
+    emf, output = np.asarray(emf, dtype=float), np.asarray(output, dtype=float)
+    if emf.shape != output.shape or np.any(emf <= 0) or np.any(output <= 0):
+        raise ModelError("tone amplitudes must be positive, one output a level")
+    order = np.argsort(emf)
+    gain = output / emf
+    kept = []
+    for index in order:
+        if abs(20 * math.log10(gain[index] / gain[order[0]])) > limit_db:
+            break
+        kept.append(int(index))
+    if len(kept) < 3:
+        raise ModelError(f"only {len(kept)} levels within {limit_db:g} dB of the small-signal gain")
+    return kept
 
 
 def iip3_dbm(a1, a3):

@@ -27,8 +27,9 @@ RIPPLE_HZ = 1e6
 RIPPLE_NODES = ["gate", "vcas", "drain"]
 PERTURBATIONS = [("igate", "current", 0.25e-6), ("ivcas", "current", 0.12e-6), ("vsupply_rf", "supply", STEP_V)]
 SUPPLIES = {"vdd": "vsupply_dd", "vddrf": "vsupply_rf"}
-# the fit reaches -10 dBm, near P1dB, because the cubic is held above its top level and the
-# thick M2's clip now comes well after M1's own compression
+# the segments reach -10 dBm, past P1dB, because the cubic is held above its top level and the
+# thick M2's clip comes well after M1's own compression; levels compressed by more than
+# model.WEAK_COMPRESSION_DB are left out of the fit
 TONE_LEVELS_DBM = [-30, -24, -18, -14, -10]
 TONE_PERIODS = 240
 GATE_RECORD = ROOT / "runs" / "gate_resistance.txt"
@@ -491,11 +492,12 @@ def main():
         start, stop = (index + 0.5) * period, (index + 1) * period
         output.append(measure.tone_amplitude(plot["time"], plot["v(out)"], model.CENTRE, start, stop))
         drain.append(measure.tone_amplitude(plot["time"], plot["v(xdut.drain)"], model.CENTRE, start, stop))
-    a1, a3 = model.fit_cubic(amplitudes, output)
+    kept = model.weak_levels(amplitudes, output)
+    a1, a3 = model.fit_cubic(amplitudes[kept], np.asarray(output)[kept])
     large = {
         "cubic_a1": a1,
         "cubic_a3": a3,
-        "cubic_top_dbm": max(TONE_LEVELS_DBM),
+        "cubic_top_dbm": max(TONE_LEVELS_DBM[index] for index in kept),
         # m2 in moderate inversion keeps its current until its vds is nearly gone
         "headroom_v": values[NODES["drain"]] - values[NODES["mid"]],
         "drain_per_output": model.drain_per_output(circuit),

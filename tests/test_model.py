@@ -126,6 +126,43 @@ def test_expanding_cubic_has_no_iip3():
         model.iip3_dbm(3.0, 5.0)
 
 
+def test_cubic_fit_weighs_every_level_alike():
+    # the same 1% error on the top level or on a low one moves a1 alike, as a gain fit must
+    a1, a3 = 3.0, -5.0
+    emf = model.emf_amplitude([-30, -24, -18, -14])
+    exact = a1 * emf + 0.75 * a3 * emf ** 3
+    shifts = []
+    for index in (0, 3):
+        output = exact.copy()
+        output[index] *= 1.01
+        shifts.append(abs(model.fit_cubic(emf, output)[0] - a1))
+    assert shifts[0] > 0.3 * shifts[1]
+
+
+def test_weak_levels_stop_at_the_first_past_the_limit():
+    levels = [-30, -24, -18, -14, -10]
+    emf = model.emf_amplitude(levels)
+    compression = np.array([0.0, 0.2, 1.0, 2.9, 3.5])
+    output = 2.0 * emf * 10 ** (-compression / 20)
+    assert model.weak_levels(emf, output) == [0, 1, 2, 3]
+
+    # given in the other order, the same levels by their own indices
+    assert sorted(model.weak_levels(emf[::-1], output[::-1])) == [1, 2, 3, 4]
+
+    # an expansion past the limit ends the run too
+    expanding = 2.0 * emf * 10 ** (np.array([0.0, 0.5, 3.2, 1.0, 0.0]) / 20)
+    with pytest.raises(model.ModelError):
+        model.weak_levels(emf, expanding)
+
+
+def test_weak_levels_need_three():
+    emf = model.emf_amplitude([-30, -24, -18])
+    with pytest.raises(model.ModelError):
+        model.weak_levels(emf, 2.0 * emf * 10 ** (-np.array([0.0, 3.5, 5.0]) / 20))
+    with pytest.raises(model.ModelError):
+        model.weak_levels(emf, [0.1, -0.2, 0.3])
+
+
 def test_cubic_needs_three_levels():
     with pytest.raises(model.ModelError):
         model.fit_cubic([0.01, 0.02], [0.03, 0.06])
