@@ -287,8 +287,7 @@ def record(options, results, errors):
         "thin_v_max covers thin-oxide transistors with a terminal on an RF net, thick_v_max every "
         "thick-oxide transistor and bias_thin_v_max every other thin one, each the largest |Vds|, "
         f"|Vgs| or |Vgd|, against {LIMITS_V['thin_v_max']} V thin and {LIMITS_V['thick_v_max']} V thick.",
-        "The highest level counts only when every lower level holds as well. At the ff corners the "
-        "supply itself is 1.98 V, so bias_thin_v_max reaches the thin limit with any ripple.",
+        "The highest level counts only when every lower level holds as well.",
         "",
         "Highest level held:",
         "",
