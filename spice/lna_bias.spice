@@ -40,11 +40,11 @@ xp_bias ibias pgate rail rail sky130_fd_pr__pfet_01v8_lvt w=144 l=8 nf=12 ad=20.
 
 * cascode gate
 * vcas copies the thick m2's vgs on top of a resistor, so m1's vds follows the reference current,
-* 0.25 V at ss_cold where the supply is shortest and 0.5 V at ff_hot. A diode level left vcas
-* at 1.6 V with a thick m2, beyond what the vcas source can reach at 1.595 V.
-* its source has a pmos pair of its own at a quarter of the density, because a pgate mirror
-* runs out of headroom at ss_hot with vcas this high.
-xcas_sink pcas ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ the reference current, so vcas charges in half the time
+* 0.19 V at ss_cold where the supply is shortest and 0.36 V at ff_hot. A diode level left vcas
+* at 1.6 V with a thick m2, beyond what the vcas source can reach at 1.595 V less the rail's drop.
+* its source has a pmos pair of its own, because a pgate mirror runs out of headroom at ss_hot
+* with vcas this high.
+xcas_sink pcas ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ the reference current, which sets how fast vcas charges at wake
 xcas_diode pcas pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=16 ad=27.8 as=29.6 pd=202 ps=214 $ low vdsat
 xcas_source vcas pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=16 ad=27.8 as=29.6 pd=202 ps=214 $ 2 um long, its gds set most of vcas's move with the supply
 xcas_replica vcas vcas stack vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=0.5 nf=1 ad=1.39 as=1.39 pd=10.2 ps=10.2 $ m2's current density
@@ -54,7 +54,8 @@ xcas_level stack vss vss sky130_fd_pr__res_high_po w=0.35 l=7.0 $ m1's vds from 
 * ibias is released only once the thick replica carries half of its source current, because a
 * thick mbc needs about 1.1 V of vcas and a thin inverter on vcas freed ibias some 60 ns early.
 * The sense device copies the replica on the same stack and works against half the source
-* current, and the weak device on vcas holds ready high while vcas is low.
+* current, and a quarter once it has tripped. The weak device on vcas holds ready high while
+* vcas is low.
 xready_p ready vcas rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, off with vcas up
 xready_ref ready pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=8.7 pd=50.4 ps=63 $ a quarter of xcas_source
 xready_extra ready_extra pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=8.7 pd=50.4 ps=63 $ another quarter until ready trips
@@ -66,7 +67,7 @@ xready_filter ready_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF against rin
 
 * start-up
 * the rail ramps from vss at every release, so the leg starts the reference each time
-xstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the old kick, as the long pmos put four times the gate area on pgate
+xstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong enough for the gate area of the 8 um pmos on pgate
 xsense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of xn_diode
 xkick_pullup kick vss rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt still conducts at ss_cold
 
