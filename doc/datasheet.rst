@@ -5,9 +5,10 @@ duflna is a 2.4 GHz ISM-band low-noise amplifier for a sensor-node receiver on S
 as a hard macro with its bondwire plan. The gain stage is an inductively degenerated cascode
 whose input device is sized for power-constrained noise matching. A constant-gm beta-multiplier
 reference sets the current of the input device through a mirror slice, and the SLEEP pin cuts
-every current in the block. The cascode device is thick oxide, so a continuous 0 dBm tone from a
-neighbouring radio leaves the RF transistors within their ratings, awake and asleep. The whole
-circuit runs from the node's shared 1.8 V supply.
+every current in the block. The cascode device is thick oxide, and the bias runs from a local rail
+behind a thick header that SLEEP cuts, so a continuous 0 dBm tone from a neighbouring radio leaves
+every transistor within its rating, awake and asleep. The whole circuit runs from the node's
+shared 1.8 V supply.
 
 The gain stage, lna_core, is drawn in Magic and every figure below simulates its extraction
 (each transistor finger, the MIMs and 1.62 pF of wiring capacitance). The bias block, the
@@ -46,7 +47,8 @@ Pins
      - substrate, bias and the input side, three down-bonds
    * - sleep
      - logic input
-     - high puts the block to sleep, VDD levels, weak pull-up so that an open pin sleeps
+     - high puts the block to sleep, VDD levels, weak pull-up so that an open pin sleeps, about
+       2 kohm in series and 1 pF to vss on the die
 
 Operating conditions are 1.62 to 1.98 V and -40 to 85 C.
 
@@ -55,7 +57,8 @@ Absolute maximum ratings
 
 Every transistor is held to its own oxide's rating: |Vds|, |Vgs| and |Vgd| at most 1.98 V for
 the thin devices (nfet_01v8, pfet_01v8 and their lvt variants) and 5.5 V for the thick ones
-(nfet_g5v0d10v5: M2, MBc, the vcas replica and its sense copy). The ratings below are the
+(nfet_g5v0d10v5 and pfet_g5v0d10v5: M2, MBc, the vcas replica and its sense copy, the rail's
+header and bleeder, the SLEEP logic and the two sleep pull-downs). The ratings below are the
 conditions under which that holds, with lna_core extracted.
 
 .. list-table::
@@ -83,14 +86,11 @@ conditions under which that holds, with lna_core extracted.
      - -40 to 85 C
      - the locked corners
 
-The bias and SLEEP devices that sit across the die's supply are the exception. A strong input
-rings the die's vss against the board by about 0.1 V at 2.4 GHz and vdd in opposite phase, and
-18 pF of MIM from vdd to vss in lna_bias holds them to 1.88 V at tt under 0 dBm and to 1.81 V
-at tt under -22 dBm. At a 1.98 V supply (ff_cold, ff_hot) they see 1.99 V at -22 dBm and up to
-2.09 V at 0 dBm, and more decoupling or more vss wires take off at most 32 mV
-(``runs/bias_rail.txt``). Supply ripple at the top of the supply range therefore reaches these
-devices directly, and only the supply itself can keep them within 1.98 V. These rows are unmet
-and listed in ``signoff/pending``.
+A strong input rings the die's vss against the board by about 0.1 V at 2.4 GHz and the die's vdd
+in opposite phase, so the pads' own supply can exceed 1.98 V at the top of the supply range. Only
+thick devices sit across it. The thin bias devices see the local rail, which the header and
+18 pF of MIM to the die's vss hold 22 to 34 mV below the pad at tt and the fast corners and within
+a few millivolts of ripple, and asleep the rail is cut (see Bias rail and SLEEP input).
 
 Performance
 -----------
@@ -110,109 +110,116 @@ a 0 dBm tone from the operating point (benches strong and strong_sleep).
      - Worst (corner)
    * - S21 at 2.4 GHz
      - 11 dB or more
-     - 15.69 dB
-     - 14.67 dB (ss_hot)
+     - 15.74 dB
+     - 14.71 dB (ss_hot)
+   * - S21 over mismatch (10 samples)
+     - 11 dB or more
+     - 
+     - 15.31 dB (tt sample 3)
    * - Noise figure at 2.4 GHz
      - 5.0 dB or less
-     - 2.32 dB
-     - 3.02 dB (ss_hot)
+     - 2.38 dB
+     - 3.08 dB (ss_hot)
    * - S11, 2.35 to 2.45 GHz
      - -8 dB or less
-     - -18.4 dB
-     - -14.5 dB (ff_cold)
-   * - S21 change over VDD +/- 25 mV
+     - -18.0 dB
+     - -14.2 dB (ff_cold)
+   * - S21 change, VDD +/- 25 mV
      - 0.09 dB or less
-     - 0.039 dB
-     - 0.065 dB (ss_cold)
-   * - M1 current error 1 us after SLEEP falls
+     - 0.029 dB
+     - 0.052 dB (ss_cold)
+   * - M1 current error 1 us after wake
      - 5% or less
-     - 0.007%
-     - 1.28% (ss_cold)
-   * - Peak M1 current after SLEEP falls, over settled
+     - 0.19%
+     - 0.28% (ss_hot)
+   * - Wake time to 5%
+     - 800 ns or less
+     - 410 ns
+     - 649 ns (ss_cold)
+   * - Peak M1 current after wake, over settled
      - 1.5 or less
-     - 1.00
-     - 1.002 (ff_hot)
+     - 1.034
+     - 1.074 (ff_cold)
    * - Peak M1 current during supply ramps, over settled
      - 1.5 or less
-     - 1.00
-     - 1.006 (ff_hot)
-   * - Active power
+     - 1.006
+     - 1.013 (ff_cold)
+   * - Power
      - 8 mW or less at tt
-     - 6.15 mW
-     - not bounded at other corners
-   * - Least Rollett K, 0.1 to 10 GHz
+     - 5.99 mW
+     - 5.99 mW (tt)
+   * - Rollett K, 0.1 to 10 GHz
      - 1 or more
-     - 3.32
-     - 2.73 (ff_cold)
+     - 3.69
+     - 3.02 (ff_cold)
    * - Least mu, 0.1 to 10 GHz
      - 1 or more
      - 1.003
      - 1.003 (ss_hot)
    * - Tone gain from a supply ramp
      - 11 dB or more
-     - 15.68 dB
-     - 14.66 dB (ss_hot)
+     - 15.72 dB
+     - 14.69 dB (ss_hot)
    * - Compression at -22 dBm
      - 1 dB or less
-     - 0.06 dB
-     - 0.12 dB (ss_cold)
+     - 0.13 dB
+     - 0.25 dB (ss_cold)
+   * - Bias headroom at VDD - 25 mV
+     - 50 mV or more
+     - 367 mV
+     - 150 mV (ss_hot)
    * - Thin RF transistors at -22 dBm
      - 1.98 V or less
      - 0.83 V
-     - 0.88 V (ss_cold)
+     - 0.89 V (ss_cold)
    * - Thick transistors at -22 dBm
      - 5.5 V or less
-     - 1.78 V
-     - 2.03 V (ff_cold)
+     - 1.88 V
+     - 2.13 V (ff_cold)
    * - Thin bias and SLEEP devices at -22 dBm
      - 1.98 V or less
-     - 1.81 V
-     - 1.99 V (ff_hot), unmet
+     - 1.776 V
+     - 1.964 V (ff_cold)
    * - Thin RF transistors at 0 dBm, awake
      - 1.98 V or less
-     - 1.64 V
-     - 1.71 V (ss_cold)
+     - 1.66 V
+     - 1.72 V (ss_cold)
    * - Thick transistors at 0 dBm, awake
      - 5.5 V or less
-     - 3.19 V
-     - 3.66 V (ff_cold)
+     - 3.04 V
+     - 3.44 V (ff_cold)
    * - Thin bias and SLEEP devices at 0 dBm, awake
      - 1.98 V or less
-     - 1.88 V
-     - 2.09 V (ff_hot), unmet
+     - 1.780 V
+     - 1.970 V (ff_cold)
    * - Thin RF transistors at 0 dBm, asleep
      - 1.98 V or less
-     - 1.05 V
-     - 1.07 V (ff_hot)
+     - 1.02 V
+     - 1.04 V (ss_cold)
    * - Thick transistors at 0 dBm, asleep
      - 5.5 V or less
-     - 2.21 V
-     - 2.41 V (ff_cold)
+     - 2.20 V
+     - 2.42 V (ff_cold)
    * - Thin bias and SLEEP devices at 0 dBm, asleep
      - 1.98 V or less
-     - 1.86 V
-     - 2.05 V (ff_hot), unmet
-   * - Sleep current
-     - 1 uA or less at ff_hot (goal)
-     -
-     - 0.17 uA (ff_hot)
+     - 0.051 V
+     - 0.065 V (ff_hot)
+   * - Sleep current at ff_hot (goal)
+     - 1 uA or less
+     - 
+     - 0.0027 uA (ff_hot)
    * - Input P1dB (model)
      - -22 dBm or more
-     - -13.0 dBm
-     - -14.2 dBm (ss_cold)
+     - -15.6 dBm
+     - -17.1 dBm (ss_cold)
    * - Sidebands, 50 mV ripple at 1 MHz (model)
      - -45 dBc or less
-     - -49.4 dBc
-     - -45.8 dBc (ss_cold)
+     - -49.6 dBc
+     - -45.9 dBc (ss_cold)
    * - Model S21 against the transistors
      - 0.7 dB or less
-     - 0.30 dB
-     - 0.32 dB (ff_cold)
-
-The three unmet rows are the thin devices of the bias and the SLEEP buffer that sit across the
-die's supply. At ff_cold and ff_hot the supply is 1.98 V, the thin-oxide rating itself, and any
-ringing of the die's supply takes them above it (see Absolute maximum ratings). They are listed
-in ``signoff/pending``.
+     - 0.006 dB
+     - 0.026 dB (ff_hot)
 
 The last three rows come from the model bench, which builds the model at each corner from that
 corner's transistor simulations (see Model). Every row at every corner is tabulated under
@@ -226,8 +233,8 @@ ss_hot and the highest S11 at ff_cold (see Results by corner).
 .. image:: noise.png
 
 The noise figure over the band at tt, ss_hot (highest NF) and ff_cold, from ``runs/nf_band.txt``
-(``make nf-band``, the noise bench widened to 41 points, lna_core extracted). It rises by less
-than 0.1 dB across 2.35 to 2.45 GHz.
+(``make nf-band``, the noise bench widened to 41 points, lna_core extracted, recorded on the pad's
+supply before the rail). It rises by less than 0.1 dB across 2.35 to 2.45 GHz.
 
 .. image:: stability.png
 
@@ -235,16 +242,64 @@ The curves are drawn by ``doc/plots.py`` from the sp_wide bench of the same run.
 1% of 1 below 1 GHz and above 4 GHz, where both ports reflect almost everything, so its margin
 is thin by nature.
 
+Bias rail and SLEEP input
+-------------------------
+
+lna_bias runs its thin devices from a local rail. A 150 um thick PMOS header feeds the rail from
+the vdd pad, and ten 30 um MIMs (18 pF) decouple it to the die's vss. Awake, the header's
+on-resistance (65 to 140 ohm over the corners) drops 22 to 34 mV at tt and the fast corners, and
+more at the slow ones. That is more than the ringing that passes its RC corner near 100 MHz, so
+the rail stays below 1.98 V at the top of the supply range.
+Asleep the header is off and a small thick NMOS takes the rail to vss, so no thin bias device is
+left across the supply. Every thin device that must act while the rail is cut has moved to the
+pad's supply in thick oxide: the SLEEP pull-up and its two buffers, the hold gate, and the two
+pull-downs in lna_core.
+
+The SLEEP pin is bonded to the microcontroller, whose ground is the board's, so the pin carries
+the ringing between the two grounds. It reaches the buffer through about 2 kohm of res_high_po
+with 1 pF of MIM to the die's vss (a 2 ns corner), and the weak thick pull-up sits on that inner
+node. The buffer drives the header through a weak pull-down, so the rail comes up over about
+20 ns and the header's inrush on the shared supply peaks near 1.3 mA at ss_cold (a copy of the
+wake bench that saves the vdd meter).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 0 dBm input
+     - Thin bias devices, awake
+     - Header drop
+     - Thin bias devices, asleep
+   * - tt
+     - 1.780 V
+     - 27.8 mV
+     - 0.051 V
+   * - ff_cold
+     - 1.970 V
+     - 22.1 mV
+     - 0.048 V
+   * - ff_hot
+     - 1.961 V
+     - 34.2 mV
+     - 0.065 V
+
+The figures are the largest |Vds|, |Vgs| or |Vgd| of any thin bias or SLEEP device over 150 ns of
+a 0 dBm tone (``runs/bias_rail.txt``, lna_core extracted). On the pad's supply the same devices
+saw up to 2.09 V awake and 2.05 V asleep (``runs/bias_rail_pad_supply.txt``, recorded before the
+rail). The device nearest its rating awake is the inverter after the wake sense, whose output
+rides a few millivolts above the rail with the ringing that vcas carries.
+
 Wake
 ----
 
-When SLEEP falls, the reference restarts in about 50 ns and charges vcas with 12.5 uA. The
-ibias pull-down is driven by ``hold``, which stays high until a copy of the thick vcas replica,
-on the replica's own stack, carries more than half of the vcas source current. ibias and M1's
-gate therefore stay at ground until MBc can conduct, and M1's current then rises without
-overshoot. A thin inverter on vcas, as used with the thin cascode, would release ibias near
-0.6 V of vcas while a thick MBc needs about 1.1 V, and M1 would draw 2.6 to 2.9 times its
-settled current after each release (wake bench, schematic).
+When SLEEP falls, the header opens and the rail rises in about 20 ns, and the start-up leg starts
+the reference from the rising rail. vcas is charged by its own PMOS pair at the reference current
+(about 25 uA at tt). The ibias pull-down is driven by ``hold``, which stays high until a copy of
+the thick vcas replica, on the replica's own stack, carries more than half of the vcas source
+current. After that trip the copy works against only a quarter of it, so the 40 mV dip of vcas
+as M1 turns on cannot trip it back. ibias and M1's gate therefore stay at ground until MBc can
+conduct, and M1's current then rises without overshoot. The wake bench prints the time from each
+release until M1's current stays within 5% of its settled value: 649 ns at
+worst (ss_cold), against 800 ns.
 
 .. image:: wake.png
 
@@ -256,20 +311,19 @@ Large signals
 
 ``make strong`` steps a 2.4 GHz tone from -22 to +5 dBm, 150 ns a level from the operating
 point, awake and asleep at every corner, with lna_core extracted (``runs/strong.txt``). The
-thick M2 takes the drain swing: at +5 dBm it sees at most 3.74 V awake (ff_cold) and 2.68 V
-asleep, well within its 5.5 V rating. The thin RF transistor that limits the input is then M1,
+thick M2 takes the drain swing and stays well within its 5.5 V rating up to +5 dBm. The thin RF transistor that limits the input is then M1,
 whose gate swings against its source. M1 stays within 1.98 V up to +2 dBm awake at every corner
-(1.96 V at ss_cold) and to +5 dBm asleep (1.95 V at ff_cold). At 0 dBm awake the gain is 9 to
-10 dB below its small-signal value. With the thin cascode of the first layout, the devices held
+(1.97 V at ss_cold) and to +5 dBm asleep. The thin bias devices stay within it up to +5 dBm,
+awake and asleep. At 0 dBm awake the gain is about 10 dB below its small-signal value. With the thin cascode of the first layout, the devices held
 1.98 V only up to -16 dBm at tt and -20 dBm at the fast corners, and M2 saw 3.8 V at 0 dBm.
 
 Asleep, the input network is no longer damped by M1, and its gate swings about 1 V at 0 dBm.
-The leakage to the output is -26 to -28 dB at -22 dBm. Above -8 dBm M1 conducts on the gate's
-peaks and the leakage moves by up to 8 dB (ff_hot), which leaves the block asleep: the same
-record releases SLEEP at 100 ns under a 0 dBm tone,
-and M1's current, averaged over whole periods, is within 0.3% of a run with the same tone that
-never sleeps, 1 us after the release. The peak of that average after the release is within 0.1%
-of the settled value.
+The leakage to the output is about -27.5 dB at -22 dBm at tt. Above -8 dBm M1 conducts on the
+gate's peaks and the leakage moves by several dB, which leaves the block asleep: the same
+record releases SLEEP at 100 ns under a 0 dBm tone, and M1's current, averaged over whole
+periods, is within 0.21% of a run with the same tone that never sleeps, 1 us after the release,
+at every corner. The peak of that average after the release is at most 1.13 times the settled
+value (ff_cold).
 
 .. image:: compression.png
 
@@ -277,8 +331,9 @@ of the settled value.
 operating point, at tt, ss_cold and ff_hot (lna_core extracted, ``runs/compression.txt``). The
 gain holds within 0.5 dB up to -16 dBm and then falls as M1 compresses and the drain's trough
 reaches the cascode node. The tap now presents about 460 ohm at the drain, which the thick M2
-can swing, so P1dB sits 4 to 7 dB lower than with the thin cascode's 290 ohm tap and still at
-least 7 dB above the specification's -22 dBm. The dashed curves are the model's, from the model bench
+can swing, and the lower vcas level of the local rail leaves M1 0.19 to 0.27 V of Vds, so P1dB
+sits about 3 dB lower than on the pad's supply and still 4.8 dB above the specification's -22 dBm
+(Design failures, P1dB lost to the lower vcas level). The dashed curves are the model's, from the model bench
 at the same corner.
 
 .. list-table::
@@ -289,54 +344,79 @@ at the same corner.
      - Model
      - Model less transistors
    * - tt
-     - -12.23 dBm
-     - -12.97 dBm
-     - -0.74 dB
+     - -15.22 dBm
+     - -15.59 dBm
+     - -0.37 dB
    * - ss_cold
-     - -14.68 dBm
-     - -14.20 dBm
-     - +0.48 dB
+     - -17.20 dBm
+     - -17.11 dBm
+     - +0.08 dB
    * - ff_hot
-     - -10.67 dBm
-     - -11.40 dBm
-     - -0.73 dB
+     - -13.35 dBm
+     - -13.73 dBm
+     - -0.39 dB
 
-The model fits its cubic to five tone segments up to -10 dBm, because with the thick M2 the
-drain's clip comes only near -6 dBm and the compression before it is M1's own.
+With the thick M2 the drain's clip comes only near -6 dBm and the compression before it is M1's
+own, so the model's cubic sets its P1dB.
 
 Supply ripple
 -------------
 
-``make ripple`` puts 1 MHz ripple of 50 mV amplitude on the shared supply under a -30 dBm tone,
-at tt and ss_cold, and fits the carrier and both sidebands over 2 us after 1 us of settling
-(lna_core extracted, ``runs/ripple.txt``). The model gives one figure for both sidebands and is
-compared with the larger.
+Ripple on the shared supply reaches the output by two paths. On vdd it moves the bias, mostly vcas,
+and so the gain (amplitude). On vddrf it moves the drain's DC level, and with it the junction
+capacitance of the thick M2, which detunes the tank (phase). ``make ripple`` puts 1 MHz ripple of
+50 mV amplitude on both supply wires, on vdd alone and on vddrf alone, under a -30 dBm tone at tt
+and ss_cold, and fits the carrier and both sidebands over 2 us after 1 us of settling (lna_core
+extracted, ``runs/ripple.txt``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner, ripple on
      - Lower sideband
      - Upper sideband
-     - Model
-     - Model less larger
-   * - tt
-     - -49.9 dBc
-     - -47.5 dBc
-     - -49.4 dBc
-     - -1.9 dB
-   * - ss_cold
-     - -45.6 dBc
-     - -44.2 dBc
-     - -45.8 dBc
-     - -1.6 dB
+     - AM index
+     - PM index
+   * - tt, both wires
+     - -50.8 dBc
+     - -49.7 dBc
+     - 3.5e-3
+     - 5.1e-3 rad
+   * - tt, vdd alone
+     - -58.9 dBc
+     - -59.0 dBc
+     - 2.3e-3
+     - 0.1e-3 rad
+   * - tt, vddrf alone
+     - -52.0 dBc
+     - -50.9 dBc
+     - 1.3e-3
+     - 5.2e-3 rad
+   * - ss_cold, both wires
+     - -46.7 dBc
+     - -46.0 dBc
+     - 6.5e-3
+     - 7.1e-3 rad
+   * - ss_cold, vdd alone
+     - -53.3 dBc
+     - -52.8 dBc
+     - 4.4e-3
+     - 0.6e-3 rad
+   * - ss_cold, vddrf alone
+     - -50.1 dBc
+     - -48.8 dBc
+     - 2.1e-3
+     - 6.4e-3 rad
 
-With the thick cascode the transistors' upper sideband at ss_cold is 0.8 dB above the
-specification's -45 dBc, while the sideband row, which the specification takes from the model,
-reads -45.8 dBc. The two sidebands differ by 1.5 to 2.3 dB, against 0.7 dB with the thin
-cascode, so the phase modulation has grown beyond what the model's static S21 at VDD +/- 25 mV
-shows. The case is open in ``signoff/pending``. A run without ripple puts the floor of the fit
-at -126 dBc.
+The model reads -49.6 dBc at tt and -45.9 dBc at ss_cold, 0.17 and 0.13 dB above the larger
+transistor sideband. The vdd path is now mostly amplitude from vcas, and the vddrf path mostly
+phase, 15 degrees behind its amplitude, which lifts the upper sideband. More fixed tank
+capacitance would not cut the phase path, because near resonance the tank's phase moves by
+omega R dC whatever share of the tank is fixed, and a lower R would cost gain.
+
+The model's sideband, from each wire's path at 1 MHz (see Model), is compared with the larger
+transistor sideband of the both-wires case. A run without ripple puts the floor of the fit at
+-166 dBc.
 
 Design values
 -------------
@@ -351,8 +431,8 @@ Design values
      - 350 um / 0.15 um, 100 fingers of 3.5 um
      - W_opt = 1/(3 omega L Cox Rs) with the kit's toxe of 4.148 nm
    * - M1 current, gm
-     - 3.22 mA, 45.8 mS (tt)
-     - 2.29 mA at ss_cold, 4.5 mA at ff_hot
+     - 3.07 mA, 44.1 mS (tt)
+     - 2.22 mA at ss_cold, 4.24 mA at ff_hot (model bench)
    * - Cgs first estimate
      - 0.29 pF
      - 2/3 W L Cox
@@ -382,11 +462,11 @@ Design values
      - MB 5 fingers (nfet_01v8) in series with MBc 5 fingers (nfet_g5v0d10v5) on vcas
      - 1:20.6 against M1 and M2 (``signoff/lna_core.toml``, extracted)
    * - vcas
-     - 1.39 V (tt), 1.32 to 1.48 V over corners at VDD - 25 mV
-     - M2's thick replica (2.4 um) on a res_high_po level (``runs/operating_points.txt``, schematic)
+     - 1.27 V (tt), 1.24 to 1.30 V over corners at VDD - 25 mV
+     - M2's thick replica (4.8 um) on a res_high_po level (``runs/operating_points.txt``, schematic)
    * - M1's Vds
-     - 0.37 V (tt), 0.24 V (ss_cold) to 0.50 V (ff_hot)
-     - at least 0.17 V beyond M1's Vdsat at every corner (``runs/operating_points.txt``)
+     - 0.27 V (tt), 0.19 V (ss_cold) to 0.36 V (ff_hot)
+     - at least 0.125 V beyond M1's Vdsat at every corner (``runs/operating_points.txt``)
    * - Drain tank
      - Ld 4.6 nH, 34 fF tuning MIM, Rp near 530 ohm
      - C1 0.52 pF series, C2 0.73 pF shunt, about 460 ohm at the drain
@@ -394,8 +474,14 @@ Design values
      - 16 pF in nine 30 um MIM units
      - resonates with the wires near 1.1 GHz
    * - Reference
-     - 25 uA beta multiplier, 1:16 pair, L 1 um (n) and 2 um (p)
-     - 6x output mirror into MB, 0.5x through its own PMOS pair into the vcas stack
+     - 25 uA beta multiplier, 1:16 pair, L 1 um (n) and 8 um (p)
+     - 6x output mirror into MB (L 8 um), 1x through its own PMOS pair (L 2 um) into the vcas stack
+   * - Local rail
+     - 150 um / 0.5 um pfet_g5v0d10v5 header, 18 pF in ten 30 um MIM units to vss
+     - off asleep, with a thick NMOS that takes the rail to vss
+   * - SLEEP input
+     - 2 kohm res_high_po in series, 1 pF MIM to vss
+     - thick pull-up, buffers and hold gate on the pad's supply
 
 The kit's transistor model has no gate resistance, and capacitance-only extraction adds none.
 M1's fingers are contacted at both ends (200 poly contacts over 100 fingers, counted in the GDS),
@@ -428,29 +514,34 @@ prints its figures beside the transistors'. It shares no result with the other b
   temperature. The drawn gate resistance of M1 (``runs/gate_resistance.txt``) can be added in
   series with its gate as a resistor with its own noise.
 * Large signal. Five 100 ns tone segments from the operating point (-30, -24, -18, -14 and
-  -10 dBm) fit a cubic, output = a1 E + 3/4 a3 E^3 with E the source EMF. The cubic is held at its
-  -10 dBm value above that level. The drain swing, from the model's drain-to-output ratio, is cut at its
-  trough where it meets the cascode node, M2's Vds at rest. P1dB is where the two together take
-  1 dB from the small-signal gain.
-* Supply. The transistor S21 at VDD - 25 mV and VDD + 25 mV gives the relative change of S21 per
-  volt, whose real part is the AM and imaginary part the PM. Under ripple of amplitude A each
-  1 MHz sideband is half the change over A.
+  -10 dBm) give the gain at each level. A cubic, output = a1 E + 3/4 a3 E^3 with E the source EMF,
+  is fitted to the gain over the segments within 3 dB of the small-signal gain, because a cubic
+  describes only weak compression, and it is held at its value at the top fitted level above
+  that. The drain swing, from the model's drain-to-output ratio, is cut at its trough where it
+  meets the cascode node, M2's Vds at rest. P1dB is where the two together take 1 dB from the
+  small-signal gain.
+* Supply. Ripple reaches S21 through three nodes: M1's gate (through the bias), vcas and the
+  drain (through Ld from vddrf). Small steps of current into the gate and into vcas, and of the
+  vddrf supply, each move all three nodes, and S21 at 2.4 GHz before and after each step gives
+  S21's complex sensitivity s_n to each node. An ac run at 1 MHz from each supply wire alone gives
+  each node's transfer H_n, lag included. With ripple of amplitude A on a wire, the AM phasor is
+  A sum Re(s_n) H_n and the PM phasor A sum Im(s_n) H_n, and the two wires add. The upper
+  sideband is (am + j pm) / 2 and the lower conj(am - j pm) / 2, so a lag between the paths
+  lifts one side, and the sideband row takes the larger.
 
-The model's S21 is 0.27 to 0.32 dB above the transistors' and its NF 0.02 to 0.03 dB below at
-every corner. With the thin cascode the S21 error was 0.04 to 0.06 dB. The model leaves out the
-bias supply's wires (vdd and sleep, and their coupling to the vss wires), and the 18 pF of vdd
-decoupling in lna_bias now ties the vdd wire to vss at 2.4 GHz. The sp bench at tt without that
-decoupling gives 15.97 dB, against 15.69 dB with it and 15.99 dB from the model, so most of the
-error is that path. With the gate resistance the model loses 0.08 to 0.16 dB of S21 and gains
+The model's S21 is within 0.03 dB of the transistors' and its NF within 0.03 dB at every corner.
+On the pad's supply its S21 read 0.27 to 0.32 dB high, because the 18 pF of bias decoupling tied
+the vdd wire, which the model leaves out, to vss at 2.4 GHz. That decoupling now sits on the rail
+behind the header. With the gate resistance the model loses 0.08 to 0.16 dB of S21 and gains
 0.06 to 0.15 dB of NF. ``runs/gate_resistance.txt``, which inserts the same resistor into the
-extracted core, was run on the thin cascode. Its parameters by
-corner, from the model bench at each corner on the same netlists as the sign-off:
+extracted core, was run on the thin cascode. Its parameters by corner, from the model bench at
+each corner on the same netlists as the sign-off:
 
 .. include:: model_table.rst
 
 The planted fault ``tests/faults/reference_pmos_short.patch`` draws the reference's PMOS pair and
 output mirror at L = 0.5 um. The sign-off must see the sideband row fail with it, and in the
-clean-clone run it fails at three of the five corners, down to -39.9 dBc at ss_cold.
+clean-clone run it fails at three of the five corners, down to -38.7 dBc at ss_cold.
 
 Results by corner
 -----------------
@@ -473,15 +564,17 @@ p+ guard ring. M1 is in two halves of 50 fingers with the mirror slice MB betwee
 0.79 um pitch, with MBc between its halves over MB and two dummies at each end, and joined to
 M1 on metal 2. Magic writes the thick-oxide marker as one rectangle over the whole of that row.
 Cb, the vcas and ibias decoupling, and the tank and tap capacitors surround the rows, and the nine
-vddrf decoupling units fill the right half. One p+ ring to vss encloses the whole core, and
-nothing else taps the substrate. The extraction holds 237 devices (109 of them thick fingers,
-dummies included) and 1.62 pF of wiring capacitance, 183 fF of it on the drain.
+vddrf decoupling units fill the right half. The two sleep pull-downs are thick devices beside the
+ibias and vcas decoupling (5 um on ibias, 1 um on vcas), because their gates are driven from the
+pad's supply. One p+ ring to vss encloses the whole core, and nothing else taps the substrate.
+The extraction holds 237 devices (111 of them thick, dummies included) and 1.62 pF of wiring
+capacitance, 183 fF of it on the drain.
 ``layout/lna_core.tcl`` draws it with the kit's generators, and ``doc/layout_png.py`` draws the
 picture from the GDS. ``signoff run signoff/lna_core.toml`` finds no DRC error and an LVS match,
 with a mirror ratio of 20.4 to 21.1 at its three corners. The planted fault
 ``tests/faults/thin_cascode.patch`` redraws M2 and MBc as thin devices in the schematic and the
 layout together, so that LVS still matches, and the 0 dBm row on the thin RF transistors must
-catch it (4.27 V at ff_cold in the clean-clone run).
+catch it (4.25 V at ff_cold in the clean-clone run).
 
 Magic's capacitance extraction adds the overlap of metal 4 over metal 3 across each MIM, about
 4% of the MIM's own value (743 fF across the vddrf decoupling and 80 fF across Cb, read from the

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design by reading and arithmetic on the kit's model cards, with no simulation.
 The first cut was reviewed again by rerunning it at its corners with its own benches and reading the
 waveforms (rows W1 to W6), and the drawn core with its model against independent decks (D1), with the
-plan for strong inputs read against the landed files (S1 to S5). Each row below is a case that broke the design, its severity, what was changed,
+plan for strong inputs read against the landed files (S1 to S5). The thick cascode was rerun on a clean
+clone, its 0 dBm waveforms read and its supply ripple split by wire, and the plan for the bias rail
+read against the landed files (T1 to T8). Each row below is a case that broke the design, its severity, what was changed,
 and the bench, test or run that shows the fix.
 
 .. list-table::
@@ -131,9 +133,7 @@ and the bench, test or run that shows the fix.
        a case that fails there is kept as a project row or listed.
      - ``runs/crossings.txt``: sp, sp_wide, supply, startup, wake, function, strong and strong_sleep
        at ff/85 C/1.62 V, ss/-40 C/1.98 V, ss/85 C with low R and C, and ff/-40 C with high R and C,
-       with lna_core extracted. With the thick cascode the headroom row falls to 25.6 mV at ss/85 C
-       with low R and C, and the bias rows miss at the two 1.98 V crossings as at ff. Both are
-       listed in ``signoff/pending``.
+       with lna_core extracted. On the local rail every row holds at every crossing (see T3).
    * - W1
      - At each SLEEP release ibias rose to about 1.6 V while vcas was still charging, so MBc was off and
        the mirror slice sank nothing. M1 then drew 4.6 to 8.1 times its settled current for about 100 ns
@@ -177,7 +177,7 @@ and the bench, test or run that shows the fix.
      - definition
      - The model and the ripple sweep use 50 mV amplitude.
      - model bench at every corner (``sideband`` row), and ``make ripple`` at tt and ss_cold
-       (``runs/ripple.txt``, within 0.8 dB of the model).
+       (``runs/ripple.txt``, within 0.2 dB of the model).
    * - D1
      - A 0 dBm tone puts 3.38 V of Vds and 2.74 V of Vgd on the thin M2 at tt awake (3.83 V and 3.26 V
        at ff_cold) and 2.20 V of Vds asleep. The devices held 1.98 V only up to -16 dBm at tt and
@@ -234,8 +234,74 @@ and the bench, test or run that shows the fix.
        phase, so the bias and SLEEP devices across the supply saw 2.0 V at tt and 2.2 V at the fast
        corners.
      - medium
-     - 18 pF of MIM from vdd to vss in lna_bias holds tt to 1.88 V. At the fast corners the supply is
-       already 1.98 V, so any ripple exceeds the rating. The rows stay in ``signoff/pending`` with
-       their best figures.
-     - Project rows ``device_voltage_bias``, ``strong_bias`` and ``strong_sleep_bias``, and
-       ``runs/bias_rail.txt`` with three further changes at tt and the fast corners.
+     - 18 pF of MIM from vdd to vss in lna_bias held tt to 1.88 V, but not the fast corners, where the
+       supply is already 1.98 V. Superseded by T1.
+     - ``runs/bias_rail_pad_supply.txt``, recorded before the rail.
+   * - T1
+     - At ff_hot the SLEEP pull-up saw 2.09 V at 0 dBm awake and 1.99 V at -22 dBm, and the vcas source
+       2.05 V asleep. The bias and the SLEEP logic sat across the die's vdd and vss, which ring against
+       the board under a strong input, and the pull-up's drain was the pad itself, referred to the
+       board's ground through its wire.
+     - high
+     - The thin bias devices run from a local rail behind a 150 um thick PMOS header, decoupled by
+       18 pF of MIM to the die's vss. The SLEEP input passes 2 kohm in series with 1 pF to vss, and
+       its pull-up, buffers, the hold gate and both pull-downs in lna_core are thick devices on the
+       pad's supply.
+     - Project rows ``device_voltage_bias``, ``strong_bias`` and ``strong_sleep_bias`` at every corner
+       (1.970 V awake at worst) and at every crossing (``runs/crossings.txt``);
+       ``runs/bias_rail.txt``.
+   * - T2
+     - The thick cascode's tap presents about 460 ohm so that S21 stays at 15 dB at tt, and the output
+       swing then sets P1dB 4 to 7 dB lower than with the thin cascode.
+     - medium
+     - No change here. The specification's -22 dBm holds by 7 dB, and a low-gain mode is later work.
+     - ``make compression`` (``runs/compression.txt``) and the ``p1db`` row at every corner.
+   * - T3
+     - At ss, 85 C, low R and C and 1.62 V the vcas source kept 25.6 mV beyond its Vdsat against 50 mV,
+       and a rail's drop takes more.
+     - medium
+     - A lower vcas level (M1 at 0.19 V of Vds at ss_cold, 0.125 V beyond Vdsat) and a header wide
+       enough to drop only 22 to 34 mV at tt and the fast corners.
+     - Project row ``headroom`` at every corner, and ``runs/crossings.txt``, 61.7 mV at
+       that crossing.
+   * - T4
+     - The transistors' upper 1 MHz sideband was -44.2 dBc at ss_cold under 50 mV of ripple, while the
+       model's static S21 at VDD +/- 25 mV read -45.8 dBc. vdd carried mostly amplitude, vddrf mostly
+       phase through the thick drain's junction, with a lag between them.
+     - high
+     - The amplitude path is cut at its causes: the reference's PMOS pair and output mirror are 8 um
+       long and the vcas pair 2 um. The model takes each supply wire's complex path at 1 MHz.
+     - The ``sideband`` row at every corner, and ``make ripple`` with both wires, vdd alone and vddrf
+       alone at tt and ss_cold (``runs/ripple.txt``): the larger sideband
+       -46.0 dBc at ss_cold and -49.7 dBc at tt, the model within 0.2 dB.
+   * - T5
+     - Asleep, a resistive rail carries only leakage and sits at the full 1.98 V, with most thin bias
+       devices across it.
+     - high
+     - The header is a thick PMOS that SLEEP turns off, with a thick NMOS that takes the rail to vss.
+     - Project row ``strong_sleep_bias`` at every corner (0.065 V at worst), and the wake and
+       startup rows, since the reference restarts from the rail at every release.
+   * - T6
+     - At ss_cold M1's current entered 5% of its settled value 937 ns after the release, which the wake
+       row's 1.28% at 1 us did not show.
+     - high
+     - The wake bench prints the time to 5%. The vcas generator runs at the reference current, so vcas
+       ramps in half the time, and the wake sense has hysteresis.
+     - Project row ``wake_time``, 800 ns or less at every corner (649 ns at
+       ss_cold).
+   * - T7
+     - The headroom figure filled a vector from its index, so a device given another model kept its
+       index as its margin and dropped out of the minimum.
+     - medium
+     - The startup bench prints every device's operating point with ``show``, and its post step picks
+       the listed bias devices by instance, whatever their model, and fails on one that is missing.
+       pfet_g5v0d10v5 is rated at 5.5 V, and the rated nodes include the rail and the SLEEP input.
+     - ``tests/test_headroom.py`` and ``tests/test_ratings.py``. A scratch copy with the vcas source
+       on pfet_01v8 was judged at 1451 mV for that device, not dropped (startup bench at tt, outside
+       CI).
+   * - T8
+     - Near resonance the tank's phase moves by omega R dC whatever share of the tank is fixed, so more
+       MIM would not cut the phase path, and a lower R costs gain.
+     - medium
+     - The tank is unchanged and the cut is taken on the amplitude path (T4).
+     - ``make ripple`` with vddrf alone (``runs/ripple.txt``).

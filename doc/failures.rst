@@ -154,29 +154,96 @@ sent its operating point to gmin stepping at ff_cold.
 Die supply ringing under a 0 dBm input
 --------------------------------------
 At 0 dBm the RF current into vss rings the die's vss against the board by about 0.1 V at
-2.4 GHz, and the die's vdd in opposite phase. The bias and SLEEP devices that sit across the
-supply saw 2.0 V at tt and 2.2 V at the fast corners (``runs/bias_rail.py`` before lna_bias had
-any decoupling, lna_core extracted). lna_bias now carries 18 pF of MIM from vdd to vss, which
-brings tt to 1.88 V awake and 1.86 V asleep. At the fast corners the supply is already at the
-1.98 V rating, so any ripple exceeds it. A further 18 pF and five vss wires in place of three
-take off at most 32 mV (``runs/bias_rail.txt``). On the schematic, returning the vcas decoupling
-to gndrf instead of vss cut the vss ringing from 0.11 to 0.075 V at tt, and was not drawn. The
-rows stay listed in ``signoff/pending``.
+2.4 GHz, and the die's vdd in opposite phase. The bias and SLEEP devices that sat across the
+supply saw 2.0 V at tt and 2.2 V at the fast corners before lna_bias had any decoupling. 18 pF
+of MIM from vdd to vss brought tt to 1.88 V, but at the fast corners the supply is already at
+the 1.98 V rating, and a further 18 pF or five vss wires in place of three took off at most
+32 mV (``runs/bias_rail_pad_supply.txt``). Those changes acted on the ringing, not on what the
+devices were referred to. The SLEEP pull-up's drain was the pad itself, held at the board's
+ground through its wire. The bias now sits on a local rail behind a thick PMOS header,
+decoupled to the die's vss, and the SLEEP input and its logic are thick devices on the pad's
+supply (see the next entries and the datasheet).
+
+Local rail: ibias freed by a weak thick pull-down
+-------------------------------------------------
+The first thick ibias pull-down was drawn as small as the thin one it replaced (1 um by
+0.5 um). At ss_cold it could not sink the output mirror's current, so ibias rose to 1.44 V with
+hold still high, and M1 drew 2.5 times its settled current once vcas came up (wake bench,
+schematic). It is 5 um wide, which holds ibias near 0.1 V against the whole mirror current at
+ff_hot.
+
+Local rail: ready_b lifted by the input's ringing
+-------------------------------------------------
+At 0 dBm vcas carries 0.52 V peak to peak of 2.4 GHz, coupled from M1's drain through M2's gate
+capacitance. The replica copy that senses vcas passed it to ready, and the inverter after it put
+ready_b 45 mV above the rail, 1.981 V at ff_hot (strong bench, schematic). A 34 fF MIM from
+ready_b to vss now holds it within 7 mV of the rail. The hold gate that ready_b drives is a CMOS
+gate on the pad's supply, and its PMOS couples that supply's ringing onto ready_b as well, which
+the same MIM covers.
+
+Local rail: slow wake and a second trip of ready
+------------------------------------------------
+On the first rail M1's current entered 5% of its settled value about 950 ns after the release at
+ss_cold. vcas ramped for 500 ns on 9 uA into 2.4 pF. With the 34 fF on ready_b, the inverter
+after the sense device, barely ratioed at ss_cold with ready resting at 0.54 V, took 300 ns to
+lift ready_b. When M1 turned on, its drain pulled vcas down by 40 mV through M2's gate, ready
+tripped back and hold pulled ibias down again for 100 ns. The vcas generator now runs at the
+reference current with every device doubled, so vcas ramps in half the time and the sense copy
+pulls ready to 0.25 V at ss_cold. After the trip the sense works against a quarter of the source
+current instead of half, so the dip cannot trip it back. The time to 5% is 630 to 650 ns at
+ss_cold (wake bench, lna_core extracted).
+
+Local rail: hold late on a supply ramp
+--------------------------------------
+A pseudo-NMOS hold gate, with a weak always-on pull-up, was tried so that ready_b would meet only
+gates referred to vss. On the 1 us supply ramp at ss, 85 C, low R and C, its pull-up reached
+only 0.5 V while vdd was at 1.33 V, the reference had already started from the rail, and M1
+drew 1.84 times its settled current (``make crossings``, startup bench). hold is again a CMOS
+gate. Its PMOS is the same thick device as the header with the same gate drive, but loads
+about 15 fF against the header's 18 pF, so hold always leads the rail.
+
+vcas following the supply
+-------------------------
+The lower vcas level that the rail's drop needed brought M1's Vds to 0.18 V at ss_cold, and S21
+became more sensitive to vcas (0.10% per mV against 0.067%). vcas itself followed the supply by
+0.14 V/V, because the L = 1 um vcas source sits only 0.3 V below the rail at ss_cold and its
+current moved by 33% per volt against its diode. The S21 change over the supply row rose to
+0.083 dB at ss_cold and the model's sideband to -44.6 dBc. The vcas pair is now 2 um long at the
+same density, which halves that share, and the reference's pair and output mirror are 8 um long
+for the same reason. A 2 um sink under the pair was also tried, but it mirrors a 1 um diode,
+carried 1.45 times the reference current, and lifted vcas until the crossed corner had no
+headroom left. The sink stays at 1 um.
+
+P1dB lost to the lower vcas level
+---------------------------------
+The lower vcas level leaves M1 0.19 V of Vds at ss_cold and 0.27 V at tt, against 0.24 and
+0.37 V before, and M1 reaches triode sooner under the drain current's swing. The transistor P1dB
+of ``make compression`` fell by about 3 dB, to -15.2 dBm at tt, -17.2 dBm at ss_cold and
+-13.4 dBm at ff_hot (``runs/compression.txt``, lna_core extracted), still 4.8 dB above the
+specification's -22 dBm. It is the price of the vcas source's headroom at the crossed corner
+(see Headroom at a crossed corner). The model's cubic, fitted to the output amplitude of five
+tone segments up to -10 dBm, then read 2.2 dB above the transistors at ss_cold, because the
+-10 dBm segment lay past M1's sharper knee and set the fit. The cubic is now fitted to the gain
+over the segments within 3 dB of the small-signal gain, which brings the model within 0.4 dB at
+the three corners.
 
 Ripple sidebands above the model's
 ----------------------------------
-``make ripple`` on the thick cascode puts the upper 1 MHz sideband at -44.2 dBc at ss_cold and
--47.5 dBc at tt under 50 mV of ripple, while the model, built from S21 at VDD +/- 25 mV, gives
--45.8 and -49.4 dBc (``runs/ripple.txt``, lna_core extracted). The two sidebands now differ by
-1.5 to 2.3 dB, against 0.7 dB with the thin cascode, so the change of phase under ripple has grown.
-The resistor level leaves vcas on a higher impedance than the old lvt diode, which may delay
-vcas against the ripple, but that was not checked. The cause is not found and the case is listed
-in ``signoff/pending``.
+``make ripple`` on the thick cascode put the upper 1 MHz sideband at -44.2 dBc at ss_cold under
+50 mV of ripple, while the model, built from S21 at VDD +/- 25 mV, gave -45.8 dBc. Splitting the
+ripple by wire showed two paths. On vdd it moved the bias and the gain (AM index 7.0e-3 at
+ss_cold), on vddrf it moved the drain's junction capacitance and the tank's phase (PM
+6.4e-3 rad), and a lag between the paths lifted the upper sideband. The static S21 saw neither the
+lag nor the phase path. The reference's PMOS pair and output mirror at L = 2 um, and later the
+vcas pair at L = 1 um (see vcas following the supply), let the bias follow the supply. Both are
+now longer, which brings the vdd path to 4.4e-3 at ss_cold. The model takes each wire's path at
+1 MHz and agrees with ``make ripple`` within 0.2 dB, with the larger sideband at -46.0 dBc at
+ss_cold and -49.7 dBc at tt (``runs/ripple.txt``, lna_core extracted).
 
 Headroom at a crossed corner
 ----------------------------
 At ss, 85 C, low R and C and 1.62 V, the reference current rises with the low resistors, and vcas
-with it, so the vcas source keeps only 25.6 mV beyond its Vdsat at VDD - 25 mV
-(``runs/crossings.txt``). Every other row of that crossing holds, and the mirror still copies
-(start-up ratio 1.000). A smaller level resistor or a wider vcas source would mend it, and the
-case is listed in ``signoff/pending`` until then.
+with it, so the vcas source kept only 25.6 mV beyond its Vdsat at VDD - 25 mV, and the rail's
+drop would take more. The vcas level is lower (M1 at 0.19 V of Vds at ss_cold), and the header is
+wide enough to drop only 22 to 34 mV at tt and the fast corners. The source now keeps 61.7 mV there, and every row holds at
+every crossing (``runs/crossings.txt``, lna_core extracted).

@@ -3,18 +3,19 @@
 duflna is a 2.4 GHz ISM-band low-noise amplifier, delivered as hard IP for a wireless sensor-node
 chip on SKY130. It is an inductively degenerated cascode with power-constrained noise matching,
 biased by a constant-gm beta-multiplier reference with a start-up leg, and it has a SLEEP pin
-that cuts every current in the block. Its cascode device is thick oxide, so a continuous 0 dBm
-neighbour in the band leaves the RF transistors within their ratings, awake and asleep. It runs
-from the node's shared 1.8 V supply (1.62 to 1.98 V, -40 to 85 C) and draws about 6.2 mW.
+that cuts every current in the block. Its cascode device is thick oxide, and the bias runs from a
+local rail behind a thick header that SLEEP cuts, so a continuous 0 dBm neighbour in the band
+leaves every transistor within its rating, awake and asleep. It runs from the node's shared 1.8 V
+supply (1.62 to 1.98 V, -40 to 85 C) and draws about 6.0 mW.
 
 ```
  50 ohm          package            die (duflna)
  source --[bw_in]-- rfin --[Lg coil]--[Cb]--+-- M1 gate      tank: Ld from vddrf to the M2 drain,
                                             |                tuning MIM, C1/C2 tap to rfout
                   lna_bias --MB--[R_iso]----+               M2 drain --C1-- rfout --[bw_out]-- 50 ohm load
-                  (beta multiplier,                          |                 |
-                   start-up, SLEEP,         M2 gate -- vcas  Ld               C2
-                   vcas)                    M1 source -- src --[bw_ls]-- package ground
+                  (header and local rail,                    |                 |
+                   beta multiplier,         M2 gate -- vcas  Ld               C2
+                   start-up, SLEEP, vcas)   M1 source -- src --[bw_ls]-- package ground
 ```
 
 ## Results
@@ -27,53 +28,50 @@ lna_bias has no layout.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| S21 at 2.4 GHz | 11 dB or more | 15.69 dB | 14.67 dB, ss_hot | lna_core extracted |
-| S21 over mismatch (10 samples) | 11 dB or more | 15.56 dB least | tt | lna_core extracted |
-| Noise figure at 2.4 GHz | 5.0 dB or less | 2.32 dB | 3.02 dB, ss_hot | lna_core extracted |
-| S11, 2.35 to 2.45 GHz | -8 dB or less | -18.4 dB | -14.5 dB, ff_cold | lna_core extracted |
-| S21 change, VDD +/- 25 mV | 0.09 dB or less | 0.039 dB | 0.065 dB, ss_cold | lna_core extracted |
-| M1 current error 1 us after wake | 5% or less | 0.007% | 1.28%, ss_cold | lna_core extracted |
-| Power | 8 mW or less at tt | 6.15 mW | tt only | lna_core extracted |
-| Rollett K, 0.1 to 10 GHz | 1 or more | 3.32 | 2.73, ff_cold | lna_core extracted |
-| Start-up, current after 1 us and 1 ms ramps | 0.95 to 1.05 of the op | 1.000 | 1.000 | lna_core extracted |
-| Whole circuit from a supply ramp, tone gain | 11 dB or more | 15.68 dB | 14.66 dB, ss_hot | lna_core extracted |
-| Input P1dB | -22 dBm or more | -13.0 dBm | -14.2 dBm, ss_cold | model, lna_core extracted |
-| Sidebands, 50 mV ripple at 1 MHz | -45 dBc or less | -49.4 dBc | -45.8 dBc, ss_cold | model, lna_core extracted |
-| Model S21 against transistors | 0.7 dB or less | 0.30 dB | 0.32 dB, ff_cold | model, lna_core extracted |
-| S21 at tt (stretch) | 15 dB or more | 15.69 dB | tt only | lna_core extracted |
-| Sleep current at ff_hot (stretch) | 1 uA or less | | 0.17 uA, ff_hot | lna_core extracted |
-| RF transistors at 0 dBm, awake (thin / thick) | 1.98 V / 5.5 V or less | 1.64 / 3.19 V | 1.71 V, ss_cold / 3.66 V, ff_cold | lna_core extracted |
-| RF transistors at 0 dBm, asleep (thin / thick) | 1.98 V / 5.5 V or less | 1.05 / 2.21 V | 1.07 V, ff_hot / 2.41 V, ff_cold | lna_core extracted |
-| Bias and SLEEP devices at 0 dBm, awake | 1.98 V or less | 1.88 V | 2.09 V, ff_hot (unmet) | lna_core extracted |
+| S21 at 2.4 GHz | 11 dB or more | 15.74 dB | 14.71 dB, ss_hot | lna_core extracted |
+| S21 over mismatch (10 samples) | 11 dB or more |  | 15.31 dB, tt sample 3 | lna_core extracted |
+| Noise figure at 2.4 GHz | 5.0 dB or less | 2.38 dB | 3.08 dB, ss_hot | lna_core extracted |
+| S11, 2.35 to 2.45 GHz | -8 dB or less | -18.0 dB | -14.2 dB, ff_cold | lna_core extracted |
+| S21 change, VDD +/- 25 mV | 0.09 dB or less | 0.029 dB | 0.052 dB, ss_cold | lna_core extracted |
+| M1 current error 1 us after wake | 5% or less | 0.19% | 0.28%, ss_hot | lna_core extracted |
+| Wake time to 5% | 800 ns or less | 410 ns | 649 ns, ss_cold | lna_core extracted |
+| Peak M1 current after wake, over settled | 1.5 or less | 1.034 | 1.074, ff_cold | lna_core extracted |
+| Peak M1 current during supply ramps, over settled | 1.5 or less | 1.006 | 1.013, ff_cold | lna_core extracted |
+| Power | 8 mW or less at tt | 5.99 mW | 5.99 mW, tt | lna_core extracted |
+| Rollett K, 0.1 to 10 GHz | 1 or more | 3.69 | 3.02, ff_cold | lna_core extracted |
+| Least mu, 0.1 to 10 GHz | 1 or more | 1.003 | 1.003, ss_hot | lna_core extracted |
+| Tone gain from a supply ramp | 11 dB or more | 15.72 dB | 14.69 dB, ss_hot | lna_core extracted |
+| Compression at -22 dBm | 1 dB or less | 0.13 dB | 0.25 dB, ss_cold | lna_core extracted |
+| Bias headroom at VDD - 25 mV | 50 mV or more | 367 mV | 150 mV, ss_hot | lna_core extracted |
+| Thin RF transistors at -22 dBm | 1.98 V or less | 0.83 V | 0.89 V, ss_cold | lna_core extracted |
+| Thick transistors at -22 dBm | 5.5 V or less | 1.88 V | 2.13 V, ff_cold | lna_core extracted |
+| Thin bias and SLEEP devices at -22 dBm | 1.98 V or less | 1.776 V | 1.964 V, ff_cold | lna_core extracted |
+| Thin RF transistors at 0 dBm, awake | 1.98 V or less | 1.66 V | 1.72 V, ss_cold | lna_core extracted |
+| Thick transistors at 0 dBm, awake | 5.5 V or less | 3.04 V | 3.44 V, ff_cold | lna_core extracted |
+| Thin bias and SLEEP devices at 0 dBm, awake | 1.98 V or less | 1.780 V | 1.970 V, ff_cold | lna_core extracted |
+| Thin RF transistors at 0 dBm, asleep | 1.98 V or less | 1.02 V | 1.04 V, ss_cold | lna_core extracted |
+| Thick transistors at 0 dBm, asleep | 5.5 V or less | 2.20 V | 2.42 V, ff_cold | lna_core extracted |
+| Thin bias and SLEEP devices at 0 dBm, asleep | 1.98 V or less | 0.051 V | 0.065 V, ff_hot | lna_core extracted |
+| Sleep current at ff_hot (goal) | 1 uA or less |  | 0.0027 uA, ff_hot | lna_core extracted |
+| Input P1dB (model) | -22 dBm or more | -15.6 dBm | -17.1 dBm, ss_cold | model, lna_core extracted |
+| Sidebands, 50 mV ripple at 1 MHz (model) | -45 dBc or less | -49.6 dBc | -45.9 dBc, ss_cold | model, lna_core extracted |
+| Model S21 against the transistors | 0.7 dB or less | 0.006 dB | 0.026 dB, ff_hot | model, lna_core extracted |
+| S21 at tt (stretch) | 15 dB or more | 15.74 dB | tt only | lna_core extracted |
 
-Every locked row is met at every corner. Of the project's own rows, three stay unmet and are
-listed in `signoff/pending`: the thin bias and SLEEP devices that sit across the die's supply at
--22 dBm, and at 0 dBm awake and asleep, at ff_cold and ff_hot. The supply there is already
-1.98 V, the thin-oxide rating itself, and a strong input rings the die's supply, so these devices
-see 1.99 V at -22 dBm and up to 2.09 V at 0 dBm. Three changes to the die's supply in
-`runs/bias_rail.txt` do not reach 1.98 V. Every other project row is met at every corner: the
-RF transistors against their own ratings at -22 dBm and during 150 ns of 0 dBm awake and asleep,
-the peak M1 current after each wake and during both supply ramps at 1.5 times its settled value
-or less (1.006), start-up and the leg's turn-off over the mismatch samples, the start-up leg
-below 1% of the reference, mu at 1 or more, compression at -22 dBm at 1 dB or less (0.12 dB),
-the bias devices 50 mV beyond Vdsat at VDD - 25 mV (88 mV), and S21 at 11.26 dB and NF at
-4.76 dB to leave room for the drawn gate resistance that the kit's model lacks. `signoff run
-signoff/lna_core.toml` checks the drawn core alone (DRC, LVS, extraction and its mirror ratio)
-and ends SIGNOFF PASS. `signoff run signoff/duflna.toml` ends SIGNOFF OPEN, with only the three
-rows above open. The datasheet is `doc/datasheet.rst`, and its absolute maximum ratings name
-the runs that show them.
+Every row, locked and the project's own, is met at every corner. `signoff run signoff/lna_core.toml`
+checks the drawn core alone (DRC, LVS, extraction and its mirror ratio) and `signoff run
+signoff/duflna.toml` checks every row with the core extracted, and both end SIGNOFF PASS.
+`signoff/pending` holds only the bias and die layouts, which are not drawn, so the rows are met
+with lna_bias from its schematic. The datasheet is `doc/datasheet.rst`, and its absolute maximum
+ratings name the runs that show them.
 
-The wake time row came after that run and is open as well. `signoff sim signoff/duflna.toml wake
---corner ss_cold --samples 0` (lna_core extracted) has M1's current enter and stay within 5% of
-its settled value 937 ns after the first release and 932 ns after the second, against 800 ns,
-because vcas ramps for about 580 ns before hold frees ibias. At tt it takes 572 ns. The row
-stands in `signoff/pending` until the vcas level is lowered.
-
-Two recorded runs outside CI show cases that no row catches, and both stand in `signoff/pending`.
-`make ripple` puts the transistors' upper sideband at -44.2 dBc at ss_cold, 0.8 dB above the
-specification's -45 dBc, while the model's sideband row reads -45.8 dBc there. `make crossings`
-leaves the vcas source 25.6 mV beyond Vdsat at ss, 85 C with low R and C, against the 50 mV of
-the headroom row.
+The bias runs from a local rail: a thick PMOS header from the vdd pad and 18 pF of MIM to the
+die's vss, so the ringing of the die's supply under a strong input stays off the thin devices,
+and SLEEP cuts the rail. The SLEEP input, its logic and the two pull-downs are thick devices on the
+pad's supply. Three recorded runs outside CI check what no row catches. `make ripple` puts the
+larger 1 MHz sideband at -46.0 dBc at ss_cold and -49.7 dBc at tt, against the
+specification's -45 dBc, with the model within 0.2 dB of it. `make crossings` holds every row at the four crossed
+corners, with the vcas source at least 61.7 mV beyond its Vdsat.
 
 The model rows come from `duflna/model.py`, a two-port of the amplifier that the model bench
 builds at each corner from that corner's transistor simulations (operating point, S-parameters at
