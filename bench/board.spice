@@ -8,6 +8,6 @@ xdut rfin rfout src vddrf vdd gndrf vss sleep duflna
 
 * Newton from all-zero nodes oscillates in the beta multiplier's loop above 2.0 V at ff_cold, so
 * the bias nodes get a starting guess. It only seeds the first iterations and moves no solution.
-.nodeset v(xdut.xbias.ngate)=0.75 v(xdut.xbias.pgate)={vdd - 0.85} v(xdut.xbias.source)=0.12
-+ v(xdut.xbias.stack)=0.3 v(xdut.xbias.kick)=0 v(xdut.xbias.awake)={vdd} v(xdut.xbias.rail)={vdd - 0.03}
-+ v(xdut.vcas)=1.4 v(xdut.ibias)=0.75 v(xdut.slp)=0
+.nodeset v(xdut.xdie.xbias.ngate)=0.75 v(xdut.xdie.xbias.pgate)={vdd - 0.85} v(xdut.xdie.xbias.source)=0.12
++ v(xdut.xdie.xbias.stack)=0.3 v(xdut.xdie.xbias.kick)=0 v(xdut.xdie.xbias.awake)={vdd} v(xdut.xdie.xbias.rail)={vdd - 0.03}
++ v(xdut.xdie.vcas)=1.4 v(xdut.xdie.ibias)=0.75 v(xdut.xdie.slp)=0

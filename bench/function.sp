@@ -1,5 +1,6 @@
 duflna whole circuit from a supply ramp, 2.4 GHz tone at two levels
 .include spice/duflna.spice
+.include spice/lna_die.spice
 .include spice/lna_coils.spice
 .include bench/package.spice
 .include bench/board.spice

@@ -1,5 +1,6 @@
 duflna noise figure, 50 ohm source at 290 K
 .include spice/duflna.spice
+.include spice/lna_die.spice
 .include spice/lna_coils.spice
 .include bench/package.spice
 .include bench/board.spice

@@ -1,5 +1,6 @@
 duflna supply current with SLEEP high
 .include spice/duflna.spice
+.include spice/lna_die.spice
 .include spice/lna_coils.spice
 .include bench/package.spice
 .include bench/board.spice

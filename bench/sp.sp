@@ -1,5 +1,6 @@
 duflna s-parameters, 2.3 to 2.5 GHz
 .include spice/duflna.spice
+.include spice/lna_die.spice
 .include spice/lna_coils.spice
 .include bench/package.spice
 .include bench/board.spice

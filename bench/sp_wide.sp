@@ -1,5 +1,6 @@
 duflna stability, 0.1 to 10 GHz
 .include spice/duflna.spice
+.include spice/lna_die.spice
 .include spice/lna_coils.spice
 .include bench/package.spice
 .include bench/board.spice

@@ -1,5 +1,6 @@
 duflna start-up from a supply ramp
 .include spice/duflna.spice
+.include spice/lna_die.spice
 .include spice/lna_coils.spice
 .include bench/package.spice
 .include bench/board.spice
@@ -31,7 +32,7 @@ show m : vds vdsat > headroom.txt
 
 * fast ramp
 alter vsupply dc = 0
-save i(vmeter_rf) @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id]
+save i(vmeter_rf) @m.xdut.xdie.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdie.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id]
 tran 10n 21u
 meas tran peak max i(vmeter_rf)
 let surge = peak / $id_op
@@ -39,14 +40,14 @@ echo "id_peak_ratio = $&surge"
 linearize
 let id_ramp = mean(i(vmeter_rf)[1600,2100])
 let id_ratio = id_ramp / $id_op
-let leg_pct = 100 * abs(@m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id][2100] / @m.xdut.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id][2100])
+let leg_pct = 100 * abs(@m.xdut.xdie.xbias.xstart.msky130_fd_pr__nfet_01v8[id][2100] / @m.xdut.xdie.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id][2100])
 echo "id_ratio = $&id_ratio"
 echo "leg_pct = $&leg_pct"
 
 * slow ramp
 alterparam ramp=1m
 reset
-save i(vmeter_rf) @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id]
+save i(vmeter_rf) @m.xdut.xdie.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdie.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id]
 tran 1u 1.021m
 meas tran peak max i(vmeter_rf)
 let surge = peak / $id_op
@@ -54,7 +55,7 @@ echo "id_peak_ratio = $&surge"
 linearize
 let id_ramp = mean(i(vmeter_rf)[1016,1021])
 let id_ratio = id_ramp / $id_op
-let leg_pct = 100 * abs(@m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id][1021] / @m.xdut.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id][1021])
+let leg_pct = 100 * abs(@m.xdut.xdie.xbias.xstart.msky130_fd_pr__nfet_01v8[id][1021] / @m.xdut.xdie.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id][1021])
 echo "id_ratio = $&id_ratio"
 echo "leg_pct = $&leg_pct"
 .endc

@@ -1,5 +1,6 @@
 duflna 0 dBm tone, awake
 .include spice/duflna.spice
+.include spice/lna_die.spice
 .include spice/lna_coils.spice
 .include bench/package.spice
 .include bench/board.spice

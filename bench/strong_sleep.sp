@@ -1,5 +1,6 @@
 duflna 0 dBm tone, asleep
 .include spice/duflna.spice
+.include spice/lna_die.spice
 .include spice/lna_coils.spice
 .include bench/package.spice
 .include bench/board.spice
@@ -7,8 +8,8 @@ duflna 0 dBm tone, asleep
 
 * the board's seeds are for the awake state, and at ff_cold they sent the sleeping operating
 * point to gmin stepping
-.nodeset v(xdut.xbias.ngate)=0 v(xdut.xbias.pgate)=0 v(xdut.xbias.source)=0 v(xdut.xbias.stack)=0 v(xdut.xbias.rail)=0
-+ v(xdut.xbias.awake)=0 v(xdut.slp)={vdd} v(xdut.vcas)=0 v(xdut.ibias)=0 v(xdut.hold)={vdd}
+.nodeset v(xdut.xdie.xbias.ngate)=0 v(xdut.xdie.xbias.pgate)=0 v(xdut.xdie.xbias.source)=0 v(xdut.xdie.xbias.stack)=0 v(xdut.xdie.xbias.rail)=0
++ v(xdut.xdie.xbias.awake)=0 v(xdut.xdie.slp)={vdd} v(xdut.xdie.vcas)=0 v(xdut.xdie.ibias)=0 v(xdut.xdie.hold)={vdd}
 
 .param amp = {sqrt(8 * 50 * 1e-3)}
 

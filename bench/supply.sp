@@ -1,5 +1,6 @@
 duflna s21 against supply, vdd -25 mV and +25 mV
 .include spice/duflna.spice
+.include spice/lna_die.spice
 .include spice/lna_coils.spice
 .include bench/package.spice
 .include bench/board.spice

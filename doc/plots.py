@@ -92,9 +92,9 @@ for corner in CORNERS:
     time = plot["time"] * 1e6
     axes[0].plot(time, plot["i(vmeter_rf)"] * 1e3, label=corner)
     if corner == "tt":
-        axes[1].plot(time, plot["v(xdut.xcore.gate)"], label="M1 gate")
-        axes[1].plot(time, plot["v(xdut.vcas)"], label="vcas")
-        axes[1].plot(time, plot["v(xdut.ibias)"], label="ibias")
+        axes[1].plot(time, plot["v(xdut.xdie.xcore.gate)"], label="M1 gate")
+        axes[1].plot(time, plot["v(xdut.xdie.vcas)"], label="vcas")
+        axes[1].plot(time, plot["v(xdut.xdie.ibias)"], label="ibias")
 axes[0].set_title("M1 drain current (mA)")
 axes[1].set_title("bias nodes at tt (V)")
 axes[1].set_xlabel("time (us)")

@@ -376,7 +376,7 @@ def pick_devices(devices, path, instances):
     """The device inside each of INSTANCES under the instance PATH, whatever its model.
 
     A kit transistor is a subcircuit around one element named after its model, so the
-    instance xdut.xbias.xp_bias appears as m.xdut.xbias.xp_bias.msky130_fd_pr__pfet_01v8_lvt.
+    instance xdut.xdie.xbias.xp_bias appears as m.xdut.xdie.xbias.xp_bias.msky130_fd_pr__pfet_01v8_lvt.
     """
     picked = {}
     for instance in instances:

@@ -12,13 +12,14 @@ from duflna.raw import RawError, read_plot
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CIRCUIT = """.include spice/duflna.spice
+.include spice/lna_die.spice
 .include spice/lna_coils.spice
 .include bench/package.spice
 .include bench/board.spice
 """
 SPLIT_METERS = {"vmeter_rf supply vddrf_b 0": "vmeter_rf supply_rf vddrf_b 0",
                 "vmeter_dd supply vdd_b 0": "vmeter_dd supply_dd vdd_b 0"}
-CORE = "xdut.xcore"
+CORE = "xdut.xdie.xcore"
 KIT_PREFIX = "sky130_fd_pr__"
 STEP_V = 0.025
 RIPPLE_V = 0.05
@@ -178,9 +179,9 @@ def resistor_vectors(name, path=CORE):
     return [f"@r.{path}.{name}.rhead[resistance]", f"@r.{path}.{name}.rbody[resistance]"]
 
 
-NODES = {"gate": "v(xdut.xcore.gate)", "mid": "v(xdut.xcore.mid)", "src": "v(src)",
-         "drain": "v(xdut.drain)", "vcas": "v(xdut.vcas)"}
-BIAS_PATH = "xdut.xbias"
+NODES = {"gate": "v(xdut.xdie.xcore.gate)", "mid": "v(xdut.xdie.xcore.mid)", "src": "v(src)",
+         "drain": "v(xdut.drain)", "vcas": "v(xdut.xdie.vcas)"}
+BIAS_PATH = "xdut.xdie.xbias"
 
 
 def bias_vectors(bias):
@@ -264,6 +265,7 @@ def ripple_deck():
                         f"print {supply}_{node}_re", f"print {supply}_{node}_im"]
         control.append(f"alter @{source}[acmag] = 0")
     return compose("duflna model supply ripple paths", f""".include spice/duflna.spice
+.include spice/lna_die.spice
 .include spice/lna_coils.spice
 .include bench/package.spice
 {split_board()}

@@ -139,7 +139,7 @@ def _transient(folder, name):
 
 
 # nets that carry the 2.4 GHz signal, as the benches name them
-RF_NETS = ("xdut.gin", "xdut.xcore.gate", "src", "xdut.xcore.mid", "xdut.drain", "rfout")
+RF_NETS = ("xdut.gin", "xdut.xdie.xcore.gate", "src", "xdut.xdie.xcore.mid", "xdut.drain", "rfout")
 
 
 def _device_voltages(folder, plot, window):

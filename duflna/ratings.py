@@ -69,7 +69,7 @@ def transistors(subcircuits, top):
     """Every kit MOS under the top-level instances, with the vector name of each terminal.
 
     A terminal is named as ngspice names the net: a top-level net plainly, an inner net by its
-    instance path (xdut.xcore.mid), and ground as None.
+    instance path (xdut.xdie.xcore.mid), and ground as None.
     """
     found = []
 

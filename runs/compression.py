@@ -27,8 +27,8 @@ FREQUENCY = 2.4e9
 PERIODS = 360
 SOURCE_OHMS = 50.0
 DISAGREEMENT_DB = 1.0
-SAVED = ["v(out)", "v(in)", "v(src)", "v(xdut.drain)", "v(xdut.vcas)", "v(xdut.xcore.mid)",
-         "v(xdut.xcore.gate)", "i(vmeter_rf)"]
+SAVED = ["v(out)", "v(in)", "v(src)", "v(xdut.drain)", "v(xdut.xdie.vcas)", "v(xdut.xdie.xcore.mid)",
+         "v(xdut.xdie.xcore.gate)", "i(vmeter_rf)"]
 
 
 def staircase_deck(levels_dbm, periods=PERIODS):

@@ -17,14 +17,14 @@ THIN = "msky130_fd_pr__nfet_01v8"
 THICK = "msky130_fd_pr__nfet_g5v0d10v5"
 VALUES = {
     "id_ma": "1e3 * i(vmeter_rf)",
-    "vcas": "v(xdut.vcas)",
-    "m1_vds": f"@m.xdut.xcore.xm1.{THIN}[vds]",
-    "m1_vdsat": f"@m.xdut.xcore.xm1.{THIN}[vdsat]",
-    "m2_vgs": f"@m.xdut.xcore.xm2.{THICK}[vgs]",
-    "m2_vds": f"@m.xdut.xcore.xm2.{THICK}[vds]",
-    "m2_vdsat": f"@m.xdut.xcore.xm2.{THICK}[vdsat]",
-    "mb_vds": f"@m.xdut.xcore.xmb.{THIN}[vds]",
-    "stack": "v(xdut.xbias.stack)",
+    "vcas": "v(xdut.xdie.vcas)",
+    "m1_vds": f"@m.xdut.xdie.xcore.xm1.{THIN}[vds]",
+    "m1_vdsat": f"@m.xdut.xdie.xcore.xm1.{THIN}[vdsat]",
+    "m2_vgs": f"@m.xdut.xdie.xcore.xm2.{THICK}[vgs]",
+    "m2_vds": f"@m.xdut.xdie.xcore.xm2.{THICK}[vds]",
+    "m2_vdsat": f"@m.xdut.xdie.xcore.xm2.{THICK}[vdsat]",
+    "mb_vds": f"@m.xdut.xdie.xcore.xmb.{THIN}[vds]",
+    "stack": "v(xdut.xdie.xbias.stack)",
 }
 
 
@@ -33,6 +33,8 @@ def deck():
     lines += [f'echo "{name} = $&{name}"' for name in VALUES]
     return """duflna cascode bias at vdd - 25 mV
 .include spice/duflna.spice
+.include spice/lna_die.spice
+.include spice/lna_die.spice
 .include spice/lna_coils.spice
 .include bench/package.spice
 .include bench/board.spice

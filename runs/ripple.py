@@ -37,8 +37,8 @@ MAX_STEP = 20e-12
 SOURCE_OHMS = 50.0
 DISAGREEMENT_DB = 0.5
 JOBS = 3
-SAVED = ["v(out)", "v(in)", "v(supply_dd)", "v(supply_rf)", "v(vdd)", "v(vddrf)", "v(xdut.xcore.gate)",
-         "v(xdut.vcas)", "v(xdut.ibias)", "i(vmeter_rf)", "i(vmeter_dd)"]
+SAVED = ["v(out)", "v(in)", "v(supply_dd)", "v(supply_rf)", "v(vdd)", "v(vddrf)", "v(xdut.xdie.xcore.gate)",
+         "v(xdut.xdie.vcas)", "v(xdut.xdie.ibias)", "i(vmeter_rf)", "i(vmeter_dd)"]
 
 
 def ripple_deck(wires, ripple_v=RIPPLE_V, settle=SETTLE, window=WINDOW, max_step=MAX_STEP):

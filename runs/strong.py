@@ -132,7 +132,7 @@ def release_deck(release_s, stop_s):
         f"rload out 0 {SOURCE_OHMS:g}",
         "",
         ".control",
-        "save i(vmeter_rf) v(out) v(xdut.vcas) v(xdut.ibias)",
+        "save i(vmeter_rf) v(out) v(xdut.xdie.vcas) v(xdut.xdie.ibias)",
         f"tran 5p {stop_s:.9g} 0 {MAX_STEP}",
         "write release.raw",
         ".endc",

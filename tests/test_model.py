@@ -417,15 +417,15 @@ def test_thick_m2_is_found_by_its_nets():
 
     # vectors follow each instance's own model
     name, _, line = parts["m2"][0]
-    assert model_bench.finger_vector(name, line, "gm") == "@m.xdut.xcore.x3.msky130_fd_pr__nfet_g5v0d10v5[gm]"
+    assert model_bench.finger_vector(name, line, "gm") == "@m.xdut.xdie.xcore.x3.msky130_fd_pr__nfet_g5v0d10v5[gm]"
     name, _, line = parts["m1"][0]
-    assert model_bench.finger_vector(name, line, "cgs") == "@m.xdut.xcore.x12.msky130_fd_pr__nfet_01v8[cgs]"
+    assert model_bench.finger_vector(name, line, "cgs") == "@m.xdut.xdie.xcore.x12.msky130_fd_pr__nfet_01v8[cgs]"
     assert model_bench.channel_gm_vector("m2", parts["m2"][0][2]) == "@m.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm]"
 
     schematic = SCHEMATIC.replace("xm2 drain vcas mid vss sky130_fd_pr__nfet_01v8 w=350 l=0.15",
                                   "xm2 drain vcas mid vss sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5")
     name, _, line = core_parts(subcircuit(schematic, "lna_core"))["m2"][0]
-    assert model_bench.finger_vector(name, line, "vds") == "@m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[vds]"
+    assert model_bench.finger_vector(name, line, "vds") == "@m.xdut.xdie.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[vds]"
 
 
 def test_thick_core_without_m2_fails():
@@ -459,8 +459,8 @@ def test_resistor_level_is_found():
     assert parts["replica"] == ("xcas_replica", "sky130_fd_pr__nfet_g5v0d10v5")
     assert parts["level"] == ("resistor", "xcas_level", "sky130_fd_pr__res_high_po")
     replica, level = model_bench.bias_vectors(parts)
-    assert replica == ["@m.xdut.xbias.xcas_replica.msky130_fd_pr__nfet_g5v0d10v5[gm]"]
-    assert level == ["@r.xdut.xbias.xcas_level.rhead[resistance]", "@r.xdut.xbias.xcas_level.rbody[resistance]"]
+    assert replica == ["@m.xdut.xdie.xbias.xcas_replica.msky130_fd_pr__nfet_g5v0d10v5[gm]"]
+    assert level == ["@r.xdut.xdie.xbias.xcas_level.rhead[resistance]", "@r.xdut.xdie.xbias.xcas_level.rbody[resistance]"]
 
     # 1/gm of the replica in series with the resistor's two pieces
     values = {replica[0]: 1e-4, level[0]: 500.0, level[1]: 9500.0}
@@ -471,7 +471,7 @@ def test_diode_level_is_found():
     parts = bias(BIAS_DIODE)
     assert parts["level"] == ("diode", "xcas_level", "sky130_fd_pr__nfet_01v8_lvt")
     replica, level = model_bench.bias_vectors(parts)
-    assert level == ["@m.xdut.xbias.xcas_level.msky130_fd_pr__nfet_01v8_lvt[gm]"]
+    assert level == ["@m.xdut.xdie.xbias.xcas_level.msky130_fd_pr__nfet_01v8_lvt[gm]"]
     values = {replica[0]: 2e-4, level[0]: 2e-4}
     assert model_bench.vcas_conductance(values, parts) == pytest.approx(1e-4)
 
@@ -559,4 +559,4 @@ def test_ripple_deck_drives_one_wire_at_a_time(monkeypatch):
     assert control.count("alter @vsupply_dd[acmag] = 1") == 1
     assert control.index("alter @vsupply_dd[acmag] = 0") < control.index("alter @vsupply_rf[acmag] = 1")
     assert control.index("alter @vport1[acmag] = 0") < control.index("ac lin")
-    assert "igate 0 xdut.xcore.gate dc 0" in deck and "ivcas 0 xdut.vcas dc 0" in deck
+    assert "igate 0 xdut.xdie.xcore.gate dc 0" in deck and "ivcas 0 xdut.xdie.vcas dc 0" in deck

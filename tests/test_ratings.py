@@ -6,14 +6,17 @@ from duflna.measure import MeasureError
 from duflna.raw import read_plot
 from tests.conftest import run_post, write_raw
 
-# the benches' hierarchy in small: a die with a gain pair and a bias inverter
+# the benches' hierarchy in small: a top level, a die and a gain pair with a bias device
 DECK = """* run at tt
 .include cells.spice
+.subckt top rfin rfout vdd vss
+xdie rfin rfout vdd vss die
+.ends top
 .subckt die rfin rfout vdd vss
 xcore rfin rfout vdd vss core
 .ends die
 vsupply vdd 0 1.8
-xdut rfin rfout vdd vss die
+xdut rfin rfout vdd vss top
 .control
 * a control line that starts with x is no instance
 xtest a b c
@@ -28,7 +31,7 @@ xp bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 xr bias vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 .ends core
 """
-RF_NETS = ["rfin", "xdut.xcore.mid", "rfout"]
+RF_NETS = ["rfin", "xdut.xdie.xcore.mid", "rfout"]
 FREQUENCY = 2.4e9
 
 
@@ -39,22 +42,22 @@ def devices(deck=DECK, cells=CELLS):
 
 def test_terminals_follow_the_hierarchy():
     found = {name: (model, terminals) for name, model, terminals in devices()}
-    assert set(found) == {"xdut.xcore.xm1", "xdut.xcore.xm2", "xdut.xcore.xp"}
-    assert found["xdut.xcore.xm1"][1] == ["xdut.xcore.mid", "rfin", None, "vss"]
-    assert found["xdut.xcore.xm2"] == ("sky130_fd_pr__nfet_g5v0d10v5", ["rfout", "vdd", "xdut.xcore.mid", "vss"])
-    assert found["xdut.xcore.xp"][1] == ["xdut.xcore.bias", "xdut.xcore.bias", "vdd", "vdd"]
+    assert set(found) == {"xdut.xdie.xcore.xm1", "xdut.xdie.xcore.xm2", "xdut.xdie.xcore.xp"}
+    assert found["xdut.xdie.xcore.xm1"][1] == ["xdut.xdie.xcore.mid", "rfin", None, "vss"]
+    assert found["xdut.xdie.xcore.xm2"] == ("sky130_fd_pr__nfet_g5v0d10v5", ["rfout", "vdd", "xdut.xdie.xcore.mid", "vss"])
+    assert found["xdut.xdie.xcore.xp"][1] == ["xdut.xdie.xcore.bias", "xdut.xdie.xcore.bias", "vdd", "vdd"]
 
 
 def test_figures_by_oxide_and_net():
     names = ratings.figure_names(devices(), RF_NETS)
-    assert names == {"xdut.xcore.xm1": "thin_v_max", "xdut.xcore.xm2": "thick_v_max",
-                     "xdut.xcore.xp": "bias_thin_v_max"}
+    assert names == {"xdut.xdie.xcore.xm1": "thin_v_max", "xdut.xdie.xcore.xm2": "thick_v_max",
+                     "xdut.xdie.xcore.xp": "bias_thin_v_max"}
 
 
 def test_thick_pmos_is_rated_as_thick():
     found = devices(cells=CELLS.replace("sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_g5v0d10v5"))
     names = ratings.figure_names(found, RF_NETS)
-    assert names["xdut.xcore.xp"] == "thick_v_max"
+    assert names["xdut.xdie.xcore.xp"] == "thick_v_max"
     assert ratings.RATING_V[ratings.OXIDE["sky130_fd_pr__pfet_g5v0d10v5"]] == 5.5
 
 
@@ -91,12 +94,12 @@ def waveforms(time):
     tone = np.sin(2 * np.pi * FREQUENCY * time)
     return {
         "v(rfin)": 0.8 + 0.5 * tone,
-        "v(xdut.xcore.mid)": 0.3 + 0.1 * tone,
+        "v(xdut.xdie.xcore.mid)": 0.3 + 0.1 * tone,
         # the drain swings 2.0 V about 1.8 V, so M2's Vds reaches 3.4 V and its Vgd 2.0 V
         "v(rfout)": 1.8 + 2.0 * tone,
         "v(vdd)": np.full_like(time, 1.8),
         "v(vss)": np.zeros_like(time),
-        "v(xdut.xcore.bias)": np.full_like(time, 1.1),
+        "v(xdut.xdie.xcore.bias)": np.full_like(time, 1.1),
     }
 
 
@@ -129,7 +132,7 @@ def test_window_outside_the_run_fails(tmp_path):
 def test_missing_net_fails(tmp_path):
     time = np.linspace(0, 20 / FREQUENCY, 401)
     vectors = waveforms(time)
-    del vectors["v(xdut.xcore.mid)"]
+    del vectors["v(xdut.xdie.xcore.mid)"]
     write_run(tmp_path, vectors, time)
     code, figures = run_post(tmp_path, "voltages", "--file", "strong.raw", "--window", f"0:{time[-1]}")
     assert code == 1 and not figures
