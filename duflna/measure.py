@@ -390,14 +390,16 @@ def pick_devices(devices, path, instances):
     return picked
 
 
-def saturation_margin(parameters):
-    # ngspice reports vds and vdsat of either polarity as positive in forward operation,
-    # so a reversed device comes out negative here
+def saturation_margin(parameters, reversed_unit=False):
+    """Vds beyond Vdsat. ngspice reports vds and vdsat of either polarity as positive in forward
+    operation, so a device that works reversed comes out negative. A unit drawn with drain and
+    source the other way round from its role is reversed_unit, and its vds is read with the
+    sign turned."""
     values = [parameters.get(name) for name in ("vds", "vdsat")]
     if any(not isinstance(value, float) or not np.isfinite(value) for value in values):
         raise MeasureError(f"vds and vdsat are not both given ({values})")
     vds, vdsat = values
-    return vds - vdsat
+    return (-vds if reversed_unit else vds) - vdsat
 
 
 def modulation_indices(time, value, carrier, modulation, start, stop):

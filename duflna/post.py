@@ -90,7 +90,7 @@ def _parser():
     headroom = modes.add_parser("headroom")
     headroom.add_argument("--file", default="headroom.txt")
     headroom.add_argument("--under", required=True, metavar="PATH")
-    headroom.add_argument("instances", nargs="+")
+    headroom.add_argument("roles", nargs="+", metavar="NAME=GATE:DRAIN,SOURCE")
     return parser
 
 
@@ -227,10 +227,14 @@ def wake(folder, options):
 def headroom(folder, options):
     _check_operating_point(folder)
     devices = measure.read_show(os.path.join(folder, options.file))
+    subcircuits, top = ratings.parse(ratings.netlist_text(pathlib.Path(folder)))
+    _, instances = ratings.subcircuit_at(subcircuits, top, options.under)
     margins = []
-    for instance, parameters in measure.pick_devices(devices, options.under, options.instances).items():
-        margin = measure.saturation_margin(parameters)
-        print(f"duflna.post: {options.under}.{instance} {1e3 * margin:.1f} mV beyond Vdsat", file=sys.stderr)
+    for role, units in ratings.instances_by_role(instances, options.roles).items():
+        picked = measure.pick_devices(devices, options.under, [instance for instance, _ in units])
+        margin = min(measure.saturation_margin(picked[instance], reversed_unit) for instance, reversed_unit in units)
+        print(f"duflna.post: {role} in {options.under} ({len(units)} units) {1e3 * margin:.1f} mV beyond Vdsat",
+              file=sys.stderr)
         margins.append(margin)
     return {"vdsat_margin_mv": 1e3 * measure.worst(margins, "min")}
 

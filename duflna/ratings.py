@@ -155,3 +155,44 @@ def netlist_text(folder):
         if not name.startswith("/"):
             texts.append((folder / name).read_text())
     return "\n".join(texts)
+
+
+def subcircuit_at(subcircuits, top, path):
+    """Master and instances of the subcircuit that the instance PATH (xdut.xdie.xbias) places."""
+    instances, master = top, None
+    for name in path.lower().split("."):
+        found = [entry for entry in instances if entry[0] == name]
+        if len(found) != 1:
+            raise MeasureError(f"{path}: no single instance {name}")
+        master = found[0][2]
+        if master not in subcircuits:
+            raise MeasureError(f"{path}: {name} places {master}, which is not a subcircuit of the run")
+        instances = subcircuits[master][1]
+    return master, instances
+
+
+def parse_role(text):
+    """A device role NAME=GATE:DRAIN,SOURCE, named by the nets of its gate and channel."""
+    match = re.fullmatch(r"(\w+)=(\w+):(\w+),(\w+)", text.strip().lower())
+    if not match:
+        raise MeasureError(f"'{text}' is no role of the form name=gate:drain,source")
+    return match.groups()
+
+
+def instances_by_role(instances, roles):
+    """Kit MOS instances of each role as {name: [(instance, reversed)]}.
+
+    A device that the layout draws as equal units appears once for each unit, and a unit may
+    have drain and source the other way round (reversed), as the extraction writes them.
+    Shorted dummies match no role, since their gate sits on a channel net.
+    """
+    found = {}
+    for role in roles:
+        name, gate, drain, source = parse_role(role)
+        units = [(instance, nets[0] == source) for instance, nets, master in instances
+                 if master.startswith(KIT_PREFIX) and "fet" in master and len(nets) == 4
+                 and nets[1] == gate and {nets[0], nets[2]} == {drain, source}]
+        if not units:
+            raise MeasureError(f"no transistor of role {name} (gate {gate}, drain {drain}, source {source})")
+        found[name] = units
+    return found

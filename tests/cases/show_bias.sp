@@ -14,10 +14,13 @@ msky130_fd_pr__pfet_01v8_lvt d g s b pch w={w * 1e-6} l={l * 1e-6}
 msky130_fd_pr__pfet_01v8 d g s b pch w={w * 1e-6} l={l * 1e-6}
 .ends
 
-* xcas_source has the other pmos model
+* xcas_source has the other pmos model, xn_wide is drawn as two units with its source and drain
+* the other way round in one, and a shorted dummy sits beside the pmos
 .subckt bias vdd vss vcas
 xn_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1
-xn_wide pgate ngate source vss sky130_fd_pr__nfet_01v8 w=32 l=1
+xn_wide pgate ngate source vss sky130_fd_pr__nfet_01v8 w=16 l=1
+xn_wide_unit source ngate pgate vss sky130_fd_pr__nfet_01v8 w=16 l=1
+xdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2
 rset source vss 2k
 xp_diode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2
 xp_mirror ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2
@@ -26,7 +29,7 @@ rbias ibias vss 5k
 xcas_sink pcas ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
 xcas_diode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1
 xcas_source vcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1
-rlevel vcas vss 58k
+rlevel vcas vss 62k
 .ends
 
 * a core device of the same instance name as a bias one

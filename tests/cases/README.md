@@ -11,5 +11,5 @@ show_bias.txt is written by its deck itself (`ngspice -b show_bias.sp`), and is 
 | op_tranop.sp | the same sink with both steppings turned off, so the operating point comes from a transient |
 | op_fail.sp | sink with no DC solution, where every fallback fails |
 | garbled.s2p | Touchstone file of the RC network in test_sparams.py with one row cut short |
-| show_bias.sp | transistors named as the kit names them under xdut.xbias, the vcas source on another PMOS model, and a core device with a bias device's instance name |
+| show_bias.sp | transistors named as the kit names them under xdut.xbias, the vcas source on another PMOS model, the wide NMOS as two units with one drawn the other way round, a shorted dummy, and a core device with a bias device's instance name |
 | show_bias.txt | the vds and vdsat of every transistor of show_bias.sp, printed by show with altshow set |
