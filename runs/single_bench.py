@@ -1,6 +1,7 @@
 """Runs one bench through signoff sim, in a configuration of its own under build/runs, for the recorded runs."""
 import pathlib
 import subprocess
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "runs"
@@ -13,7 +14,9 @@ def config_head():
 
 def netlist_source():
     """Which netlists these runs simulate, in words for a record's header."""
-    return "lna_core extracted, lna_bias schematic" if "layout" in config_head() else "lna_core and lna_bias schematic"
+    config = tomllib.loads(config_head())
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    return ", ".join(f"{cell} {'extracted' if cell in drawn else 'schematic'}" for cell in config["library"]["cells"])
 
 
 def simulate(name, deck, corner, post=None, schematic=False, minutes=None):

@@ -53,7 +53,7 @@ def design_digest(schematic):
                                                  "package.spice", "rated_nodes.spice")]
     paths.append(ROOT / "signoff" / "duflna.limits.toml")
     if not schematic:
-        paths.append(ROOT / "build" / "layout" / "lna_core.gds")
+        paths += [ROOT / "build" / "layout" / f"{cell}.gds" for cell in ("lna_core", "lna_bias")]
     digest = hashlib.sha256(config_head().encode())
     for path in paths:
         digest.update(str(path.relative_to(ROOT)).encode())
