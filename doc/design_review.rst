@@ -294,7 +294,8 @@ and the bench, test or run that shows the fix.
        index as its margin and dropped out of the minimum.
      - medium
      - The startup bench prints every device's operating point with ``show``, and its post step picks
-       the listed bias devices by instance, whatever their model, and fails on one that is missing.
+       the bias devices by the nets of their gate and channel, whatever their model and however many
+       units the layout draws, and fails on one that is missing.
        pfet_g5v0d10v5 is rated at 5.5 V, and the rated nodes include the rail and the SLEEP input.
      - ``tests/test_headroom.py`` and ``tests/test_ratings.py``. A scratch copy with the vcas source
        on pfet_01v8 was judged at 1451 mV for that device, not dropped (startup bench at tt, outside
