@@ -57,10 +57,13 @@ ripple: venv layout
 nf-band: venv layout
 	$(PY) runs/nf_band.py
 
-layout: build/layout/lna_core.gds
+layout: build/layout/lna_core.gds build/layout/lna_bias.gds
 
 build/layout/lna_core.gds: layout/lna_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl
+
+build/layout/lna_bias.gds: layout/lna_bias.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_bias.tcl
 
 layout-png: build/layout/lna_core.gds
 	$(PYTHON_EXE) doc/layout_png.py build/layout/lna_core.gds doc/layout.png

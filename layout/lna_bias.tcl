@@ -1,0 +1,429 @@
+# run from the project root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_bias.tcl
+
+drc off
+snap internal
+set out build/layout
+file mkdir $out
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc tag {name layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+}
+
+# via stack between two metals, each metal 0.06 beyond the cuts
+proc stack {x1 y1 x2 y2 low high} {
+    set metals {m1 m2 m3 m4}
+    set vias {via1 via2 via3}
+    for {set i [expr {$low - 1}]} {$i < $high} {incr i} {
+        rect [lindex $metals $i] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    }
+    for {set i [expr {$low - 1}]} {$i < $high - 1} {incr i} {
+        rect [lindex $vias $i] $x1 $y1 $x2 $y2
+    }
+}
+
+proc device {name generator params} {
+    load $name
+    box values 0 0 0 0
+    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $params]
+}
+
+proc place {name x y {orient 0}} {
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $name $orient child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+}
+
+# guard ring on its centre lines, with metal 1 over the taps
+proc ring {x1 y1 x2 y2 {kind subconn_guard}} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    sky130::${kind}_draw
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+        rect m1 [expr {$a - 0.2}] [expr {$b - 0.2}] [expr {$c + 0.2}] [expr {$d + 0.2}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect mcon [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+        rect m1 [expr {$a - 0.2}] [expr {$b - 0.2}] [expr {$c + 0.2}] [expr {$d + 0.2}]
+    }
+}
+
+# n-tap ring with the well filled inside
+proc nring {x1 y1 x2 y2 grow kind} {
+    rect nwell [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    ring $x1 $y1 $x2 $y2 $kind
+}
+
+# contacts and wires, centred on a point or a line
+proc v1 {x y} { rect via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}] }
+proc v2 {x y} { rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+proc v3 {x y} { rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+proc hbus {layer x1 x2 y} { rect $layer $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}] }
+proc vbar {layer x y1 y2 {half 0.13}} {
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# strip at sx taken sideways to a metal 2 column at cx, then to height to
+proc column {sx cx y to} {
+    v1 $sx $y
+    rect m2 [expr {min($sx, $cx) - 0.13}] [expr {$y - 0.16}] [expr {max($sx, $cx) + 0.13}] [expr {$y + 0.16}]
+    vbar m2 $cx $y $to
+}
+
+# a small device: strips and gate pad out on metal 2 columns to metal 3 tracks; a track named
+# down ends on the ring below, and the sides listed in bare end on metal 2
+proc small {cell x y s pad left right gate {bare {}}} {
+    place $cell $x $y
+    foreach side {left right} sx [list [expr {$x - $s}] [expr {$x + $s}]] cx [list [expr {$x - $s - 0.8}] [expr {$x + $s + 0.8}]] {
+        set track [set $side]
+        if {$track eq "down"} {
+            column $sx $cx $y $::floor
+            v1 $cx $::floor
+        } else {
+            column $sx $cx $y $track
+            if {$side ni $bare} { v2 $cx $track }
+        }
+    }
+    v1 $x [expr {$y + $pad}]
+    vbar m2 $x [expr {$y + $pad}] $gate
+    if {"gate" ni $bare} { v2 $x $gate }
+}
+
+# devices
+device lna_bias_nunit sky130_fd_pr__nfet_01v8 {w 8 l 1 nf 1 guard 0}
+device lna_bias_punit sky130_fd_pr__pfet_01v8_lvt {w 12 l 8 nf 1 guard 0}
+device lna_bias_cunit sky130_fd_pr__pfet_01v8_lvt {w 12 l 2 nf 2 guard 0}
+device lna_bias_start sky130_fd_pr__nfet_01v8 {w 4 l 1 nf 1 guard 0}
+device lna_bias_square_n sky130_fd_pr__nfet_01v8 {w 0.42 l 4 nf 1 guard 0}
+device lna_bias_kick sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 20 nf 1 guard 0}
+device lna_bias_ready_p sky130_fd_pr__pfet_01v8 {w 0.42 l 4 nf 1 guard 0}
+device lna_bias_switch sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 0}
+device lna_bias_square_p sky130_fd_pr__pfet_01v8 {w 1 l 0.5 nf 1 guard 0}
+device lna_bias_replica sky130_fd_pr__nfet_g5v0d10v5 {w 4.8 l 0.5 nf 1 guard 0}
+device lna_bias_header sky130_fd_pr__pfet_g5v0d10v5 {w 5 l 0.5 nf 30 guard 0}
+device lna_bias_pullup sky130_fd_pr__pfet_g5v0d10v5 {w 0.42 l 20 nf 1 guard 0}
+device lna_bias_thick_p1 sky130_fd_pr__pfet_g5v0d10v5 {w 1 l 0.5 nf 1 guard 0}
+device lna_bias_thick_p2 sky130_fd_pr__pfet_g5v0d10v5 {w 2 l 0.5 nf 1 guard 0}
+device lna_bias_thick_n sky130_fd_pr__nfet_g5v0d10v5 {w 0.42 l 0.5 nf 1 guard 0}
+device lna_bias_thick_nl sky130_fd_pr__nfet_g5v0d10v5 {w 0.42 l 1 nf 1 guard 0}
+device lna_bias_thick_n1 sky130_fd_pr__nfet_g5v0d10v5 {w 1 l 0.5 nf 1 guard 0}
+# the high_po generator draws any width; only its 1 um strips are used here
+device lna_bias_rset sky130_fd_pr__res_high_po_0p35 {w 1 l 15 nx 3 guard 0}
+device lna_bias_rsleep sky130_fd_pr__res_high_po_0p35 {w 1 l 6 guard 0}
+device lna_bias_rlevel sky130_fd_pr__res_high_po_0p35 {w 0.35 l 7 guard 0}
+foreach size {30 22 4} {
+    device lna_bias_cap$size sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]
+}
+
+load lna_bias
+
+# outline and rings
+set width 172.0
+set height 139.8
+set top [expr {$height - 0.21}]
+set right [expr {$width - 0.21}]
+ring 0.21 0.21 $right $top
+ring 0.21 128.0 $right $top
+nring 3.0 96.0 169.0 126.0 0.265 nwell
+nring 37.0 13.0 167.0 28.6 0.415 mvnwell
+
+# beta multiplier pair: 1:16 about the diode, with sense and cas_sink at the ends
+set yn 133.6
+set order {dummy sink wide wide wide wide wide wide wide wide diode wide wide wide wide wide wide wide wide sense dummy}
+set buses {vss -3.0 source -1.5 ngate 0.0 pgate 1.5 kick 3.0}
+foreach {net dy} $buses { set nbus($net) [expr {$yn + $dy}] }
+set i 0
+foreach kind $order {
+    set x [expr {8.0 + 2.4 * $i}]
+    place lna_bias_nunit $x $yn
+    set sx [expr {$x - 0.645}]
+    set dx [expr {$x + 0.645}]
+    switch $kind {
+        dummy { rect m1 [expr {$x - 0.76}] [expr {$yn + 3.9}] [expr {$x + 0.76}] [expr {$yn + 4.39}]; v1 $sx $nbus(vss) }
+        wide { v1 $sx $nbus(source); v1 $dx $nbus(pgate) }
+        diode { v1 $sx $nbus(vss); v1 $dx $nbus(ngate); rect m1 [expr {$dx - 0.115}] [expr {$yn + 3.9}] [expr {$dx + 0.115}] [expr {$yn + 4.39}] }
+        sink { v1 $sx $nbus(vss); v1 $dx $nbus(kick) }
+        sense { v1 $sx $nbus(vss); v1 $dx $nbus(kick) }
+    }
+    incr i
+}
+rect m1 9.92 [expr {$yn + 4.16}] 54.08 [expr {$yn + 4.39}]
+hbus m2 0.0 56.9 $nbus(vss)
+v1 0.2 $nbus(vss)
+hbus m2 12.0 60.5 $nbus(source)
+hbus m2 10.0 56.0 $nbus(ngate)
+hbus m2 10.0 57.8 $nbus(pgate)
+hbus m2 10.8 14.3 $nbus(kick)
+hbus m2 54.0 57.8 $nbus(kick)
+
+# pmos mirror: diode D, mirror M and 6x output B in equal units about the centre
+set yp 104.0
+set order {dummy B B B D B B B M M B B B D B B B dummy}
+foreach {net dy} {rail -5.0 ibias -3.0 pgate -1.0 ngate 1.0} { set pbus($net) [expr {$yp + $dy}] }
+set i 0
+foreach kind $order {
+    set x [expr {9.0 + 9.0 * $i}]
+    place lna_bias_punit $x $yp
+    set sx [expr {$x - 4.145}]
+    set dx [expr {$x + 4.145}]
+    v1 $sx $pbus(rail)
+    switch $kind {
+        dummy { rect m1 [expr {$x - 4.26}] [expr {$yp + 5.9}] [expr {$x + 4.26}] [expr {$yp + 6.435}] }
+        B { v1 $dx $pbus(ibias) }
+        D { v1 $dx $pbus(pgate); rect m1 [expr {$dx - 0.115}] [expr {$yp + 5.9}] [expr {$dx + 0.115}] [expr {$yp + 6.435}] }
+        M { v1 $dx $pbus(ngate) }
+    }
+    incr i
+}
+rect m1 14.02 [expr {$yp + 6.205}] 156.98 [expr {$yp + 6.435}]
+hbus m2 2.8 169.2 $pbus(rail)
+v1 3.0 $pbus(rail)
+v1 169.0 $pbus(rail)
+hbus m2 12.0 158.0 $pbus(ibias)
+hbus m2 12.0 158.0 $pbus(pgate)
+hbus m2 12.0 158.0 $pbus(ngate)
+
+# vcas source pair with the ready quarters, in nf = 2 units of w = 12
+set yc 118.0
+set order {dummy D S D S R E D S D S S D S D E R S D S D dummy}
+foreach {net dy} {rail -5.0 vcas -3.0 pcas -1.0 ready 1.0 extra 3.0} { set cbus($net) [expr {$yc + $dy}] }
+set i 0
+foreach kind $order {
+    set x [expr {8.0 + 5.2 * $i}]
+    place lna_bias_cunit $x $yc
+    v1 [expr {$x - 2.29}] $cbus(rail)
+    v1 [expr {$x + 2.29}] $cbus(rail)
+    switch $kind {
+        dummy { rect m1 [expr {$x - 2.405}] [expr {$yc + 5.9}] [expr {$x + 2.405}] [expr {$yc + 6.435}] }
+        D { v1 $x $cbus(pcas); rect m1 [expr {$x - 0.115}] [expr {$yc + 5.9}] [expr {$x + 0.115}] [expr {$yc + 6.435}] }
+        S { v1 $x $cbus(vcas) }
+        R { v1 $x $cbus(ready) }
+        E { v1 $x $cbus(extra) }
+    }
+    incr i
+}
+rect m1 11.075 [expr {$yc + 6.205}] 114.125 [expr {$yc + 6.435}]
+hbus m2 2.8 121.0 $cbus(rail)
+v1 3.0 $cbus(rail)
+foreach net {vcas pcas ready extra} { hbus m2 10.0 121.3 $cbus($net) }
+
+# pair and mirror joined by metal 3
+vbar m3 22.0 $pbus(ngate) $nbus(ngate) 0.3
+v2 22.0 $pbus(ngate)
+v2 22.0 $nbus(ngate)
+vbar m3 26.0 $pbus(pgate) $nbus(pgate) 0.3
+v2 26.0 $pbus(pgate)
+v2 26.0 $nbus(pgate)
+vbar m3 14.0 $cbus(pcas) $nbus(kick) 0.3
+v2 14.0 $cbus(pcas)
+v2 14.0 $nbus(kick)
+
+# small pmos beside the vcas pair, tracks on metal 3
+set floor 0.2
+set ys 113.5
+foreach {net y} {vcas 115.0 ready 119.0 extra 121.0} {
+    hbus m3 120.8 [dict get {vcas 152.3 ready 166.6 extra 164.3} $net] $y
+    v2 121.0 $y
+    set track($net) $y
+}
+hbus m3 124.0 169.2 123.0
+stack 168.8 122.8 169.2 123.2 1 3
+small lna_bias_kick 136.0 $ys 10.145 0.53 123.0 124.3 124.3 {right gate}
+small lna_bias_ready_p 152.0 $ys 2.145 0.53 123.0 119.0 115.0
+small lna_bias_square_p 159.0 $ys 0.395 0.82 123.0 124.3 119.0 right
+small lna_bias_switch 165.0 $ys 0.22 0.82 121.0 119.0 124.3 gate
+rect m1 164.855 112.2 165.145 112.795
+foreach x {146.945 160.195 136.0} {
+    v2 $x 124.3
+    rect m3 [expr {$x - 0.26}] 124.04 [expr {$x + 0.26}] 125.26
+    v3 $x 125.0
+}
+rect m2 160.065 124.15 165.13 124.45
+
+# rest of the nmos band: tracks on metal 3 above, vss down to the ring
+set floor 128.0
+foreach {net y x1 x2} {pgate 135.1 57.3 84.1  kick 136.6 57.3 147.6  ready_b 137.4 90.7 160.5  ready 138.2 87.7 130.3  vcas 139.0 95.7 132.3} {
+    hbus m3 $x1 $x2 $y
+    set band($net) $y
+}
+v2 57.5 $nbus(pgate)
+v2 57.5 $nbus(kick)
+small lna_bias_start 82.0 131.5 0.645 2.275 down 135.1 136.6
+small lna_bias_square_n 88.0 131.5 2.145 0.49 down 137.4 138.2
+small lna_bias_replica 96.0 131.5 0.395 2.675 128.6 139.0 139.0 left
+small lna_bias_replica 100.0 131.5 0.395 2.675 128.6 138.2 139.0 left
+
+# stack node: replica pair and level resistor
+rect m2 94.6 128.45 104.8 128.75
+place lna_bias_rlevel 109.5 131.0 90
+v1 104.6 131.0
+vbar m2 104.6 128.45 131.0
+rect m1 113.4 127.8 114.6 131.13
+
+# source resistor between two dummy strips
+place lna_bias_rset 69.0 131.3 90
+v1 60.0 131.3
+rect m2 59.87 131.3 60.13 132.1
+rect m1 59.5 127.8 61.4 129.8
+rect m1 76.55 127.8 78.5 133.3
+v1 61.0 132.78
+v1 77.5 132.78
+rect m2 60.87 132.62 77.63 132.94
+
+# ready filter
+place lna_bias_cap4 124.0 131.2
+stack 122.6 127.8 125.4 128.2 1 3
+rect m3 122.54 127.84 125.46 129.0
+rect m4 122.5 132.0 123.5 137.65
+v3 123.0 $band(ready_b)
+
+# metal 4 between the small pmos and the band
+vbar m4 130.0 $track(ready) $band(ready) 0.3
+v3 130.0 $track(ready)
+v3 130.0 $band(ready)
+vbar m4 132.0 $track(vcas) $band(vcas) 0.3
+v3 132.0 $track(vcas)
+v3 132.0 $band(vcas)
+vbar m4 136.0 124.1 128.3 0.3
+stack 135.8 127.8 136.2 128.2 1 4
+vbar m4 146.945 124.1 $band(kick) 0.3
+v3 146.945 $band(kick)
+vbar m4 160.195 94.2 $band(ready_b) 0.3
+v3 160.195 $band(ready_b)
+
+# rail decoupling: ten 30 um units, bottom plates in one metal 3 sheet
+set columns {19.93 52.99 86.05 119.11 152.17}
+foreach x $columns {
+    place lna_bias_cap30 $x 45.2
+    place lna_bias_cap30 $x 77.8
+    rect m4 [expr {$x - 3.0}] 59.5 [expr {$x + 3.0}] 63.5
+}
+rect m3 4.0 30.0 168.1 93.0
+rect m1 0.0 60.0 1.2 62.0
+stack 0.2 60.2 1.0 61.8 1 3
+rect m3 0.14 60.14 4.0 61.86
+rect m1 170.8 60.0 172.0 62.0
+stack 171.0 60.2 171.8 61.8 1 3
+rect m3 168.0 60.14 171.86 61.86
+
+# rail from the upper row to the mirror rows
+foreach x $columns {
+    set y2 [expr {$x > 150 ? 123.3 : 113.3}]
+    rect m4 [expr {$x - 1.2}] 92.5 [expr {$x + 1.2}] $y2
+    stack [expr {$x - 0.2}] [expr {$pbus(rail) - 0.2}] [expr {$x + 0.2}] [expr {$pbus(rail) + 0.2}] 2 4
+    if {$x > 150} {
+        v3 $x 123.0
+    } else {
+        stack [expr {$x - 0.2}] [expr {$cbus(rail) - 0.2}] [expr {$x + 0.2}] [expr {$cbus(rail) + 0.2}] 2 4
+    }
+}
+
+# pins at the top edge and their feeds
+rect m4 39.4 [expr {$cbus(vcas) - 0.2}] 40.6 $height
+stack 39.8 [expr {$cbus(vcas) - 0.2}] 40.2 [expr {$cbus(vcas) + 0.2}] 2 4
+rect m4 55.4 [expr {$pbus(ibias) - 0.2}] 56.6 $height
+stack 55.8 [expr {$pbus(ibias) - 0.2}] 56.2 [expr {$pbus(ibias) + 0.2}] 2 4
+foreach x {48.0 64.0 160.195} {
+    stack [expr {$x - 0.2}] 94.3 [expr {$x + 0.2}] 94.7 2 4
+}
+rect m4 47.4 94.2 48.6 $height
+rect m4 63.4 94.2 64.6 $height
+
+# sleep input: pin, series resistor and filter
+rect m4 4.0 0.0 7.0 8.7
+place lna_bias_rsleep 5.5 12.0
+stack 5.1 7.4 5.9 8.6 1 4
+stack 5.1 15.4 5.9 16.6 1 4
+rect m4 5.0 15.3 12.0 16.7
+place lna_bias_cap22 21.0 14.5
+rect m1 15.0 0.0 20.0 1.0
+stack 15.2 0.2 19.8 0.8 1 3
+rect m3 15.14 0.14 19.86 3.4
+rect m4 20.0 15.0 22.0 26.55
+rect m4 20.0 26.05 38.6 26.55
+rect m3 30.0 25.5 32.9 28.35
+
+# thick logic and header: pmos in the vdd well, nmos below
+set floor 0.2
+foreach {net y x1 x2} {awake 21.8 66.8 92.3  slp 22.7 47.7 143.0  hold 23.6 63.7 94.3  vdd 24.5 36.8 148.0  rail 25.4 110.6 153.4  sleep_inner 26.3 37.9 90.3  ready_b 27.2 83.7 96.3  vss 28.1 30.0 50.3} {
+    hbus m3 $x1 $x2 $y
+    set upper($net) $y
+}
+foreach {net y x1 x2} {sleep_inner 8.0 65.8 90.3  awake 8.9 66.8 92.3  slp 9.8 73.2 112.3  hold 10.7 76.6 94.3  hold_stack 11.6 78.9 83.1  ready_b 12.5 83.8 96.3  rail 13.4 110.6 114.3} {
+    hbus m3 $x1 $x2 $y
+    set lower($net) $y
+}
+v3 38.3 $upper(sleep_inner)
+stack 36.8 24.3 37.2 24.7 1 3
+small lna_bias_pullup 50.0 18.0 10.145 0.53 $upper(sleep_inner) $upper(vdd) $upper(vss)
+small lna_bias_thick_p1 66.0 18.0 0.395 0.82 $upper(vdd) $upper(awake) $upper(sleep_inner)
+small lna_bias_thick_p2 72.0 18.0 0.395 1.32 $upper(vdd) $upper(slp) $upper(awake)
+small lna_bias_thick_p1 78.0 18.0 0.395 0.82 $upper(vdd) $upper(hold) $upper(awake)
+small lna_bias_thick_p1 84.0 18.0 0.395 0.82 $upper(vdd) $upper(hold) $upper(ready_b)
+small lna_bias_thick_n 66.0 6.0 0.395 0.485 down $lower(awake) $lower(sleep_inner)
+small lna_bias_thick_nl 72.0 6.0 0.645 0.485 down $lower(slp) $lower(awake)
+small lna_bias_thick_n1 78.0 6.0 0.395 0.775 $lower(hold) $lower(hold_stack) $lower(awake)
+small lna_bias_thick_n1 84.0 6.0 0.395 0.775 $lower(hold_stack) down $lower(ready_b)
+small lna_bias_thick_n 112.0 6.0 0.395 0.485 $lower(rail) down $lower(slp)
+foreach {net x} {sleep_inner 90.0 awake 92.0 hold 94.0 ready_b 96.0 slp 98.0 rail 114.0} {
+    vbar m2 $x $lower($net) $upper($net)
+    v2 $x $lower($net)
+    v2 $x $upper($net)
+}
+vbar m2 48.0 $upper(slp) 94.7
+v2 48.0 $upper(slp)
+vbar m2 64.0 $upper(hold) 94.7
+v2 64.0 $upper(hold)
+vbar m2 84.0 $upper(ready_b) 29.2
+rect m2 83.87 28.8 160.325 29.2
+vbar m2 160.195 28.8 94.7
+
+# header: even strips to vdd, odd strips to the rail
+set xh 130.0
+place lna_bias_header $xh 18.0
+for {set k 0} {$k <= 30} {incr k} {
+    set sx [expr {$xh + ($k - 15) * 0.79}]
+    set to [expr {$k % 2 == 0 ? $upper(vdd) : $upper(rail)}]
+    v1 $sx 18.0
+    vbar m2 $sx 18.0 $to
+    v2 $sx $to
+}
+rect m1 118.295 20.705 142.7 20.935
+v1 142.4 20.82
+vbar m2 142.4 20.82 $upper(slp)
+v2 142.4 $upper(slp)
+
+# rail and vdd on metal 4
+foreach x {119.11 152.17} {
+    rect m4 [expr {$x - 1.2}] [expr {$upper(rail) - 0.3}] [expr {$x + 1.2}] 31.0
+    v3 $x $upper(rail)
+}
+rect m4 146.0 0.0 149.0 24.8
+v3 147.5 $upper(vdd)
+
+# ports
+tag vcas m4 39.4 138.8 40.6 139.8
+tag slp m4 47.4 138.8 48.6 139.8
+tag ibias m4 55.4 138.8 56.6 139.8
+tag hold m4 63.4 138.8 64.6 139.8
+tag vss m1 10.0 139.45 12.0 139.75
+tag vdd m4 146.0 0.0 149.0 1.0
+tag sleep m4 4.0 0.0 7.0 1.0
+tag rail m4 85.0 96.0 87.0 98.0
+tag pgate m2 30.0 102.75 31.0 103.25
+tag ngate m2 30.0 104.75 31.0 105.25
+tag pcas m2 30.0 116.75 31.0 117.25
+tag ready_b m2 90.7 28.8 91.7 29.2
+
+# write
+select top cell
+cd $out
+cellname delete (UNNAMED)
+writeall force
+gds write lna_bias
+quit -noprompt
