@@ -31,32 +31,32 @@ set altshow
 show m : vds vdsat > headroom.txt
 
 * fast ramp
+* the leg's share is read by the post step from show at the last time point, where it finds the
+* leg and the reference diode by their nets in the extracted bias
 alter vsupply dc = 0
-save i(vmeter_rf) @m.xdut.xdie.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdie.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id]
+save i(vmeter_rf)
 tran 10n 21u
+show m : id > ramp_fast.txt
 meas tran peak max i(vmeter_rf)
 let surge = peak / $id_op
 echo "id_peak_ratio = $&surge"
 linearize
 let id_ramp = mean(i(vmeter_rf)[1600,2100])
 let id_ratio = id_ramp / $id_op
-let leg_pct = 100 * abs(@m.xdut.xdie.xbias.xstart.msky130_fd_pr__nfet_01v8[id][2100] / @m.xdut.xdie.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id][2100])
 echo "id_ratio = $&id_ratio"
-echo "leg_pct = $&leg_pct"
 
 * slow ramp
 alterparam ramp=1m
 reset
-save i(vmeter_rf) @m.xdut.xdie.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdie.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id]
+save i(vmeter_rf)
 tran 1u 1.021m
+show m : id > ramp_slow.txt
 meas tran peak max i(vmeter_rf)
 let surge = peak / $id_op
 echo "id_peak_ratio = $&surge"
 linearize
 let id_ramp = mean(i(vmeter_rf)[1016,1021])
 let id_ratio = id_ramp / $id_op
-let leg_pct = 100 * abs(@m.xdut.xdie.xbias.xstart.msky130_fd_pr__nfet_01v8[id][1021] / @m.xdut.xdie.xbias.xn_diode.msky130_fd_pr__nfet_01v8[id][1021])
 echo "id_ratio = $&id_ratio"
-echo "leg_pct = $&leg_pct"
 .endc
 .end

@@ -91,6 +91,11 @@ def _parser():
     headroom.add_argument("--file", default="headroom.txt")
     headroom.add_argument("--under", required=True, metavar="PATH")
     headroom.add_argument("roles", nargs="+", metavar="NAME=GATE:DRAIN,SOURCE")
+
+    startup = modes.add_parser("startup", parents=[headroom], add_help=False)
+    startup.add_argument("--leg", required=True, metavar="NAME=GATE:DRAIN,SOURCE")
+    startup.add_argument("--reference", required=True, metavar="NAME=GATE:DRAIN,SOURCE")
+    startup.add_argument("--ramp", dest="ramps", action="append", required=True, metavar="FILE")
     return parser
 
 
@@ -239,8 +244,37 @@ def headroom(folder, options):
     return {"vdsat_margin_mv": 1e3 * measure.worst(margins, "min")}
 
 
+def _role_current(devices, under, units):
+    currents = []
+    for instance, parameters in measure.pick_devices(devices, under, [unit for unit, _ in units]).items():
+        value = parameters.get("id")
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise measure.MeasureError(f"{under}.{instance} has no drain current")
+        currents.append(abs(value))
+    return sum(currents)
+
+
+def startup(folder, options):
+    """Headroom at the operating point, and the start-up leg's current over the reference
+    diode's at the end of each supply ramp, from show after each transient."""
+    figures = headroom(folder, options)
+    subcircuits, top = ratings.parse(ratings.netlist_text(pathlib.Path(folder)))
+    _, instances = ratings.subcircuit_at(subcircuits, top, options.under)
+    roles = ratings.instances_by_role(instances, [options.leg, options.reference])
+    leg, reference = (roles[ratings.parse_role(role)[0]] for role in (options.leg, options.reference))
+    shares = []
+    for name in options.ramps:
+        devices = measure.read_show(os.path.join(folder, name))
+        diode = _role_current(devices, options.under, reference)
+        if diode <= 0:
+            raise measure.MeasureError(f"{name}: the reference diode carries no current")
+        shares.append(100 * _role_current(devices, options.under, leg) / diode)
+    figures["leg_pct"] = shares
+    return figures
+
+
 MODES = {"sp": sp, "sp_wide": sp_wide, "noise": noise, "supply": supply, "function": function,
-         "voltages": voltages, "wake": wake, "headroom": headroom}
+         "voltages": voltages, "wake": wake, "headroom": headroom, "startup": startup}
 AC_MODES = ("sp", "sp_wide", "noise", "supply")
 
 
