@@ -57,13 +57,19 @@ ripple: venv layout
 nf-band: venv layout
 	$(PY) runs/nf_band.py
 
-layout: build/layout/lna_core.gds
+layout: build/layout/lna_core.gds build/layout/lna_die.gds
 
 build/layout/lna_core.gds: layout/lna_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl
 
-layout-png: build/layout/lna_core.gds
+# the die reads both blocks' .mag files, written beside their GDS
+build/layout/lna_die.gds: layout/lna_die.tcl build/layout/lna_core.gds build/layout/lna_bias.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_die.tcl
+
+layout-png: build/layout/lna_core.gds build/layout/lna_bias.gds build/layout/lna_die.gds
 	$(PYTHON_EXE) doc/layout_png.py build/layout/lna_core.gds doc/layout.png
+	$(PYTHON_EXE) doc/layout_png.py build/layout/lna_bias.gds doc/layout_bias.png 500
+	$(PYTHON_EXE) doc/layout_png.py build/layout/lna_die.gds doc/layout_die.png 700
 
 plots: venv
 	$(PY) doc/plots.py

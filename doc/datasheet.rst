@@ -581,3 +581,114 @@ Magic's capacitance extraction adds the overlap of metal 4 over metal 3 across e
 extraction with the thin cascode). Whether that
 counts the MIM's plates a second time was not checked. If it does, the input and the tank sit
 slightly higher in frequency than the extracted figures show.
+
+Die macro
+---------
+
+.. image:: layout_die.png
+
+lna_die places lna_core above lna_bias and keeps the two on-chip coils' areas clear on either
+side, with Lg on the left beside Cb and Ld on the right beside the tank. Its outline is
+739.5 um by 273.0 um (201,884 um2), and the coils' keep-outs take 128,125 um2 of it. lna_core's
+origin is at (311.8, 211.0) in the die's coordinates, which start at the lower left corner, and
+lna_bias's origin is at (287.0, 12.0). ``layout/lna_die.tcl`` places the two blocks from their
+.mag files and draws only the straps and pins, and it writes the GDS, the .mag and the LEF into
+``build/layout``. The picture of lna_bias alone is ``layout_bias.png``.
+
+The bias block is placed so that its ibias pin lies under the core's ibias column, 16 um below
+the core's ring. Inside lna_core, ibias, vcas, slp and hold reach its bottom edge on metal 5
+columns 1.6 um wide, centred at x = 20.0, 24.0, 31.2 and 35.8 um in the core's coordinates, and
+slp and hold first leave their gates on metal 1. In the gap each bias pin rises on metal 4 and
+meets its column through a metal 5 jog where the two do not line up. A metal 1 sheet across the
+gap joins the core's ring to the bias block's ring on vss. The core's mirror ratio is unchanged by the columns (20.44 to 21.08 from
+``signoff run signoff/lna_core.toml``).
+
+Pins
+~~~~
+
+Every pin is labelled on metal 5 in the top cell. The pad nets end at the die's top and bottom
+edges, 6 um deep, and are strapped from there to the pads of the pad ring. gin and drain end at
+the edges of the coil keep-outs, where each coil's lead crosses its clear ring. Positions are
+from ``build/layout/lna_die.lef``.
+
+======  ======  ===============  ===============  ==========================================
+Pin     Metal   x (um)           y (um)           Connects to
+======  ======  ===============  ===============  ==========================================
+gin     met5    270.0 to 272.0   184.8 to 191.2   Cb's top plate in lna_core, and Lg
+drain   met5    502.5 to 504.5   223.4 to 226.4   M2's drain, Ctune and C1, and Ld
+src     met5    302.8 to 314.8   267.0 to 273.0   M1's source bar
+gndrf   met5    376.8 to 388.8   267.0 to 273.0   the return of the tank, tap and decoupling
+rfout   met5    396.8 to 408.8   267.0 to 273.0   the tap between C1 and C2
+vddrf   met5    426.8 to 438.8   267.0 to 273.0   the vddrf decoupling, and Ld's supply end
+vss     met5    275.0 to 285.0   0.0 to 6.0       both guard rings, through the gap's sheet
+vdd     met5    429.5 to 439.5   0.0 to 6.0       lna_bias's vdd pin
+sleep   met5    445.5 to 451.5   0.0 to 6.0       lna_bias's sleep pin
+======  ======  ===============  ===============  ==========================================
+
+The sleep pin of lna_bias lies left of its vdd pin, so the sleep strap passes under the vdd
+strap on metal 4 to keep the pad ring's order.
+
+Coil keep-outs
+~~~~~~~~~~~~~~
+
+Each coil is taken as a square spiral on metal 5 with 10 um tracks at 2 um spacing, and its outer
+size is found from the modified Wheeler formula (Mohan et al., IEEE JSSC, 1999). A clear ring of
+20 um is kept around it. ``.venv/bin/python -m duflna.coil`` gives the sizes.
+
+====  ==========  =====  ==========  ==========  ============  ===================================
+Coil  Inductance  Turns  Outer (um)  Inner (um)  Kept (um)     Area in the die (um)
+====  ==========  =====  ==========  ==========  ============  ===================================
+Lg    7.6 nH      6      228.8       88.8        270 by 270    x 0.0 to 270.0, y 3.0 to 273.0
+Ld    4.6 nH      5      194.0       78.0        235 by 235    x 504.5 to 739.5, y 38.0 to 273.0
+====  ==========  =====  ==========  ==========  ============  ===================================
+
+Bonding plan
+~~~~~~~~~~~~
+
+The wires of ``bench/package.spice``, in pad-ring order, and the pin that each one's pad is
+strapped to. Going round the die, the order is the bottom edge from right to left, then Lg's
+outer end on the left, then the top edge from left to right.
+
+=======  ===========  =====================================
+Wire     Length (mm)  Lands on
+=======  ===========  =====================================
+sleep    1.0          sleep
+vdd      1.0          vdd
+vss1     0.6          vss
+vss2     0.6          vss
+vss3     0.6          vss
+rfin     1.1          Lg's outer end, outside lna_die
+src1     1.15         src
+src2     1.15         src
+gndrf1   0.8          gndrf
+gndrf2   0.8          gndrf
+rfout    1.1          rfout
+vddrf    1.0          vddrf
+=======  ===========  =====================================
+
+Sign-off
+~~~~~~~~
+
+``signoff run signoff/lna_die.toml`` finds no DRC error, an LVS match against
+``spice/lna_die.spice`` with both blocks, and a LEF that agrees with the layout. Its one row is
+M1's drain current with the die awake, from vddrf through a meter that stands in for Ld, with gin
+returned through 50 ohm and src and gndrf grounded (``bench/die_current.sp``).
+
+=======  =======================  =======================
+Corner   Schematic (mA)           Extracted (mA)
+=======  =======================  =======================
+tt       3.08                     3.07
+ss_cold  2.25                     2.20
+ff_hot   4.23                     4.27
+=======  =======================  =======================
+
+The schematic column is from ``signoff sim signoff/lna_die.toml die_current --schematic`` and the
+extracted column from the sign-off run. The row holds it between 2.0 and 4.7 mA.
+
+The straps add wiring capacitance to the RF nets. From ``signoff extract`` of lna_die against
+that of lna_core alone, drain rises from 184 to 227 fF, mostly where its strap crosses the vddrf
+decoupling, rfout from 67 to 86 fF, src from 99 to 116 fF and gin from 98 to 104 fF. The
+models configuration simulates lna_core without these straps. The extra 43 fF on the drain is
+about 4.5% of the tank's capacitance at 4.6 nH, which lowers the tank's centre by about 2%
+(an estimate from the resonance, not a simulation), so Ld is to be retuned on the die's
+extraction.

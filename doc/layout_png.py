@@ -1,6 +1,6 @@
-"""Draws doc/layout.png from the lna_core GDS.
+"""Draws a PNG of one drawn block or the die from its GDS.
 
-Usage: $PYTHON_EXE doc/layout_png.py build/layout/lna_core.gds doc/layout.png
+Usage: $PYTHON_EXE doc/layout_png.py build/layout/lna_core.gds doc/layout.png [WIDTH]
 """
 import sys
 
@@ -18,10 +18,11 @@ LAYERS = [
     (70, 20, 0x30b0b0, 9),   # metal 3
     (89, 44, 0xd0a020, 2),   # MIM
     (71, 20, 0x909090, 13),  # metal 4
+    (72, 20, 0xe08020, 9),   # metal 5
 ]
 
 
-def main(source, target):
+def main(source, target, width=1000):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -39,10 +40,10 @@ def main(source, target):
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().layout().top_cell().dbbox()
-    width = 1000
+    width = int(width)
     height = int(width * box.height() / box.width())
     view.save_image_with_options(target, width, height, 1, 1, 1, db.DBox(), False)
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])

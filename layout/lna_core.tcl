@@ -291,6 +291,33 @@ foreach x {102.43 135.49 168.55} {
 rect m3 86.5 -40.0 184.48 53.6
 rect m4 92.43 54.5 178.55 56.5
 
+# bias nets down to the bottom edge on metal 5
+# slp and hold leave their gates on metal 1, and slp climbs to metal 4 beside Cvcas
+# because metal 3 must stay 1.34 um from a MIM
+proc column {x1 x2 top} {
+    rect m5 $x1 -43.2 $x2 $top
+}
+
+rect via4 19.4 15.0 20.6 16.2
+column 19.2 20.8 16.4
+
+stack 23.64 15.3 24.36 15.95 1 2
+rect m1 23.77 15.0 24.23 15.4
+rect m2 23.58 15.24 31.66 15.86
+stack 31.0 15.2 31.6 15.8 2 4
+rect m4 23.4 15.0 31.66 16.1
+rect via4 23.4 15.0 24.6 16.2
+column 23.2 24.8 16.4
+
+rect via4 30.6 -6.4 31.8 -5.2
+column 30.4 32.0 -5.0
+
+rect m1 39.77 -11.7 40.23 -10.66
+rect m1 35.3 -11.7 40.23 -11.24
+stack 35.5 -12.0 36.1 -11.4 1 4
+rect via4 35.2 -12.4 36.4 -11.2
+column 35.0 36.6 -11.0
+
 # ports and probed nets
 tag gin m4 10.0 -25.0 14.0 -21.0
 tag drain m3 42.0 11.8 46.0 13.2
