@@ -96,7 +96,8 @@ proc small {cell x y s pad left right gate {bare {}}} {
 
 # devices
 device lna_bias_nunit sky130_fd_pr__nfet_01v8 {w 8 l 1 nf 1 guard 0}
-device lna_bias_punit sky130_fd_pr__pfet_01v8_lvt {w 12 l 8 nf 1 guard 0}
+set punit {w 12 l 8}
+device lna_bias_punit sky130_fd_pr__pfet_01v8_lvt [dict merge $punit {nf 1 guard 0}]
 device lna_bias_cunit sky130_fd_pr__pfet_01v8_lvt {w 12 l 2 nf 2 guard 0}
 device lna_bias_start sky130_fd_pr__nfet_01v8 {w 4 l 1 nf 1 guard 0}
 device lna_bias_square_n sky130_fd_pr__nfet_01v8 {w 0.42 l 4 nf 1 guard 0}
@@ -163,17 +164,18 @@ hbus m2 54.0 57.8 $nbus(kick)
 
 # pmos mirror: diode D, mirror M and 6x output B in equal units about the centre
 set yp 104.0
+set phalf [expr {[dict get $punit l] / 2.0 + 0.145}]
 set order {dummy B B B D B B B M M B B B D B B B dummy}
 foreach {net dy} {rail -5.0 ibias -3.0 pgate -1.0 ngate 1.0} { set pbus($net) [expr {$yp + $dy}] }
 set i 0
 foreach kind $order {
     set x [expr {9.0 + 9.0 * $i}]
     place lna_bias_punit $x $yp
-    set sx [expr {$x - 4.145}]
-    set dx [expr {$x + 4.145}]
+    set sx [expr {$x - $phalf}]
+    set dx [expr {$x + $phalf}]
     v1 $sx $pbus(rail)
     switch $kind {
-        dummy { rect m1 [expr {$x - 4.26}] [expr {$yp + 5.9}] [expr {$x + 4.26}] [expr {$yp + 6.435}] }
+        dummy { rect m1 [expr {$x - $phalf - 0.115}] [expr {$yp + 5.9}] [expr {$x + $phalf + 0.115}] [expr {$yp + 6.435}] }
         B { v1 $dx $pbus(ibias) }
         D { v1 $dx $pbus(pgate); rect m1 [expr {$dx - 0.115}] [expr {$yp + 5.9}] [expr {$dx + 0.115}] [expr {$yp + 6.435}] }
         M { v1 $dx $pbus(ngate) }

@@ -199,14 +199,15 @@ pin vddrf m5 115.0 [expr {$top - 6.0}] 127.0 $top
 
 # coil terminals at the keep-out edges
 # gin leaves Cb's top plate to the left, drain leaves the tank bar to the right over the
-# decoupling. Both straps are narrow because every square um adds to the tank or the input node.
+# decoupling. Both straps are narrow because every square um adds to the tank or the input node,
+# and the drain strap is the via's enclosure wide, since over the vddrf plates it sits across Ld.
 rect via4 0.0 -26.0 6.0 -20.0
 rect m5 $lg_right -26.2 6.2 -19.8
 pin gin m5 $lg_right -26.2 [expr {$lg_right + 2.0}] -19.8
 rect m4 70.0 13.2 78.0 14.6
 rect via4 70.2 13.3 77.8 14.5
-rect m5 70.0 12.4 $ld_left 15.4
-pin drain m5 [expr {$ld_left - 2.0}] 12.4 $ld_left 15.4
+rect m5 70.0 13.0 $ld_left 14.8
+pin drain m5 [expr {$ld_left - 2.0}] 13.0 $ld_left 14.8
 
 # write
 select top cell
