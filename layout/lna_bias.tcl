@@ -101,7 +101,7 @@ device lna_bias_punit sky130_fd_pr__pfet_01v8_lvt [dict merge $punit {nf 1 guard
 device lna_bias_cunit sky130_fd_pr__pfet_01v8_lvt {w 12 l 2 nf 2 guard 0}
 device lna_bias_start sky130_fd_pr__nfet_01v8 {w 4 l 1 nf 1 guard 0}
 device lna_bias_square_n sky130_fd_pr__nfet_01v8 {w 0.42 l 4 nf 1 guard 0}
-device lna_bias_kick sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 20 nf 1 guard 0}
+device lna_bias_kick sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 10 nf 1 guard 0}
 device lna_bias_ready_p sky130_fd_pr__pfet_01v8 {w 0.42 l 4 nf 1 guard 0}
 device lna_bias_switch sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 0}
 device lna_bias_square_p sky130_fd_pr__pfet_01v8 {w 1 l 0.5 nf 1 guard 0}
@@ -235,12 +235,12 @@ foreach {net y} {vcas 115.0 ready 119.0 extra 121.0} {
 }
 hbus m3 124.0 169.2 123.0
 stack 168.8 122.8 169.2 123.2 1 3
-small lna_bias_kick 136.0 $ys 10.145 0.53 123.0 124.3 124.3 {right gate}
+small lna_bias_kick 136.0 $ys 5.145 0.53 123.0 124.3 124.3 {right gate}
 small lna_bias_ready_p 152.0 $ys 2.145 0.53 123.0 119.0 115.0
 small lna_bias_square_p 159.0 $ys 0.395 0.82 123.0 124.3 119.0 right
 small lna_bias_switch 165.0 $ys 0.22 0.82 121.0 119.0 124.3 gate
 rect m1 164.855 112.2 165.145 112.795
-foreach x {146.945 160.195 136.0} {
+foreach x {141.945 160.195 136.0} {
     v2 $x 124.3
     rect m3 [expr {$x - 0.26}] 124.04 [expr {$x + 0.26}] 125.26
     v3 $x 125.0
@@ -293,8 +293,8 @@ v3 132.0 $track(vcas)
 v3 132.0 $band(vcas)
 vbar m4 136.0 124.1 128.3 0.3
 stack 135.8 127.8 136.2 128.2 1 4
-vbar m4 146.945 124.1 $band(kick) 0.3
-v3 146.945 $band(kick)
+vbar m4 141.945 124.1 $band(kick) 0.3
+v3 141.945 $band(kick)
 vbar m4 160.195 94.2 $band(ready_b) 0.3
 v3 160.195 $band(ready_b)
 
