@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from conftest import CASES, run_ngspice, run_post
+from conftest import CASES, run_ngspice, run_post, run_post_values
 from duflna import measure, ratings
 from duflna.measure import MeasureError
 
@@ -123,3 +123,37 @@ def test_show_case_matches_ngspice(tmp_path):
     for name, parameters in committed.items():
         for parameter in ("vds", "vdsat"):
             assert fresh[name][parameter] == pytest.approx(parameters[parameter], rel=1e-4)
+
+
+def ramp_show(leg_amps, diode_amps):
+    return (f"m.xdut.xbias.xcas_sink.msky130_fd_pr__nfet_01v8:\n         id {leg_amps}\n"
+            f"m.xdut.xbias.xn_diode.msky130_fd_pr__nfet_01v8:\n         id {diode_amps}\n"
+            f"m.xdut.xcore.xn_diode.msky130_fd_pr__nfet_01v8:\n         id 1e-3\n")
+
+
+def startup(folder, *ramps):
+    return run_post(folder, "startup", "--under", "xdut.xbias", "--leg", "leg=ngate:pcas,vss",
+                    "--reference", "diode=ngate:ngate,vss", *[word for ramp in ramps for word in ("--ramp", ramp)],
+                    *ROLES)
+
+
+def test_leg_share_after_each_ramp(tmp_path):
+    folder = case_folder(tmp_path)
+    (folder / "fast.txt").write_text(ramp_show(2e-7, 2e-5))
+    # a leg unit drawn the other way round reports a negative current
+    (folder / "slow.txt").write_text(ramp_show(-5e-8, 2.5e-5))
+    code, figures = run_post_values(folder, "startup", "--under", "xdut.xbias", "--leg", "leg=ngate:pcas,vss",
+                                    "--reference", "diode=ngate:ngate,vss", "--ramp", "fast.txt",
+                                    "--ramp", "slow.txt", *ROLES)
+    assert code == 0
+    assert figures["leg_pct"] == pytest.approx([1.0, 0.2])
+    assert figures["vdsat_margin_mv"] == pytest.approx([LEAST_MV], abs=1e-3)
+
+
+def test_leg_share_fails_without_its_currents(tmp_path):
+    folder = case_folder(tmp_path)
+    (folder / "fast.txt").write_text(ramp_show(2e-7, 0.0))
+    assert startup(folder, "fast.txt")[0] == 1
+    (folder / "fast.txt").write_text(ramp_show(2e-7, 2e-5).replace("id 2e-07", "id ?????"))
+    assert startup(folder, "fast.txt")[0] == 1
+    assert startup(folder, "missing.txt")[0] == 1
