@@ -10,10 +10,11 @@ behind a thick header that SLEEP cuts, so a continuous 0 dBm tone from a neighbo
 every transistor within its rating, awake and asleep. The whole circuit runs from the node's
 shared 1.8 V supply.
 
-The gain stage, lna_core, is drawn in Magic and every figure below simulates its extraction
-(each transistor finger, the MIMs and 1.62 pF of wiring capacitance). The bias block, the
-on-chip coils and the package are simulated from their schematics. The run that made each
-figure is named beside it.
+Both blocks, the gain stage lna_core and the bias lna_bias, are drawn in Magic and assembled
+into the die macro lna_die, and every figure below simulates the two blocks' extractions (each
+transistor finger and unit, the MIMs and their wiring capacitance), with the die's straps as a
+load at the top level. The on-chip coils and the package are simulated from their schematics.
+The run that made each figure is named beside it.
 
 Pins
 ----
@@ -59,7 +60,8 @@ Every transistor is held to its own oxide's rating: |Vds|, |Vgs| and |Vgd| at mo
 the thin devices (nfet_01v8, pfet_01v8 and their lvt variants) and 5.5 V for the thick ones
 (nfet_g5v0d10v5 and pfet_g5v0d10v5: M2, MBc, the vcas replica and its sense copy, the rail's
 header and bleeder, the SLEEP logic and the two sleep pull-downs). The ratings below are the
-conditions under which that holds, with lna_core extracted.
+conditions under which that holds. The rows are judged with both blocks extracted, and the recorded
+runs named below were made with lna_core extracted and lna_bias from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +97,8 @@ a few millivolts of ripple, and asleep the rail is cut (see Bias rail and SLEEP 
 Performance
 -----------
 
-From ``signoff run signoff/duflna.toml`` as ``.ci/run`` ran it on a clean clone (lna_core
-extracted, five corners, ten mismatch samples of sp and startup at tt). The worst corner is the
+From ``signoff run signoff/duflna.toml`` as ``.ci/run`` ran it on a clean clone (lna_core and
+lna_bias extracted, five corners, ten mismatch samples of sp and startup at tt). The worst corner is the
 one where the figure is closest to its limit. The device-voltage rows judge each transistor
 against its own oxide's rating over the -22 dBm segment of the function bench and over 150 ns of
 a 0 dBm tone from the operating point (benches strong and strong_sleep).
@@ -310,7 +312,8 @@ Large signals
 -------------
 
 ``make strong`` steps a 2.4 GHz tone from -22 to +5 dBm, 150 ns a level from the operating
-point, awake and asleep at every corner, with lna_core extracted (``runs/strong.txt``). The
+point, awake and asleep at every corner, with lna_core extracted and lna_bias from its schematic
+(``runs/strong.txt``, recorded before the bias was drawn). The
 thick M2 takes the drain swing and stays well within its 5.5 V rating up to +5 dBm. The thin RF transistor that limits the input is then M1,
 whose gate swings against its source. M1 stays within 1.98 V up to +2 dBm awake at every corner
 (1.97 V at ss_cold) and to +5 dBm asleep. The thin bias devices stay within it up to +5 dBm,
@@ -547,7 +550,7 @@ Results by corner
 -----------------
 
 Every row of ``signoff/duflna.toml``, with its value at each corner. All come from transistor
-simulations with lna_core extracted and lna_bias, the coils and the package from their
+simulations with lna_core and lna_bias extracted and the coils and the package from their
 schematics. The model rows come from the model bench, and the other rows from the sign-off run of
 the benches. Rows over mismatch show the worst of the ten samples at tt.
 
@@ -582,6 +585,42 @@ extraction with the thin cascode). Whether that
 counts the MIM's plates a second time was not checked. If it does, the input and the tank sit
 slightly higher in frequency than the extracted figures show.
 
+Bias layout
+~~~~~~~~~~~
+
+.. image:: layout_bias.png
+
+lna_bias is 172.0 um by 139.8 um (24,046 um2) and is drawn by ``layout/lna_bias.tcl`` from the
+kit's generators. Its thin devices sit in a band across the top and its thick devices along the
+bottom, with the ten rail decoupling MIMs between them.
+
+======================================  ==========================================================
+Group                                   Arrangement
+======================================  ==========================================================
+beta multiplier pair (1:16)             21 units of w = 8 um, l = 1 um in one row: dummy, cas_sink,
+                                        eight wide, diode, eight wide, sense, dummy, so the pair is
+                                        symmetric about the diode
+PMOS diode, mirror and 6x output        16 units of w = 12 um, l = 8 um with a dummy at each end,
+                                        in the order B B B D B B B M M B B B D B B B
+vcas source pair and ready quarters     20 units of w = 12 um, l = 2 um, nf = 2 with two dummies,
+                                        mirrored about the centre (D S D S R E D S D S and back)
+replica and its ready copy              the two thick 4.8 um devices side by side on one stack strap
+source resistor                         the middle strip of three, both dummy strips on vss
+======================================  ==========================================================
+
+Every dummy has its gate, drain and source on its body net. The thin PMOS sit in one n-well whose
+n+ ring is tied to the rail, because their bodies are on the rail. The header, the SLEEP pull-up
+and the thick logic share a separate thick n-well tied to vdd. A p+ ring to vss surrounds the
+whole block, with a second bar that closes a ring around the thin NMOS band. ibias, vcas, slp
+and hold end on metal 4 at the top edge, facing lna_core, and vdd and sleep on metal 4 at the
+bottom edge. The extraction holds 148 devices and 122 wiring capacitors.
+
+``signoff run signoff/lna_bias.toml`` checks DRC, LVS and one row, the current that lna_bias
+sources from ibias into a gate held at 0.78 V with SLEEP low (``bench/bias_current.sp``), which
+must lie between 97 and 225 uA. The planted fault ``tests/faults/layout_bias_open_drain.patch``
+leaves two of the twelve output-mirror units without their drain via, and the row catches it at
+ss_cold (89.6 uA).
+
 Die macro
 ---------
 
@@ -615,7 +654,7 @@ from ``build/layout/lna_die.lef``.
 Pin     Metal   x (um)           y (um)           Connects to
 ======  ======  ===============  ===============  ==========================================
 gin     met5    270.0 to 272.0   184.8 to 191.2   Cb's top plate in lna_core, and Lg
-drain   met5    502.5 to 504.5   223.4 to 226.4   M2's drain, Ctune and C1, and Ld
+drain   met5    502.5 to 504.5   224.0 to 225.8   M2's drain, Ctune and C1, and Ld
 src     met5    302.8 to 314.8   267.0 to 273.0   M1's source bar
 gndrf   met5    376.8 to 388.8   267.0 to 273.0   the return of the tank, tap and decoupling
 rfout   met5    396.8 to 408.8   267.0 to 273.0   the tap between C1 and C2
@@ -685,10 +724,12 @@ ff_hot   4.23                     4.27
 The schematic column is from ``signoff sim signoff/lna_die.toml die_current --schematic`` and the
 extracted column from the sign-off run. The row holds it between 2.0 and 4.7 mA.
 
-The straps add wiring capacitance to the RF nets. From ``signoff extract`` of lna_die against
-that of lna_core alone, drain rises from 184 to 227 fF, mostly where its strap crosses the vddrf
-decoupling, rfout from 67 to 86 fF, src from 99 to 116 fF and gin from 98 to 104 fF. The
-models configuration simulates lna_core without these straps. The extra 43 fF on the drain is
-about 4.5% of the tank's capacitance at 4.6 nH, which lowers the tank's centre by about 2%
-(an estimate from the resonance, not a simulation), so Ld is to be retuned on the die's
-extraction.
+The straps add wiring capacitance to the nets that leave the die. The drain strap crosses the
+vddrf decoupling on its way to Ld, so it is drawn only as wide as its via's enclosure (1.8 um),
+which took its load from 43 fF to 34 fF. ``signoff extract`` of lna_die less the extractions of
+its two leaf blocks gives the straps' wiring between die pins, and ``spice/duflna.spice`` loads
+the top level with it (25 fF from drain to vddrf and 9 fF from drain to the grounds, 19 fF on
+rfout, 8 fF on src, 6 fF on gin and 17 fF on sleep), so every bench of the models configuration
+sees the straps with both leaf blocks extracted. The few femtofarads that the straps add between
+nets inside the die (7 fF from src to vcas, under 3 fF on ibias, hold and slp) are left out,
+since vcas and ibias carry 1.8 pF and 1 pF of decoupling.

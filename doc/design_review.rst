@@ -6,7 +6,8 @@ The first cut was reviewed again by rerunning it at its corners with its own ben
 waveforms (rows W1 to W6), and the drawn core with its model against independent decks (D1), with the
 plan for strong inputs read against the landed files (S1 to S5). The thick cascode was rerun on a clean
 clone, its 0 dBm waveforms read and its supply ripple split by wire, and the plan for the bias rail
-read against the landed files (T1 to T8). Each row below is a case that broke the design, its severity, what was changed,
+read against the landed files (T1 to T8). The drawn bias and the die assembly were rerun with both
+leaf blocks extracted and their wake waveforms read against the schematic bias (D2). Each row below is a case that broke the design, its severity, what was changed,
 and the bench, test or run that shows the fix.
 
 .. list-table::
@@ -306,3 +307,16 @@ and the bench, test or run that shows the fix.
      - medium
      - The tank is unchanged and the cut is taken on the amplitude path (T4).
      - ``make ripple`` with vddrf alone (``runs/ripple.txt``).
+   * - D2
+     - Half the macro was undrawn. lna_bias had no layout, so every row was judged with the bias
+       from its schematic, and the integrator had no layout of the bias nor one macro to place.
+       Once drawn, the bias's wiring slowed the start-up kick and the wake at ss_cold passed the
+       wake_time row's 800 ns (804 ns), and the die's drain strap added 43 fF to the tank.
+     - high
+     - lna_bias is drawn with its matched groups, rings and dummies and has a layout key in the models
+       configuration. lna_die places both blocks with straight straps and writes its LEF. The kick
+       pull-up is 10 um long, the drain strap is narrowed, and the straps' wiring between die pins
+       loads the top level.
+     - ``signoff/lna_bias.toml`` (DRC, LVS, the ibias_ua row at three corners, the open-drain layout
+       fault), ``signoff/lna_die.toml`` (DRC, LVS, LEF, the die_current row at three corners), and
+       every row of ``signoff/duflna.toml`` with both leaf blocks extracted, wake_time among them.

@@ -247,3 +247,25 @@ with it, so the vcas source kept only 25.6 mV beyond its Vdsat at VDD - 25 mV, a
 drop would take more. The vcas level is lower (M1 at 0.19 V of Vds at ss_cold), and the header is
 wide enough to drop only 22 to 34 mV at tt and the fast corners. The source now keeps 61.7 mV there, and every row holds at
 every crossing (``runs/crossings.txt``, lna_core extracted).
+
+Slow start-up on the drawn bias
+-------------------------------
+With lna_bias extracted, the wake bench at ss_cold put M1's current inside 5% only 730 ns and
+804 ns after the two releases, against 649 ns on the schematic bias and the wake_time row's
+800 ns. The bias nodes of a probe copy of the wake bench showed the cause. At the second
+release ngate still holds about 0.4 V from the first, and the rail's step lifts it to 0.55 to
+0.60 V through the drawn wiring (28 fF to pgate and 9 fF to the rail, where the two buses run
+side by side along the PMOS row), so the sense device half conducts and fights the kick's
+pull-up. The kick node also carries 20 fF of wiring on top of the start device's gate. The kick
+rose 100 ns later than on the schematic, and everything after it moved with it. The pull-up is
+now 10 um long instead of 20 um, which doubles its current and leaves the leg's share after start-up
+far below its row. The wake bench at ss_cold then gives 662 and 691 ns.
+
+Drain strap across the decoupling
+---------------------------------
+The first die assembly took the drain to Ld's keep-out on a 3 um metal 5 strap over the vddrf
+decoupling, which added 43 fF to the tank (drain 184 to 227 fF in ``signoff extract`` of lna_die
+against lna_core), while the models configuration, which lists only the leaf blocks, did not see
+it. The strap is now its via's enclosure wide, which leaves 34 fF, and the straps' wiring between
+die pins, read from the die's extraction less the leaf blocks', loads the top level in
+``spice/duflna.spice`` so that every row sees it.

@@ -21,10 +21,9 @@ supply (1.62 to 1.98 V, -40 to 85 C) and draws about 6.0 mW.
 ## Results
 
 From `signoff run signoff/duflna.toml` at the five locked corners, with ten mismatch samples of
-S21 and start-up at tt, run by `.ci/run` on a clean clone. lna_core is simulated from its Magic
-extraction (every transistor finger and 1.62 pF of wiring capacitance), while lna_bias, the coils
-and the package stay schematic. The sign-off marks its rows "met on the schematic" because
-lna_bias has no layout.
+S21 and start-up at tt, run by `.ci/run` on a clean clone. lna_core and lna_bias are simulated
+from their Magic extractions (every transistor finger and unit, and their wiring capacitance), the
+straps of the die macro load the top level, and the coils and the package stay schematic.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -58,12 +57,13 @@ lna_bias has no layout.
 | Model S21 against the transistors | 0.7 dB or less | 0.006 dB | 0.026 dB, ff_hot | model, lna_core extracted |
 | S21 at tt (stretch) | 15 dB or more | 15.74 dB | tt only | lna_core extracted |
 
-Every row, locked and the project's own, is met at every corner. `signoff run signoff/lna_core.toml`
-checks the drawn core alone (DRC, LVS, extraction and its mirror ratio) and `signoff run
-signoff/duflna.toml` checks every row with the core extracted, and both end SIGNOFF PASS.
-`signoff/pending` holds only the bias and die layouts, which are not drawn, so the rows are met
-with lna_bias from its schematic. The datasheet is `doc/datasheet.rst`, and its absolute maximum
-ratings name the runs that show them.
+Every row, locked and the project's own, is met at every corner with both leaf blocks extracted.
+`signoff run signoff/duflna.toml` checks every row, `signoff/lna_core.toml` and
+`signoff/lna_bias.toml` check each drawn block alone (DRC, LVS, extraction and a row of its own),
+and `signoff/lna_die.toml` checks the die macro lna_die (DRC, LVS against both blocks, its LEF and
+its drain current). All four end SIGNOFF PASS, and `signoff/pending` is empty. The datasheet is
+`doc/datasheet.rst`, with the die's pin map, its coil keep-outs and the bonding plan, and its
+absolute maximum ratings name the runs that show them.
 
 The bias runs from a local rail: a thick PMOS header from the vdd pad and 18 pF of MIM to the
 die's vss, so the ringing of the die's supply under a strong input stays off the thin devices,
@@ -76,10 +76,12 @@ corners, with the vcas source at least 61.7 mV beyond its Vdsat.
 The model rows come from `duflna/model.py`, a two-port of the amplifier that the model bench
 builds at each corner from that corner's transistor simulations (operating point, S-parameters at
 VDD +/- 25 mV, and five short tone segments). Its P1dB is within 0.75 dB of the transistor sweep of
-`make compression` at tt, ss_cold and ff_hot. Three planted circuit faults must fail the
-sign-off's rows: a start-up sense device on the wrong gate (leg_off), the reference's PMOS drawn
-short (sideband, a figure of the model) and M2 drawn as a thin device again, in the schematic and
-the layout together (the 0 dBm row on the RF transistors).
+`make compression` at tt, ss_cold and ff_hot. Three planted circuit faults, each drawn in the
+schematic and the layout together, must fail the sign-off's rows: a start-up sense device on the
+wrong gate (leg_off), the reference's PMOS drawn short (sideband, a figure of the model) and M2
+drawn as a thin device again (the 0 dBm row on the RF transistors). Two layout faults must fail
+the blocks' own rows: a strip of each M1 segment left without its via (the core's mirror ratio)
+and two output-mirror units of the bias left without their drain via (the bias's ibias current).
 
 ## Use
 
@@ -88,7 +90,8 @@ make          # installs the Python packages in .venv and runs the sign-off
 make check    # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws lna_core from `layout/lna_core.tcl` with Magic into `build/layout/`, and
+`make layout` draws lna_core and lna_bias from `layout/lna_core.tcl` and `layout/lna_bias.tcl`,
+and assembles lna_die with its LEF from `layout/lna_die.tcl`, with Magic into `build/layout/`, and
 `make check` and `make` call it first. `make runs` remakes the recorded runs under `runs/`: the
 short benches at crossed corners, the src wire and Lg tuning sweeps, the gate resistance of the
 drawn core, the noise contributions and each bench's CPU time at tt. Four longer runs have
@@ -99,15 +102,16 @@ every corner and releases SLEEP under a 0 dBm tone (`runs/strong.txt`), `make ri
 1 MHz sidebands under 50 mV of supply ripple at tt and ss_cold (`runs/ripple.txt`), and `make
 nf-band` sweeps the noise figure from 2.3 to 2.5 GHz (`runs/nf_band.txt`). `make plots` redraws
 the datasheet's curves and its tables by corner from the last sign-off run and these records, and
-`make layout-png` the picture of the layout.
+`make layout-png` the pictures of the two blocks and the die.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
 ngspice 45, Magic and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `make
 check` prints. The configuration `signoff/duflna.toml` is of kind models and includes
-`signoff/duflna.limits.toml`, an equal copy of the locked limits. It simulates lna_core from the
-extraction of its layout. `signoff/lna_core.toml` is of kind analog and holds the drawn core to
-DRC, LVS and one row of its own.
+`signoff/duflna.limits.toml`, an equal copy of the locked limits. It lists only the two leaf
+blocks and simulates each from the extraction of its layout. `signoff/lna_core.toml`,
+`signoff/lna_bias.toml` and `signoff/lna_die.toml` are of kind analog and hold each drawn block,
+and the die macro, to DRC, LVS and one row of its own.
 
 The IP has no clocked or synthesised logic. SLEEP is buffered by transistor inverters inside
 lna_bias, so there is no Verilog view, no Icarus reset test and no OpenROAD flow.
@@ -116,8 +120,8 @@ lna_bias, so there is no Verilog view, no Icarus reset test and no OpenROAD flow
 
 | Path | Contents |
 |---|---|
-| spice/ | one block a file: lna_core, lna_bias, lna_coils, and the duflna top level |
-| layout/ | the Magic Tcl script that draws lna_core from the kit's device generators |
+| spice/ | one block a file: lna_core, lna_bias, lna_coils, the die macro lna_die and the duflna top level |
+| layout/ | the Magic Tcl scripts that draw lna_core and lna_bias from the kit's device generators and assemble lna_die |
 | bench/ | ngspice testbenches, the package model and the board around the die |
 | duflna/ | Python measurement code read by the benches' post scripts, the model and its bench |
 | tests/ | pytest tests of the measurement code and the model, their inputs in tests/cases, planted faults in tests/faults |
