@@ -19,6 +19,7 @@ LAYERS = [
     (89, 44, 0xd0a020, 2),   # MIM
     (71, 20, 0x909090, 13),  # metal 4
     (72, 20, 0xe08020, 9),   # metal 5
+    (235, 4, 0x202020, 1),   # outline, which on the die holds the coil keep-outs
 ]
 
 
