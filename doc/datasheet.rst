@@ -731,5 +731,6 @@ its two leaf blocks gives the straps' wiring between die pins, and ``spice/dufln
 the top level with it (25 fF from drain to vddrf and 9 fF from drain to the grounds, 19 fF on
 rfout, 8 fF on src, 6 fF on gin and 17 fF on sleep), so every bench of the models configuration
 sees the straps with both leaf blocks extracted. The few femtofarads that the straps add between
-nets inside the die (7 fF from src to vcas, under 3 fF on ibias, hold and slp) are left out,
-since vcas and ibias carry 1.8 pF and 1 pF of decoupling.
+nets inside the die (7 fF from src to vcas, 5 fF from vcas to vss, 8 fF on slp, under 3 fF on
+ibias and hold) are left out, since vcas and ibias carry 1.8 pF and 1 pF of decoupling and slp
+already carries 84 fF of wiring and the gate of the 150 um header.

@@ -269,3 +269,15 @@ against lna_core), while the models configuration, which lists only the leaf blo
 it. The strap is now its via's enclosure wide, which leaves 34 fF, and the straps' wiring between
 die pins, read from the die's extraction less the leaf blocks', loads the top level in
 ``spice/duflna.spice`` so that every row sees it.
+
+Bias columns over the input capacitor
+-------------------------------------
+The metal 5 columns that take vcas and slp from lna_core down to the die's straps first ran
+straight down over Cb, whose top plate is gin. ``signoff extract`` of lna_core put 7.7 fF from gin
+to vcas and 7.5 fF from gin to slp, both AC grounds, so 15 fF shunted the input node ahead of
+Cb. The crossed corner ff_hot_low_supply then gave S11 -14.6 dB against -16.0 dB on the earlier
+core layout and S21 0.22 dB lower, both with lna_bias schematic and without the die straps, in
+probe copies of the sp bench that differ only in the layout of lna_core. The two columns now come
+down only to the cascode row, jog right between the mid bar and the row's top strap, and drop to
+the bottom edge right of Cmb, so nothing crosses Cb. gin keeps 0.4 fF to the bias nets, and the
+same bench with both blocks extracted and the die straps gives -16.5 dB and 15.93 dB.

@@ -298,8 +298,14 @@ proc column {x1 x2 top} {
     rect m5 $x1 -43.2 $x2 $top
 }
 
+# vcas and slp come down to the cascode row only and cross it to the right of Cmb, because
+# straight down they lay 15 fF from Cb's gin plate to AC ground, which cost 1.3 dB of S11
+# and 0.2 dB of S21. The jogs run between the mid bar and the row's top strap, clear of
+# every RF bar, and 1.6 um apart.
 rect via4 19.4 15.0 20.6 16.2
-column 19.2 20.8 16.4
+rect m5 19.2 2.5 20.8 16.4
+rect m5 19.2 2.5 65.8 4.1
+column 64.2 65.8 4.1
 
 stack 23.64 15.3 24.36 15.95 1 2
 rect m1 23.77 15.0 24.23 15.4
@@ -307,7 +313,9 @@ rect m2 23.58 15.24 31.66 15.86
 stack 31.0 15.2 31.6 15.8 2 4
 rect m4 23.4 15.0 31.66 16.1
 rect via4 23.4 15.0 24.6 16.2
-column 23.2 24.8 16.4
+rect m5 23.2 5.7 24.8 16.4
+rect m5 23.2 5.7 69.8 7.3
+column 68.2 69.8 7.3
 
 rect via4 30.6 -6.4 31.8 -5.2
 column 30.4 32.0 -5.0

@@ -69,8 +69,8 @@ foreach name {vcas slp ibias hold vdd sleep} {
 }
 
 # Metal 5 columns of lna_core end on its bottom edge at these centres, 1.6 um wide.
-set column(vcas) 20.0
-set column(slp) 24.0
+set column(vcas) 65.0
+set column(slp) 69.0
 set column(ibias) 31.2
 set column(hold) 35.8
 
@@ -117,28 +117,12 @@ stack [expr {$vss_left + 0.6}] [expr {$bias_top + 2.0}] [expr {$vss_right - 0.6}
 rect m5 $vss_left $bottom $vss_right [expr {$core_bottom - 1.6}]
 
 # Bias straps: metal 4 up from each pin, a metal 5 jog where the pin and column differ, and
-# metal 5 up into the column. Jogs to the right are stacked with the rightmost lowest, and
-# jogs to the left with the leftmost lowest, so that no jog crosses another strap's column.
-set right {}
-set left {}
+# metal 5 up into the column. slp and vcas jog far to the right, slp lowest because its column
+# is the rightmost, and ibias and hold climb on metal 4 under both jogs to levels above them.
 foreach name {vcas slp ibias hold} {
     set x($name) [expr {$bias_x + ([lindex $at($name) 0] + [lindex $at($name) 2]) / 2.0}]
-    set shift [expr {$column($name) - $x($name)}]
-    if {$shift > 0.01} {
-        set right [linsert $right 0 $name]
-    } elseif {$shift < -0.01} {
-        lappend left $name
-    } else {
-        set level($name) 0
-    }
 }
-foreach group [list $right $left] {
-    set k 0
-    foreach name $group {
-        set level($name) $k
-        incr k
-    }
-}
+array set level {slp 0 vcas 1 ibias 2 hold 3}
 foreach name {vcas slp ibias hold} {
     set pin_top [expr {$bias_y + [lindex $at($name) 1]}]
     set y [expr {$bias_top + 2.0 + 3.6 * $level($name)}]
