@@ -4,4 +4,4 @@
 + v(xdut.xdie.xbias.ngate) v(xdut.xdie.xbias.pgate) v(xdut.xdie.xbias.source) v(xdut.xdie.xbias.awake)
 + v(xdut.xdie.xbias.stack) v(xdut.xdie.xbias.pcas) v(xdut.xdie.xbias.ready) v(xdut.xdie.xbias.ready_b) v(xdut.xdie.xbias.kick)
 + v(xdut.xdie.xbias.rail) v(xdut.xdie.xbias.sleep_inner) v(xdut.xdie.xbias.hold_stack)
-+ v(xdut.xdie.xbias.ready_extra)
++ v(xdut.xdie.xbias.ready_extra) v(xdut.xdie.xbias.vb) v(xdut.xdie.xbias.nwd) v(xdut.xdie.xbias.sink)

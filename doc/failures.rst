@@ -281,3 +281,40 @@ probe copies of the sp bench that differ only in the layout of lna_core. The two
 down only to the cascode row, jog right between the mid bar and the row's top strap, and drop to
 the bottom edge right of Cmb, so nothing crosses Cb. gin keeps 0.4 fF to the bias nets, and the
 same bench with both blocks extracted and the die straps gives -16.5 dB and 15.93 dB.
+
+ready_b riding vdd
+------------------
+With both leaf blocks extracted, the strong bench put 1.9811 V across a thin bias device at
+ff_cold against the strong_bias row's 1.98 V. ready_b, the gate of the hold gate's second pmos,
+ran along the bottom of the thick n-well, 10.2 fF from the ring strap that ties the well to vdd,
+and it rode the ringing of the die's vdd some 13 mV above the rail. It now runs under the vss
+sheet of the decoupling MIMs, 4.2 fF from the strap, and the strong bench at ff_cold gives
+1.9747 V (lna_core and lna_bias extracted).
+
+Sideband on the drawn bias
+--------------------------
+With lna_bias extracted, the model bench put the upper 1 MHz sideband at -44.22 dBc at ss_cold,
+against -45.54 dBc on the schematic bias and the sideband row's -45 dBc; the AM index from vdd
+rose from 4.6e-3 to 5.9e-3. Probe copies of the model's ripple deck, with the extracted bias and
+its wiring capacitors removed by groups, showed the path: vcas moved by 0.107 V per volt of vdd
+at 1 MHz, nearly all of it through the reference current, because ngate carried 8.1 mV per volt
+(5.9 mV on the schematic). Two causes sit in the circuit and one in the wiring. The wide side's
+drain was pgate, which follows the rail, so its output conductance moved the loop's current; the
+cas_sink's drain was pcas, which also follows the rail, so its output conductance moved the vcas
+source current; and pgate's wiring capacitance to ngate, ibias and vss (17, 21 and 16 fF) let it
+lag the rail.
+
+The first attempt was in the layout: ngate's bus was moved between vss and the tail source, a
+shield bus on the rail was laid between pgate and ibias, and the pgate and ngate buses were cut
+to the length of their taps. The sideband moved only to -44.41 dBc.
+
+The second attempt was at the two output conductances. The wide side and the cas_sink each have
+an lvt cascode (w = 64 um, l = 0.35 um and w = 16 um, l = 1 um), whose gate vb lies a 4.2 um
+res_high_po above ngate in the mirror's drain leg. A cascode gated from ngate itself left the
+wide side only 0 to 20 mV beyond its Vdsat at ss_hot, below the headroom row. Because the
+cascoded wide side and sink no longer gain current from drain-induced barrier lowering, the source
+resistor is 14.6 um instead of 15 um and the level resistor 8 um instead of 7 um, which hold ibias
+within 1% and vcas within 13 mV of their earlier values at the five corners in the probe copies.
+ngate now carries 5.3 mV per volt at ss_cold, and the model bench gives -45.35 dBc there, with
+the AM index from vdd at 3.7e-3 (both leaf blocks extracted). The cascodes take a strip of 9 um
+above the pair, so lna_bias is 148.8 um tall instead of 139.8 um.

@@ -96,6 +96,8 @@ proc small {cell x y s pad left right gate {bare {}}} {
 
 # devices
 device lna_bias_nunit sky130_fd_pr__nfet_01v8 {w 8 l 1 nf 1 guard 0}
+device lna_bias_ncas sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.35 nf 16 guard 0}
+device lna_bias_sinkcas sky130_fd_pr__nfet_01v8_lvt {w 4 l 1 nf 4 guard 0}
 set punit {w 12 l 8}
 device lna_bias_punit sky130_fd_pr__pfet_01v8_lvt [dict merge $punit {nf 1 guard 0}]
 device lna_bias_cunit sky130_fd_pr__pfet_01v8_lvt {w 12 l 2 nf 2 guard 0}
@@ -114,9 +116,10 @@ device lna_bias_thick_n sky130_fd_pr__nfet_g5v0d10v5 {w 0.42 l 0.5 nf 1 guard 0}
 device lna_bias_thick_nl sky130_fd_pr__nfet_g5v0d10v5 {w 0.42 l 1 nf 1 guard 0}
 device lna_bias_thick_n1 sky130_fd_pr__nfet_g5v0d10v5 {w 1 l 0.5 nf 1 guard 0}
 # the high_po generator draws any width; only its 1 um strips are used here
-device lna_bias_rset sky130_fd_pr__res_high_po_0p35 {w 1 l 15 nx 3 guard 0}
+device lna_bias_rset sky130_fd_pr__res_high_po_0p35 {w 1 l 14.6 nx 3 guard 0}
 device lna_bias_rsleep sky130_fd_pr__res_high_po_0p35 {w 1 l 6 guard 0}
-device lna_bias_rlevel sky130_fd_pr__res_high_po_0p35 {w 0.35 l 7 guard 0}
+device lna_bias_rlevel sky130_fd_pr__res_high_po_0p35 {w 0.35 l 8 guard 0}
+device lna_bias_rvb sky130_fd_pr__res_high_po_0p35 {w 0.35 l 4.2 guard 0}
 foreach size {30 22 4} {
     device lna_bias_cap$size sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]
 }
@@ -125,7 +128,7 @@ load lna_bias
 
 # outline and rings
 set width 172.0
-set height 139.8
+set height 148.8
 set top [expr {$height - 0.21}]
 set right [expr {$width - 0.21}]
 ring 0.21 0.21 $right $top
@@ -136,7 +139,9 @@ nring 37.0 13.0 167.0 28.6 0.415 mvnwell
 # beta multiplier pair: 1:16 about the diode, with sense and cas_sink at the ends
 set yn 133.6
 set order {dummy sink wide wide wide wide wide wide wide wide diode wide wide wide wide wide wide wide wide sense dummy}
-set buses {vss -3.0 source -1.5 ngate 0.0 pgate 1.5 kick 3.0}
+# ngate sits between vss and the tail source, so that pgate, which lags the rail, sees
+# little of it
+set buses {vss -3.0 ngate -1.5 source 0.0 nwd 1.5 kick 3.0}
 foreach {net dy} $buses { set nbus($net) [expr {$yn + $dy}] }
 set i 0
 foreach kind $order {
@@ -146,7 +151,7 @@ foreach kind $order {
     set dx [expr {$x + 0.645}]
     switch $kind {
         dummy { rect m1 [expr {$x - 0.76}] [expr {$yn + 3.9}] [expr {$x + 0.76}] [expr {$yn + 4.39}]; v1 $sx $nbus(vss) }
-        wide { v1 $sx $nbus(source); v1 $dx $nbus(pgate) }
+        wide { v1 $sx $nbus(source); v1 $dx $nbus(nwd) }
         diode { v1 $sx $nbus(vss); v1 $dx $nbus(ngate); rect m1 [expr {$dx - 0.115}] [expr {$yn + 3.9}] [expr {$dx + 0.115}] [expr {$yn + 4.39}] }
         sink { v1 $sx $nbus(vss); v1 $dx $nbus(kick) }
         sense { v1 $sx $nbus(vss); v1 $dx $nbus(kick) }
@@ -158,7 +163,7 @@ hbus m2 0.0 56.9 $nbus(vss)
 v1 0.2 $nbus(vss)
 hbus m2 12.0 60.5 $nbus(source)
 hbus m2 10.0 56.0 $nbus(ngate)
-hbus m2 10.0 57.8 $nbus(pgate)
+hbus m2 10.0 52.5 $nbus(nwd)
 hbus m2 10.8 14.3 $nbus(kick)
 hbus m2 54.0 57.8 $nbus(kick)
 
@@ -166,7 +171,8 @@ hbus m2 54.0 57.8 $nbus(kick)
 set yp 104.0
 set phalf [expr {[dict get $punit l] / 2.0 + 0.145}]
 set order {dummy B B B D B B B M M B B B D B B B dummy}
-foreach {net dy} {rail -5.0 ibias -3.0 pgate -1.0 ngate 1.0} { set pbus($net) [expr {$yp + $dy}] }
+# a shield bus on the unit sources (the rail) lies between pgate and ibias
+foreach {net dy} {rail -5.0 pgate -3.0 shield -1.0 ibias 1.0 vb 3.0} { set pbus($net) [expr {$yp + $dy}] }
 set i 0
 foreach kind $order {
     set x [expr {9.0 + 9.0 * $i}]
@@ -174,11 +180,12 @@ foreach kind $order {
     set sx [expr {$x - $phalf}]
     set dx [expr {$x + $phalf}]
     v1 $sx $pbus(rail)
+    v1 $sx $pbus(shield)
     switch $kind {
         dummy { rect m1 [expr {$x - $phalf - 0.115}] [expr {$yp + 5.9}] [expr {$x + $phalf + 0.115}] [expr {$yp + 6.435}] }
         B { v1 $dx $pbus(ibias) }
         D { v1 $dx $pbus(pgate); rect m1 [expr {$dx - 0.115}] [expr {$yp + 5.9}] [expr {$dx + 0.115}] [expr {$yp + 6.435}] }
-        M { v1 $dx $pbus(ngate) }
+        M { v1 $dx $pbus(vb) }
     }
     incr i
 }
@@ -186,9 +193,11 @@ rect m1 14.02 [expr {$yp + 6.205}] 156.98 [expr {$yp + 6.435}]
 hbus m2 2.8 169.2 $pbus(rail)
 v1 3.0 $pbus(rail)
 v1 169.0 $pbus(rail)
+hbus m2 12.0 158.0 $pbus(shield)
 hbus m2 12.0 158.0 $pbus(ibias)
-hbus m2 12.0 158.0 $pbus(pgate)
-hbus m2 12.0 158.0 $pbus(ngate)
+# pgate and vb buses only as long as their taps
+hbus m2 25.7 130.4 $pbus(pgate)
+hbus m2 21.7 94.4 $pbus(vb)
 
 # vcas source pair with the ready quarters, in nf = 2 units of w = 12
 set yc 118.0
@@ -214,16 +223,61 @@ hbus m2 2.8 121.0 $cbus(rail)
 v1 3.0 $cbus(rail)
 foreach net {vcas pcas ready extra} { hbus m2 10.0 121.3 $cbus($net) }
 
-# pair and mirror joined by metal 3
-vbar m3 22.0 $pbus(ngate) $nbus(ngate) 0.3
-v2 22.0 $pbus(ngate)
-v2 22.0 $nbus(ngate)
-vbar m3 26.0 $pbus(pgate) $nbus(pgate) 0.3
+# cascode strip above the pair: the wide side's cascode, the sink's cascode and the vb resistor
+set yk 142.0
+foreach {net dy} {low -1.0 high 1.0 gate 3.0} { set kbus($net) [expr {$yk + $dy}] }
+set yr 146.6
+# sink cascode: sources on the sink, drains on pcas
+set xs 15.5
+place lna_bias_sinkcas $xs $yk
+foreach k {0 1 2 3 4} {
+    set x [expr {$xs - 2.58 + 1.29 * $k}]
+    v1 $x [expr {$k % 2 == 0 ? $kbus(low) : $kbus(high)}]
+}
+hbus m2 12.37 18.3 $kbus(low)
+hbus m2 13.8 17.0 $kbus(high)
+vbar m2 12.5 $nbus(kick) $kbus(low)
+# wide side's cascode: sources on nwd, drains on pgate
+set xw 30.0
+place lna_bias_ncas $xw $yk
+for {set k 0} {$k <= 16} {incr k} {
+    set x [expr {$xw - 5.12 + 0.64 * $k}]
+    v1 $x [expr {$k % 2 == 0 ? $kbus(low) : $kbus(high)}]
+}
+hbus m2 24.6 35.4 $kbus(low)
+hbus m2 24.6 59.13 $kbus(high)
+vbar m2 30.0 $nbus(nwd) $kbus(low)
+# gates on vb
+rect m1 [expr {$xs - 2.415}] [expr {$yk + 2.16}] [expr {$xs + 2.415}] [expr {$yk + 2.39}]
+rect m1 [expr {$xw - 4.955}] [expr {$yk + 2.16}] [expr {$xw + 4.955}] [expr {$yk + 2.39}]
+rect m1 [expr {$xw - 4.955}] [expr {$yk - 2.39}] [expr {$xw + 4.955}] [expr {$yk - 2.16}]
+foreach x [list $xs $xw] {
+    v1 $x [expr {$yk + 2.45}]
+    vbar m2 $x [expr {$yk + 2.45}] $kbus(gate)
+}
+hbus m2 13.0 39.03 $kbus(gate)
+# vb resistor from vb down to ngate
+place lna_bias_rvb 42.0 $yr 90
+v1 38.9 $yr
+vbar m2 38.9 $kbus(gate) $yr
+v1 45.1 $yr
+v2 45.1 $yr
+vbar m3 45.1 $nbus(ngate) $yr 0.3
+v2 45.1 $nbus(ngate)
+# pgate down to the start device's track, which runs at the height of nwd
+vbar m2 59.0 $nbus(nwd) $kbus(high)
+v2 59.0 $nbus(nwd)
+
+# pair, mirror and cascodes joined by metal 3
+vbar m3 22.0 $pbus(vb) $kbus(gate) 0.3
+v2 22.0 $pbus(vb)
+v2 22.0 $kbus(gate)
+vbar m3 26.0 $pbus(pgate) $kbus(high) 0.3
 v2 26.0 $pbus(pgate)
-v2 26.0 $nbus(pgate)
-vbar m3 14.0 $cbus(pcas) $nbus(kick) 0.3
+v2 26.0 $kbus(high)
+vbar m3 14.0 $cbus(pcas) $kbus(high) 0.3
 v2 14.0 $cbus(pcas)
-v2 14.0 $nbus(kick)
+v2 14.0 $kbus(high)
 
 # small pmos beside the vcas pair, tracks on metal 3
 set floor 0.2
@@ -253,7 +307,6 @@ foreach {net y x1 x2} {pgate 135.1 57.3 84.1  kick 136.6 57.3 147.6  ready_b 137
     hbus m3 $x1 $x2 $y
     set band($net) $y
 }
-v2 57.5 $nbus(pgate)
 v2 57.5 $nbus(kick)
 small lna_bias_start 82.0 131.5 0.645 2.275 down 135.1 136.6
 small lna_bias_square_n 88.0 131.5 2.145 0.49 down 137.4 138.2
@@ -270,7 +323,7 @@ rect m1 113.4 127.8 114.6 131.13
 # source resistor between two dummy strips
 place lna_bias_rset 69.0 131.3 90
 v1 60.0 131.3
-rect m2 59.87 131.3 60.13 132.1
+rect m2 59.87 131.3 60.13 $nbus(source)
 rect m1 59.5 127.8 61.4 129.8
 rect m1 76.55 127.8 78.5 133.3
 v1 61.0 132.78
@@ -381,9 +434,10 @@ vbar m2 48.0 $upper(slp) 94.7
 v2 48.0 $upper(slp)
 vbar m2 64.0 $upper(hold) 94.7
 v2 64.0 $upper(hold)
-vbar m2 84.0 $upper(ready_b) 29.2
-rect m2 83.87 28.8 160.325 29.2
-vbar m2 160.195 28.8 94.7
+# ready_b runs under the vss sheet, clear of the vdd ring strap that it would ride
+vbar m2 84.0 $upper(ready_b) 31.6
+rect m2 83.87 31.2 160.325 31.6
+vbar m2 160.195 31.2 94.7
 
 # header: even strips to vdd, odd strips to the rail
 set xh 130.0
@@ -409,18 +463,20 @@ rect m4 146.0 0.0 149.0 24.8
 v3 147.5 $upper(vdd)
 
 # ports
-tag vcas m4 39.4 138.8 40.6 139.8
-tag slp m4 47.4 138.8 48.6 139.8
-tag ibias m4 55.4 138.8 56.6 139.8
-tag hold m4 63.4 138.8 64.6 139.8
-tag vss m1 10.0 139.45 12.0 139.75
+foreach {name x} {vcas 39.4 slp 47.4 ibias 55.4 hold 63.4} {
+    tag $name m4 $x [expr {$height - 1.0}] [expr {$x + 1.2}] $height
+}
+tag vss m1 10.0 [expr {$top - 0.15}] 12.0 [expr {$top + 0.15}]
 tag vdd m4 146.0 0.0 149.0 1.0
 tag sleep m4 4.0 0.0 7.0 1.0
 tag rail m4 85.0 96.0 87.0 98.0
-tag pgate m2 30.0 102.75 31.0 103.25
-tag ngate m2 30.0 104.75 31.0 105.25
+tag pgate m2 30.0 [expr {$pbus(pgate) - 0.25}] 31.0 [expr {$pbus(pgate) + 0.25}]
+tag vb m2 30.0 [expr {$pbus(vb) - 0.25}] 31.0 [expr {$pbus(vb) + 0.25}]
+tag ngate m2 20.0 [expr {$nbus(ngate) - 0.25}] 21.0 [expr {$nbus(ngate) + 0.25}]
+tag nwd m2 33.0 [expr {$kbus(low) - 0.25}] 34.0 [expr {$kbus(low) + 0.25}]
+tag sink m2 17.0 [expr {$kbus(low) - 0.25}] 18.0 [expr {$kbus(low) + 0.25}]
 tag pcas m2 30.0 116.75 31.0 117.25
-tag ready_b m2 90.7 28.8 91.7 29.2
+tag ready_b m2 90.7 31.2 91.7 31.6
 
 # write
 select top cell

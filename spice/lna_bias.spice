@@ -28,12 +28,17 @@ xbleeder rail slp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12
 * k = 16 divides the pair's channel-length modulation by three, so moderate lengths hold the
 * supply row while the gate lines stay small enough to settle inside the wake time
 xn_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 25 uA near 0.15 V overdrive
-xn_wide pgate ngate source vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=8 ad=33.4 as=41.8 pd=138 ps=172 $ k = 16
-xr_set source vss vss sky130_fd_pr__res_high_po w=1 l=15 $ sets gm, 150 uA ibias at tt
+xn_wide nwd ngate source vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=8 ad=33.4 as=41.8 pd=138 ps=172 $ k = 16
+* the wide side's drain would otherwise ride the rail on pgate, and its output conductance put
+* 8 mV of a 1 V ripple on ngate at ss_cold, which the cas_sink and the pmos pair carry on to
+* vcas and ibias
+xn_cascode pgate vb nwd vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=16 ad=9.28 as=10.4 pd=78.6 ps=88.1 $ lvt, so that vb a resistor above ngate holds the wide side 100 mV beyond Vdsat
+xr_set source vss vss sky130_fd_pr__res_high_po w=1 l=14.6 $ sets gm, 150 uA ibias at tt with the wide side cascoded
 * the pmos pair and the output mirror are 8 um long, because at l = 2 their output conductance
 * moved m1's current by 15%/V of supply and set most of the 1 MHz ripple sideband
 xp_diode pgate pgate rail rail sky130_fd_pr__pfet_01v8_lvt w=24 l=8 nf=2 ad=3.48 as=6.96 pd=25.2 ps=50.4 $ lvt fits 1.595 V at ss_cold
-xp_mirror ngate pgate rail rail sky130_fd_pr__pfet_01v8_lvt w=24 l=8 nf=2 ad=3.48 as=6.96 pd=25.2 ps=50.4 $ drain moves with the rail, long for its gds
+xp_mirror vb pgate rail rail sky130_fd_pr__pfet_01v8_lvt w=24 l=8 nf=2 ad=3.48 as=6.96 pd=25.2 ps=50.4 $ long for its gds
+xr_vb vb ngate vss sky130_fd_pr__res_high_po w=0.35 l=4.2 $ vb about 0.12 V above ngate, the cascodes' gate
 
 * outputs
 xp_bias ibias pgate rail rail sky130_fd_pr__pfet_01v8_lvt w=144 l=8 nf=12 ad=20.9 as=24.4 pd=156 ps=182 $ 6 times the reference, long for its gds
@@ -44,11 +49,12 @@ xp_bias ibias pgate rail rail sky130_fd_pr__pfet_01v8_lvt w=144 l=8 nf=12 ad=20.
 * at 1.6 V with a thick m2, beyond what the vcas source can reach at 1.595 V less the rail's drop.
 * its source has a pmos pair of its own, because a pgate mirror runs out of headroom at ss_hot
 * with vcas this high.
-xcas_sink pcas ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ the reference current, which sets how fast vcas charges at wake
+xcas_sink sink ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ the reference current, which sets how fast vcas charges at wake
+xsink_cascode pcas vb sink vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.9 pd=20.6 ps=25.8 $ pcas rides the rail, and the sink's gds moved vcas with it
 xcas_diode pcas pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=16 ad=27.8 as=29.6 pd=202 ps=214 $ low vdsat
 xcas_source vcas pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=16 ad=27.8 as=29.6 pd=202 ps=214 $ 2 um long, its gds set most of vcas's move with the supply
 xcas_replica vcas vcas stack vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=0.5 nf=1 ad=1.39 as=1.39 pd=10.2 ps=10.2 $ m2's current density
-xcas_level stack vss vss sky130_fd_pr__res_high_po w=0.35 l=7.0 $ m1's vds from replica and sense current, 0.19 V at ss_cold
+xcas_level stack vss vss sky130_fd_pr__res_high_po w=0.35 l=8.0 $ m1's vds from replica and sense current, 0.19 V at ss_cold; the cascoded sink no longer gains from DIBL
 
 * wake sequencing
 * ibias is released only once the thick replica carries half of its source current, because a
