@@ -477,7 +477,7 @@ Design values
      - 16 pF in nine 30 um MIM units
      - resonates with the wires near 1.1 GHz
    * - Reference
-     - 25 uA beta multiplier, 1:16 pair, L 1 um (n) and 8 um (p)
+     - 25 uA beta multiplier, 1:16 pair, L 1 um (n) and 8 um (p), the wide side cascoded
      - 6x output mirror into MB (L 8 um), 1x through its own PMOS pair (L 2 um) into the vcas stack
    * - Local rail
      - 150 um / 0.5 um pfet_g5v0d10v5 header, 18 pF in ten 30 um MIM units to vss
@@ -506,7 +506,8 @@ prints its figures beside the transistors'. It shares no result with the other b
   junctions. Fingers drawn with source and drain swapped are turned round, and the fingers of
   each device are summed into one four-terminal admittance.
 * Passives. The MIMs and poly resistors take their values at the corner from the same operating
-  point. The extracted wiring capacitance between the core's nets is kept. The bias nets (ibias,
+  point. The extracted wiring capacitance between the core's nets is kept, and so are the die
+  straps' capacitors that ``spice/duflna.spice`` puts between the die's pins. The bias nets (ibias,
   the slice's drain, hold and slp) are taken as ac ground, and vcas has its decoupling and the
   conductance of the replica stack.
 * Package and coils. The bondwires of ``bench/package.spice`` (0.9 nH/mm, Q of 20, neighbour
@@ -590,9 +591,10 @@ Bias layout
 
 .. image:: layout_bias.png
 
-lna_bias is 172.0 um by 139.8 um (24,046 um2) and is drawn by ``layout/lna_bias.tcl`` from the
+lna_bias is 172.0 um by 148.8 um (25,594 um2) and is drawn by ``layout/lna_bias.tcl`` from the
 kit's generators. Its thin devices sit in a band across the top and its thick devices along the
-bottom, with the ten rail decoupling MIMs between them.
+bottom, with the ten rail decoupling MIMs between them. A strip along the top edge holds the
+two lvt cascodes and the vb resistor.
 
 ======================================  ==========================================================
 Group                                   Arrangement
@@ -606,6 +608,8 @@ vcas source pair and ready quarters     20 units of w = 12 um, l = 2 um, nf = 2 
                                         mirrored about the centre (D S D S R E D S D S and back)
 replica and its ready copy              the two thick 4.8 um devices side by side on one stack strap
 source resistor                         the middle strip of three, both dummy strips on vss
+cascodes and vb resistor                the wide side's cascode (16 fingers of w = 4 um) and the
+                                        sink's (4 fingers) above the pair, the resistor beside them
 ======================================  ==========================================================
 
 Every dummy has its gate, drain and source on its body net. The thin PMOS sit in one n-well whose
@@ -613,7 +617,7 @@ n+ ring is tied to the rail, because their bodies are on the rail. The header, t
 and the thick logic share a separate thick n-well tied to vdd. A p+ ring to vss surrounds the
 whole block, with a second bar that closes a ring around the thin NMOS band. ibias, vcas, slp
 and hold end on metal 4 at the top edge, facing lna_core, and vdd and sleep on metal 4 at the
-bottom edge. The extraction holds 148 devices and 122 wiring capacitors.
+bottom edge. The extraction holds 169 devices and 147 wiring capacitors.
 
 ``signoff run signoff/lna_bias.toml`` checks DRC, LVS and one row, the current that lna_bias
 sources from ibias into a gate held at 0.78 V with SLEEP low (``bench/bias_current.sp``), which
@@ -628,8 +632,8 @@ Die macro
 
 lna_die places lna_core above lna_bias and keeps the two on-chip coils' areas clear on either
 side, with Lg on the left beside Cb and Ld on the right beside the tank. Its outline is
-739.5 um by 273.0 um (201,884 um2), and the coils' keep-outs take 128,125 um2 of it. lna_core's
-origin is at (311.8, 211.0) in the die's coordinates, which start at the lower left corner, and
+739.5 um by 282.0 um (208,539 um2), and the coils' keep-outs take 128,125 um2 of it. lna_core's
+origin is at (311.8, 220.0) in the die's coordinates, which start at the lower left corner, and
 lna_bias's origin is at (287.0, 12.0). ``layout/lna_die.tcl`` places the two blocks from their
 .mag files and draws only the straps and pins, and it writes the GDS, the .mag and the LEF into
 ``build/layout``. The picture of lna_bias alone is ``layout_bias.png``.
@@ -653,12 +657,12 @@ from ``build/layout/lna_die.lef``.
 ======  ======  ===============  ===============  ==========================================
 Pin     Metal   x (um)           y (um)           Connects to
 ======  ======  ===============  ===============  ==========================================
-gin     met5    270.0 to 272.0   184.8 to 191.2   Cb's top plate in lna_core, and Lg
-drain   met5    502.5 to 504.5   224.0 to 225.8   M2's drain, Ctune and C1, and Ld
-src     met5    302.8 to 314.8   267.0 to 273.0   M1's source bar
-gndrf   met5    376.8 to 388.8   267.0 to 273.0   the return of the tank, tap and decoupling
-rfout   met5    396.8 to 408.8   267.0 to 273.0   the tap between C1 and C2
-vddrf   met5    426.8 to 438.8   267.0 to 273.0   the vddrf decoupling, and Ld's supply end
+gin     met5    270.0 to 272.0   193.8 to 200.2   Cb's top plate in lna_core, and Lg
+drain   met5    502.5 to 504.5   233.0 to 234.8   M2's drain, Ctune and C1, and Ld
+src     met5    302.8 to 314.8   276.0 to 282.0   M1's source bar
+gndrf   met5    376.8 to 388.8   276.0 to 282.0   the return of the tank, tap and decoupling
+rfout   met5    396.8 to 408.8   276.0 to 282.0   the tap between C1 and C2
+vddrf   met5    426.8 to 438.8   276.0 to 282.0   the vddrf decoupling, and Ld's supply end
 vss     met5    275.0 to 285.0   0.0 to 6.0       both guard rings, through the gap's sheet
 vdd     met5    429.5 to 439.5   0.0 to 6.0       lna_bias's vdd pin
 sleep   met5    445.5 to 451.5   0.0 to 6.0       lna_bias's sleep pin
@@ -677,8 +681,8 @@ size is found from the modified Wheeler formula (Mohan et al., IEEE JSSC, 1999).
 ====  ==========  =====  ==========  ==========  ============  ===================================
 Coil  Inductance  Turns  Outer (um)  Inner (um)  Kept (um)     Area in the die (um)
 ====  ==========  =====  ==========  ==========  ============  ===================================
-Lg    7.6 nH      6      228.8       88.8        270 by 270    x 0.0 to 270.0, y 3.0 to 273.0
-Ld    4.6 nH      5      194.0       78.0        235 by 235    x 504.5 to 739.5, y 38.0 to 273.0
+Lg    7.6 nH      6      228.8       88.8        270 by 270    x 0.0 to 270.0, y 12.0 to 282.0
+Ld    4.6 nH      5      194.0       78.0        235 by 235    x 504.5 to 739.5, y 47.0 to 282.0
 ====  ==========  =====  ==========  ==========  ============  ===================================
 
 Bonding plan

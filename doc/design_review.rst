@@ -7,7 +7,8 @@ waveforms (rows W1 to W6), and the drawn core with its model against independent
 plan for strong inputs read against the landed files (S1 to S5). The thick cascode was rerun on a clean
 clone, its 0 dBm waveforms read and its supply ripple split by wire, and the plan for the bias rail
 read against the landed files (T1 to T8). The drawn bias and the die assembly were rerun with both
-leaf blocks extracted and their wake waveforms read against the schematic bias (D2). Each row below is a case that broke the design, its severity, what was changed,
+leaf blocks extracted and their wake waveforms read against the schematic bias (D2), and the
+cascoded reference rerun at the crossed corners (D3). Each row below is a case that broke the design, its severity, what was changed,
 and the bench, test or run that shows the fix.
 
 .. list-table::
@@ -249,7 +250,8 @@ and the bench, test or run that shows the fix.
        its pull-up, buffers, the hold gate and both pull-downs in lna_core are thick devices on the
        pad's supply.
      - Project rows ``device_voltage_bias``, ``strong_bias`` and ``strong_sleep_bias`` at every corner
-       (1.970 V awake at worst) and at every crossing (``runs/crossings.txt``);
+       (1.975 V awake at worst, ff_cold, with both leaf blocks extracted) and at every crossing
+       (``runs/crossings.txt``);
        ``runs/bias_rail.txt``.
    * - T2
      - The thick cascode's tap presents about 460 ohm so that S21 stays at 15 dB at tt, and the output
@@ -263,18 +265,22 @@ and the bench, test or run that shows the fix.
      - medium
      - A lower vcas level (M1 at 0.19 V of Vds at ss_cold, 0.125 V beyond Vdsat) and a header wide
        enough to drop only 22 to 34 mV at tt and the fast corners.
-     - Project row ``headroom`` at every corner, and ``runs/crossings.txt``, 61.7 mV at
-       that crossing.
+     - Project row ``headroom`` at every corner, and ``runs/crossings.txt``: 55.8 mV at that
+       crossing on the drawn, cascoded bias.
    * - T4
      - The transistors' upper 1 MHz sideband was -44.2 dBc at ss_cold under 50 mV of ripple, while the
        model's static S21 at VDD +/- 25 mV read -45.8 dBc. vdd carried mostly amplitude, vddrf mostly
        phase through the thick drain's junction, with a lag between them.
      - high
      - The amplitude path is cut at its causes: the reference's PMOS pair and output mirror are 8 um
-       long and the vcas pair 2 um. The model takes each supply wire's complex path at 1 MHz.
+       long and the vcas pair 2 um. The model takes each supply wire's complex path at 1 MHz. Once
+       lna_bias was drawn the sideband rose to -44.2 dBc at ss_cold, and the wide side of the beta
+       multiplier and the cas_sink, whose drains follow the rail, got lvt cascodes gated a resistor
+       above ngate (D2).
      - The ``sideband`` row at every corner, and ``make ripple`` with both wires, vdd alone and vddrf
-       alone at tt and ss_cold (``runs/ripple.txt``): the larger sideband
-       -46.0 dBc at ss_cold and -49.7 dBc at tt, the model within 0.2 dB.
+       alone at tt and ss_cold (``runs/ripple.txt``, recorded with lna_bias from its schematic): the
+       larger sideband -46.0 dBc at ss_cold and -49.7 dBc at tt, the model within 0.2 dB. With both
+       leaf blocks extracted the sideband row gives -45.35 dBc at ss_cold.
    * - T5
      - Asleep, a resistive rail carries only leakage and sits at the full 1.98 V, with most thin bias
        devices across it.
@@ -311,12 +317,27 @@ and the bench, test or run that shows the fix.
      - Half the macro was undrawn. lna_bias had no layout, so every row was judged with the bias
        from its schematic, and the integrator had no layout of the bias nor one macro to place.
        Once drawn, the bias's wiring slowed the start-up kick and the wake at ss_cold passed the
-       wake_time row's 800 ns (804 ns), and the die's drain strap added 43 fF to the tank.
+       wake_time row's 800 ns (804 ns), the die's drain strap added 43 fF to the tank, ready_b
+       rode the vdd ring strap to 1.981 V on a thin device at ff_cold, and the 1 MHz sideband rose to
+       -44.2 dBc at ss_cold through the reference current.
      - high
      - lna_bias is drawn with its matched groups, rings and dummies and has a layout key in the models
        configuration. lna_die places both blocks with straight straps and writes its LEF. The kick
        pull-up is 10 um long, the drain strap is narrowed, and the straps' wiring between die pins
-       loads the top level.
+       loads the top level and the model. ready_b runs under the vss sheet. The wide side and the
+       cas_sink have lvt cascodes whose gate lies a resistor above ngate, after a layout-only
+       attempt (bus order and a shield) left the sideband at -44.4 dBc.
      - ``signoff/lna_bias.toml`` (DRC, LVS, the ibias_ua row at three corners, the open-drain layout
        fault), ``signoff/lna_die.toml`` (DRC, LVS, LEF, the die_current row at three corners), and
-       every row of ``signoff/duflna.toml`` with both leaf blocks extracted, wake_time among them.
+       every row of ``signoff/duflna.toml`` with both leaf blocks extracted, wake_time, strong_bias,
+       sideband and headroom among them.
+   * - D3
+     - At the crossed corner ss_hot_low_rc the wide side's cascode sits 26.9 mV inside its Vdsat at
+       VDD - 25 mV: pgate is 222 mV above the tail source, against the 254 mV that the wide side and
+       its cascode need with 50 mV each.
+     - medium
+     - None yet. The cascode's width and vb only trade the two margins; 6 um pmos units clear both but
+       cost about 0.8 dB of sideband at ss_cold, which the sideband row cannot spare. The wide side
+       keeps 94 mV, so the reference current holds at that crossing. Open.
+     - ``runs/crossings.txt`` (the headroom row missed at ss_hot_low_rc, met at the other three
+       crossings); the headroom row at the five sign-off corners (90 mV at worst).

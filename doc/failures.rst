@@ -245,8 +245,10 @@ Headroom at a crossed corner
 At ss, 85 C, low R and C and 1.62 V, the reference current rises with the low resistors, and vcas
 with it, so the vcas source kept only 25.6 mV beyond its Vdsat at VDD - 25 mV, and the rail's
 drop would take more. The vcas level is lower (M1 at 0.19 V of Vds at ss_cold), and the header is
-wide enough to drop only 22 to 34 mV at tt and the fast corners. The source now keeps 61.7 mV there, and every row holds at
-every crossing (``runs/crossings.txt``, lna_core extracted).
+wide enough to drop only 22 to 34 mV at tt and the fast corners. The source then kept 61.7 mV there, and every row held at
+every crossing (``runs/crossings.txt`` as recorded with lna_core extracted and lna_bias from its
+schematic). On the drawn, cascoded bias it keeps 55.8 mV there (the startup bench at that crossing,
+both leaf blocks extracted).
 
 Slow start-up on the drawn bias
 -------------------------------
@@ -318,3 +320,19 @@ within 1% and vcas within 13 mV of their earlier values at the five corners in t
 ngate now carries 5.3 mV per volt at ss_cold, and the model bench gives -45.35 dBc there, with
 the AM index from vdd at 3.7e-3 (both leaf blocks extracted). The cascodes take a strip of 9 um
 above the pair, so lna_bias is 148.8 um tall instead of 139.8 um.
+
+Wide side's cascode at the low-resistor crossing
+------------------------------------------------
+``make crossings`` on the cascoded bias (both leaf blocks extracted) left the wide side's cascode
+26.9 mV inside its Vdsat at ss_hot_low_rc, so the headroom row reads -26.9 mV there, while it
+holds 90 mV or more at the five corners of the sign-off. With low resistors the reference
+current is high, the pmos diode needs 1.2 V, and pgate sits only 222 mV above the tail source,
+where the wide side and its cascode each need about 77 mV of Vdsat and 50 mV beyond it (254 mV).
+No choice of the cascode's width or of the vb resistor closes that gap in probe copies of the
+startup bench: the two margins trade against each other and sum to about 70 mV. Shorter pmos
+units (6 um instead of 8 um) raise pgate by 90 mV and clear both, but their output conductance
+puts the sideband back up by about 0.8 dB at ss_cold in probe copies of the ripple deck, more than
+the sideband row's margin. The design keeps the 8 um units. At that crossing the wide side itself
+stays 94 mV beyond its Vdsat, so the reference current holds. The cascode's rejection of supply
+ripple at that crossing was not simulated, since the crossings run has no model bench. The case
+is open in the design review.

@@ -94,6 +94,19 @@ def instances(lines, cell):
     return found, wiring
 
 
+def die_straps(path=ROOT / "spice" / "duflna.spice"):
+    """The wiring capacitors of the die's straps, which the top level puts between its pins."""
+    lines = subcircuit(pathlib.Path(path).read_text(), "duflna")
+    straps = []
+    for line in lines:
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("cstrap"):
+            straps.append((words[1].lower(), words[2].lower(), model.spice_number(words[3])))
+    if not straps:
+        raise BenchError(f"{path} has no die straps")
+    return straps
+
+
 def is_mos(device):
     return re.match(rf"{KIT_PREFIX}[np]fet_", device) is not None
 
@@ -463,7 +476,8 @@ def main():
         "kelvin": kelvin,
         "coil_q": float(os.environ["SIGNOFF_COIL_Q"]),
         "coils": model.coil_values((ROOT / "spice" / "lna_coils.spice").read_text()),
-        "capacitors": parts["wiring"] + [(nets[0], nets[1], values[mim_vector(name)]) for name, nets in parts["mim"]],
+        "capacitors": parts["wiring"] + die_straps()
+        + [(nets[0], nets[1], values[mim_vector(name)]) for name, nets in parts["mim"]],
         "resistors": [(nets[0], nets[1], sum(values[vector] for vector in resistor_vectors(name)))
                       for name, nets in parts["resistor"]],
         "vcas_conductance": vcas_conductance(values, bias),

@@ -560,3 +560,17 @@ def test_ripple_deck_drives_one_wire_at_a_time(monkeypatch):
     assert control.index("alter @vsupply_dd[acmag] = 0") < control.index("alter @vsupply_rf[acmag] = 1")
     assert control.index("alter @vport1[acmag] = 0") < control.index("ac lin")
     assert "igate 0 xdut.xdie.xcore.gate dc 0" in deck and "ivcas 0 xdut.xdie.vcas dc 0" in deck
+
+
+def test_die_straps_are_read_from_the_top_level():
+    straps = model_bench.die_straps()
+    assert ("drain", "vddrf", pytest.approx(25.1e-15)) in straps
+    assert all(value > 0 for _, _, value in straps)
+
+
+def test_top_level_without_straps_fails(tmp_path):
+    top = tmp_path / "duflna.spice"
+    top.write_text(".subckt duflna rfin rfout src vddrf vdd gndrf vss sleep\n"
+                   "xdie gin drain rfout src vddrf gndrf vdd vss sleep lna_die\n.ends duflna\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.die_straps(top)

@@ -70,8 +70,11 @@ die's vss, so the ringing of the die's supply under a strong input stays off the
 and SLEEP cuts the rail. The SLEEP input, its logic and the two pull-downs are thick devices on the
 pad's supply. Three recorded runs outside CI check what no row catches. `make ripple` puts the
 larger 1 MHz sideband at -46.0 dBc at ss_cold and -49.7 dBc at tt, against the
-specification's -45 dBc, with the model within 0.2 dB of it. `make crossings` holds every row at the four crossed
-corners, with the vcas source at least 61.7 mV beyond its Vdsat.
+specification's -45 dBc, with the model within 0.2 dB of it (recorded with lna_bias from its
+schematic). `make crossings`, rerun with both leaf blocks extracted, holds every row at the four
+crossed corners but one: at ss_hot_low_rc the headroom row reads -26.9 mV, because the wide side's
+cascode in the reference sits inside its Vdsat there (review case D3, open), while the vcas source
+keeps 55.8 mV.
 
 The model rows come from `duflna/model.py`, a two-port of the amplifier that the model bench
 builds at each corner from that corner's transistor simulations (operating point, S-parameters at
