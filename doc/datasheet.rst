@@ -112,119 +112,133 @@ a 0 dBm tone from the operating point (benches strong and strong_sleep).
      - Worst (corner)
    * - S21 at 2.4 GHz
      - 11 dB or more
-     - 15.74 dB
-     - 14.71 dB (ss_hot)
+     - 15.98 dB
+     - 14.80 dB (ss_hot)
    * - S21 over mismatch (10 samples)
      - 11 dB or more
      - 
-     - 15.31 dB (tt sample 3)
+     - 15.54 dB (tt sample 9)
    * - Noise figure at 2.4 GHz
      - 5.0 dB or less
-     - 2.38 dB
-     - 3.08 dB (ss_hot)
+     - 2.39 dB
+     - 3.09 dB (ss_hot)
    * - S11, 2.35 to 2.45 GHz
      - -8 dB or less
-     - -18.0 dB
-     - -14.2 dB (ff_cold)
+     - -18.5 dB
+     - -14.5 dB (ff_cold)
    * - S21 change, VDD +/- 25 mV
      - 0.09 dB or less
-     - 0.029 dB
-     - 0.052 dB (ss_cold)
+     - 0.020 dB
+     - 0.039 dB (ss_hot)
    * - M1 current error 1 us after wake
      - 5% or less
-     - 0.19%
-     - 0.28% (ss_hot)
+     - 0.27%
+     - 0.45% (ss_hot)
    * - Wake time to 5%
      - 800 ns or less
-     - 410 ns
-     - 649 ns (ss_cold)
+     - 433 ns
+     - 702 ns (ss_cold)
    * - Peak M1 current after wake, over settled
      - 1.5 or less
-     - 1.034
-     - 1.074 (ff_cold)
+     - 1.038
+     - 1.073 (ff_hot)
    * - Peak M1 current during supply ramps, over settled
      - 1.5 or less
-     - 1.006
-     - 1.013 (ff_cold)
+     - 1.009
+     - 1.017 (ff_cold)
    * - Power
      - 8 mW or less at tt
-     - 5.99 mW
-     - 5.99 mW (tt)
+     - 5.98 mW
+     - 5.98 mW (tt)
    * - Rollett K, 0.1 to 10 GHz
      - 1 or more
-     - 3.69
-     - 3.02 (ff_cold)
+     - 3.89
+     - 3.19 (ff_cold)
    * - Least mu, 0.1 to 10 GHz
      - 1 or more
      - 1.003
      - 1.003 (ss_hot)
    * - Tone gain from a supply ramp
      - 11 dB or more
-     - 15.72 dB
-     - 14.69 dB (ss_hot)
+     - 15.97 dB
+     - 14.78 dB (ss_hot)
    * - Compression at -22 dBm
      - 1 dB or less
      - 0.13 dB
-     - 0.25 dB (ss_cold)
+     - 0.23 dB (ss_cold)
    * - Bias headroom at VDD - 25 mV
      - 50 mV or more
-     - 367 mV
-     - 150 mV (ss_hot)
+     - 106 mV
+     - 90 mV (ss_hot)
    * - Thin RF transistors at -22 dBm
      - 1.98 V or less
      - 0.83 V
      - 0.89 V (ss_cold)
    * - Thick transistors at -22 dBm
      - 5.5 V or less
-     - 1.88 V
-     - 2.13 V (ff_cold)
+     - 1.89 V
+     - 2.15 V (ff_cold)
    * - Thin bias and SLEEP devices at -22 dBm
      - 1.98 V or less
-     - 1.776 V
-     - 1.964 V (ff_cold)
+     - 1.777 V
+     - 1.965 V (ff_cold)
    * - Thin RF transistors at 0 dBm, awake
      - 1.98 V or less
-     - 1.66 V
-     - 1.72 V (ss_cold)
+     - 1.65 V
+     - 1.71 V (ss_cold)
    * - Thick transistors at 0 dBm, awake
      - 5.5 V or less
-     - 3.04 V
-     - 3.44 V (ff_cold)
+     - 3.03 V
+     - 3.45 V (ff_cold)
    * - Thin bias and SLEEP devices at 0 dBm, awake
      - 1.98 V or less
-     - 1.780 V
-     - 1.970 V (ff_cold)
+     - 1.785 V
+     - 1.975 V (ff_cold)
    * - Thin RF transistors at 0 dBm, asleep
      - 1.98 V or less
-     - 1.02 V
-     - 1.04 V (ss_cold)
+     - 1.07 V
+     - 1.08 V (ss_cold)
    * - Thick transistors at 0 dBm, asleep
      - 5.5 V or less
-     - 2.20 V
-     - 2.42 V (ff_cold)
+     - 2.18 V
+     - 2.38 V (ff_cold)
    * - Thin bias and SLEEP devices at 0 dBm, asleep
      - 1.98 V or less
-     - 0.051 V
-     - 0.065 V (ff_hot)
+     - 0.046 V
+     - 0.058 V (ff_hot)
    * - Sleep current at ff_hot (goal)
      - 1 uA or less
      - 
      - 0.0027 uA (ff_hot)
    * - Input P1dB (model)
      - -22 dBm or more
-     - -15.6 dBm
-     - -17.1 dBm (ss_cold)
+     - -15.5 dBm
+     - -16.9 dBm (ss_cold)
    * - Sidebands, 50 mV ripple at 1 MHz (model)
      - -45 dBc or less
-     - -49.6 dBc
-     - -45.9 dBc (ss_cold)
+     - -48.54 dBc
+     - -45.35 dBc (ss_cold)
    * - Model S21 against the transistors
      - 0.7 dB or less
-     - 0.006 dB
-     - 0.026 dB (ff_hot)
+     - 0.071 dB
+     - 0.105 dB (ff_hot)
 
 The last three rows come from the model bench, which builds the model at each corner from that
-corner's transistor simulations (see Model). Every row at every corner is tabulated under
+corner's transistor simulations (see Model).
+
+Against the earlier sign-off run with lna_bias from its schematic (lna_core extracted, no die
+straps, the reference before its cascodes), the figures that moved by more than 0.2 dB are S21
+(0.24 dB higher at tt, 0.36 dB at ff_cold and 0.41 dB at ff_hot), S11 (0.25 to 0.54 dB lower),
+the sideband (0.5 to 1.3 dB higher) and P1dB at ss_hot (0.91 dB higher). Probe copies of this
+run's sp bench at tt, ff_cold and ff_hot, with lna_bias swapped for its earlier schematic and the
+strap capacitors removed, give the earlier S21 and S11 back within 0.05 dB. The die straps alone
+add 0.17 to 0.30 dB of S21 and lower S11 by 0.4 to 0.6 dB, and the drawn, cascoded bias adds
+another 0.04 to 0.10 dB of S21. Probe copies of the model bench at tt, ss_hot and ff_hot split the
+sideband the same way: the straps raise it by 0.3 to 0.5 dB, the cascoded schematic of the bias
+lowers it by up to 0.3 dB, and the drawn bias raises it by 0.6 to 0.8 dB, which the cascodes only
+partly win back (see Design failures). P1dB at ss_hot moves with the bias schematic: -15.13 dBm
+with the earlier one and -14.29 dBm with the cascoded one, both with the straps; what in the bias
+moves it was not traced. Every row at every corner is tabulated under
 Results by corner.
 
 .. image:: sparameters.png
@@ -256,6 +270,13 @@ Asleep the header is off and a small thick NMOS takes the rail to vss, so no thi
 left across the supply. Every thin device that must act while the rail is cut has moved to the
 pad's supply in thick oxide: the SLEEP pull-up and its two buffers, the hold gate, and the two
 pull-downs in lna_core.
+
+The reference on the rail is a beta multiplier whose wide side's drain would follow the rail on
+pgate, and its cas_sink's drain on pcas. Both have lvt cascodes whose gate vb lies a 4.2 um
+res_high_po above ngate in the mirror's drain leg, so ripple on vdd no longer moves the reference
+current and vcas through their output conductance: ngate carries 5.3 mV per volt of 1 MHz ripple
+on vdd at ss_cold instead of 8.1 mV, and the sideband row gains about 1 dB (see Design failures).
+At the crossed corner ss_hot_low_rc the wide side's cascode leaves its saturation (review case D3).
 
 The SLEEP pin is bonded to the microcontroller, whose ground is the board's, so the pin carries
 the ringing between the two grounds. It reaches the buffer through about 2 kohm of res_high_po
@@ -300,13 +321,16 @@ the thick vcas replica, on the replica's own stack, carries more than half of th
 current. After that trip the copy works against only a quarter of it, so the 40 mV dip of vcas
 as M1 turns on cannot trip it back. ibias and M1's gate therefore stay at ground until MBc can
 conduct, and M1's current then rises without overshoot. The wake bench prints the time from each
-release until M1's current stays within 5% of its settled value: 649 ns at
-worst (ss_cold), against 800 ns.
+release until M1's current stays within 5% of its settled value: 702 ns at
+worst (ss_cold, both leaf blocks extracted, 649 ns with lna_bias from its schematic before its
+cascodes), against 800 ns.
 
 .. image:: wake.png
 
 The curves are the wake bench of the same run, around the first release at 2 us. The dashed
-line is the 1 us point of the wake row.
+line is the 1 us point of the wake row. At tt ibias rises to about 0.55 V for some 100 ns after
+the release while hold is still high and before vcas is up (0.4 V before the reference had its
+cascodes), and M1's current stays at zero until hold falls.
 
 Large signals
 -------------
@@ -370,7 +394,8 @@ and so the gain (amplitude). On vddrf it moves the drain's DC level, and with it
 capacitance of the thick M2, which detunes the tank (phase). ``make ripple`` puts 1 MHz ripple of
 50 mV amplitude on both supply wires, on vdd alone and on vddrf alone, under a -30 dBm tone at tt
 and ss_cold, and fits the carrier and both sidebands over 2 us after 1 us of settling (lna_core
-extracted, ``runs/ripple.txt``).
+extracted, lna_bias from its schematic before its cascodes, ``runs/ripple.txt``; it was not rerun on
+the drawn bias).
 
 .. list-table::
    :header-rows: 1
@@ -416,6 +441,10 @@ transistor sideband. The vdd path is now mostly amplitude from vcas, and the vdd
 phase, 15 degrees behind its amplitude, which lifts the upper sideband. More fixed tank
 capacitance would not cut the phase path, because near resonance the tank's phase moves by
 omega R dC whatever share of the tank is fixed, and a lower R would cost gain.
+
+With both leaf blocks extracted and the die straps, the sideband row of the sign-off run reads
+-48.54 dBc at tt and -45.35 dBc at ss_cold. At ss_cold the model's AM index from vdd is 3.7e-3 and
+its phase index from vddrf 6.4e-3 rad, so the vddrf path now sets most of that sideband.
 
 The model's sideband, from each wire's path at 1 MHz (see Model), is compared with the larger
 transistor sideband of the both-wires case. A run without ripple puts the floor of the fit at
@@ -533,7 +562,9 @@ prints its figures beside the transistors'. It shares no result with the other b
   sideband is (am + j pm) / 2 and the lower conj(am - j pm) / 2, so a lag between the paths
   lifts one side, and the sideband row takes the larger.
 
-The model's S21 is within 0.03 dB of the transistors' and its NF within 0.03 dB at every corner.
+The model's S21 is within 0.11 dB of the transistors' and its NF within 0.03 dB at every corner
+(sign-off run, both leaf blocks extracted). Before the model took the die straps' capacitors, its
+S21 read up to 0.39 dB high at the fast corners.
 On the pad's supply its S21 read 0.27 to 0.32 dB high, because the 18 pF of bias decoupling tied
 the vdd wire, which the model leaves out, to vss at 2.4 GHz. That decoupling now sits on the rail
 behind the header. With the gate resistance the model loses 0.08 to 0.16 dB of S21 and gains
@@ -623,7 +654,8 @@ bottom edge. The extraction holds 169 devices and 147 wiring capacitors.
 sources from ibias into a gate held at 0.78 V with SLEEP low (``bench/bias_current.sp``), which
 must lie between 97 and 225 uA. The planted fault ``tests/faults/layout_bias_open_drain.patch``
 leaves two of the twelve output-mirror units without their drain via, and the row catches it at
-ss_cold (89.6 uA).
+ss_cold (90.1 uA in the sign-off run's fault check; the row reads 149.2 uA at tt, 108.2 uA at
+ss_cold and 203.8 uA at ff_hot on the drawn block).
 
 Die macro
 ---------
@@ -720,9 +752,9 @@ returned through 50 ohm and src and gndrf grounded (``bench/die_current.sp``).
 =======  =======================  =======================
 Corner   Schematic (mA)           Extracted (mA)
 =======  =======================  =======================
-tt       3.08                     3.07
-ss_cold  2.25                     2.20
-ff_hot   4.23                     4.27
+tt       3.09                     3.08
+ss_cold  2.27                     2.21
+ff_hot   4.24                     4.29
 =======  =======================  =======================
 
 The schematic column is from ``signoff sim signoff/lna_die.toml die_current --schematic`` and the

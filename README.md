@@ -27,35 +27,35 @@ straps of the die macro load the top level, and the coils and the package stay s
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| S21 at 2.4 GHz | 11 dB or more | 15.74 dB | 14.71 dB, ss_hot | lna_core extracted |
-| S21 over mismatch (10 samples) | 11 dB or more |  | 15.31 dB, tt sample 3 | lna_core extracted |
-| Noise figure at 2.4 GHz | 5.0 dB or less | 2.38 dB | 3.08 dB, ss_hot | lna_core extracted |
-| S11, 2.35 to 2.45 GHz | -8 dB or less | -18.0 dB | -14.2 dB, ff_cold | lna_core extracted |
-| S21 change, VDD +/- 25 mV | 0.09 dB or less | 0.029 dB | 0.052 dB, ss_cold | lna_core extracted |
-| M1 current error 1 us after wake | 5% or less | 0.19% | 0.28%, ss_hot | lna_core extracted |
-| Wake time to 5% | 800 ns or less | 410 ns | 649 ns, ss_cold | lna_core extracted |
-| Peak M1 current after wake, over settled | 1.5 or less | 1.034 | 1.074, ff_cold | lna_core extracted |
-| Peak M1 current during supply ramps, over settled | 1.5 or less | 1.006 | 1.013, ff_cold | lna_core extracted |
-| Power | 8 mW or less at tt | 5.99 mW | 5.99 mW, tt | lna_core extracted |
-| Rollett K, 0.1 to 10 GHz | 1 or more | 3.69 | 3.02, ff_cold | lna_core extracted |
-| Least mu, 0.1 to 10 GHz | 1 or more | 1.003 | 1.003, ss_hot | lna_core extracted |
-| Tone gain from a supply ramp | 11 dB or more | 15.72 dB | 14.69 dB, ss_hot | lna_core extracted |
-| Compression at -22 dBm | 1 dB or less | 0.13 dB | 0.25 dB, ss_cold | lna_core extracted |
-| Bias headroom at VDD - 25 mV | 50 mV or more | 367 mV | 150 mV, ss_hot | lna_core extracted |
-| Thin RF transistors at -22 dBm | 1.98 V or less | 0.83 V | 0.89 V, ss_cold | lna_core extracted |
-| Thick transistors at -22 dBm | 5.5 V or less | 1.88 V | 2.13 V, ff_cold | lna_core extracted |
-| Thin bias and SLEEP devices at -22 dBm | 1.98 V or less | 1.776 V | 1.964 V, ff_cold | lna_core extracted |
-| Thin RF transistors at 0 dBm, awake | 1.98 V or less | 1.66 V | 1.72 V, ss_cold | lna_core extracted |
-| Thick transistors at 0 dBm, awake | 5.5 V or less | 3.04 V | 3.44 V, ff_cold | lna_core extracted |
-| Thin bias and SLEEP devices at 0 dBm, awake | 1.98 V or less | 1.780 V | 1.970 V, ff_cold | lna_core extracted |
-| Thin RF transistors at 0 dBm, asleep | 1.98 V or less | 1.02 V | 1.04 V, ss_cold | lna_core extracted |
-| Thick transistors at 0 dBm, asleep | 5.5 V or less | 2.20 V | 2.42 V, ff_cold | lna_core extracted |
-| Thin bias and SLEEP devices at 0 dBm, asleep | 1.98 V or less | 0.051 V | 0.065 V, ff_hot | lna_core extracted |
-| Sleep current at ff_hot (goal) | 1 uA or less |  | 0.0027 uA, ff_hot | lna_core extracted |
-| Input P1dB (model) | -22 dBm or more | -15.6 dBm | -17.1 dBm, ss_cold | model, lna_core extracted |
-| Sidebands, 50 mV ripple at 1 MHz (model) | -45 dBc or less | -49.6 dBc | -45.9 dBc, ss_cold | model, lna_core extracted |
-| Model S21 against the transistors | 0.7 dB or less | 0.006 dB | 0.026 dB, ff_hot | model, lna_core extracted |
-| S21 at tt (stretch) | 15 dB or more | 15.74 dB | tt only | lna_core extracted |
+| S21 at 2.4 GHz | 11 dB or more | 15.98 dB | 14.80 dB, ss_hot | lna_core and lna_bias extracted |
+| S21 over mismatch (10 samples) | 11 dB or more |  | 15.54 dB, tt sample 9 | lna_core and lna_bias extracted |
+| Noise figure at 2.4 GHz | 5.0 dB or less | 2.39 dB | 3.09 dB, ss_hot | lna_core and lna_bias extracted |
+| S11, 2.35 to 2.45 GHz | -8 dB or less | -18.5 dB | -14.5 dB, ff_cold | lna_core and lna_bias extracted |
+| S21 change, VDD +/- 25 mV | 0.09 dB or less | 0.020 dB | 0.039 dB, ss_hot | lna_core and lna_bias extracted |
+| M1 current error 1 us after wake | 5% or less | 0.27% | 0.45%, ss_hot | lna_core and lna_bias extracted |
+| Wake time to 5% | 800 ns or less | 433 ns | 702 ns, ss_cold | lna_core and lna_bias extracted |
+| Peak M1 current after wake, over settled | 1.5 or less | 1.038 | 1.073, ff_hot | lna_core and lna_bias extracted |
+| Peak M1 current during supply ramps, over settled | 1.5 or less | 1.009 | 1.017, ff_cold | lna_core and lna_bias extracted |
+| Power | 8 mW or less at tt | 5.98 mW | 5.98 mW, tt | lna_core and lna_bias extracted |
+| Rollett K, 0.1 to 10 GHz | 1 or more | 3.89 | 3.19, ff_cold | lna_core and lna_bias extracted |
+| Least mu, 0.1 to 10 GHz | 1 or more | 1.003 | 1.003, ss_hot | lna_core and lna_bias extracted |
+| Tone gain from a supply ramp | 11 dB or more | 15.97 dB | 14.78 dB, ss_hot | lna_core and lna_bias extracted |
+| Compression at -22 dBm | 1 dB or less | 0.13 dB | 0.23 dB, ss_cold | lna_core and lna_bias extracted |
+| Bias headroom at VDD - 25 mV | 50 mV or more | 106 mV | 90 mV, ss_hot | lna_core and lna_bias extracted |
+| Thin RF transistors at -22 dBm | 1.98 V or less | 0.83 V | 0.89 V, ss_cold | lna_core and lna_bias extracted |
+| Thick transistors at -22 dBm | 5.5 V or less | 1.89 V | 2.15 V, ff_cold | lna_core and lna_bias extracted |
+| Thin bias and SLEEP devices at -22 dBm | 1.98 V or less | 1.777 V | 1.965 V, ff_cold | lna_core and lna_bias extracted |
+| Thin RF transistors at 0 dBm, awake | 1.98 V or less | 1.65 V | 1.71 V, ss_cold | lna_core and lna_bias extracted |
+| Thick transistors at 0 dBm, awake | 5.5 V or less | 3.03 V | 3.45 V, ff_cold | lna_core and lna_bias extracted |
+| Thin bias and SLEEP devices at 0 dBm, awake | 1.98 V or less | 1.785 V | 1.975 V, ff_cold | lna_core and lna_bias extracted |
+| Thin RF transistors at 0 dBm, asleep | 1.98 V or less | 1.07 V | 1.08 V, ss_cold | lna_core and lna_bias extracted |
+| Thick transistors at 0 dBm, asleep | 5.5 V or less | 2.18 V | 2.38 V, ff_cold | lna_core and lna_bias extracted |
+| Thin bias and SLEEP devices at 0 dBm, asleep | 1.98 V or less | 0.046 V | 0.058 V, ff_hot | lna_core and lna_bias extracted |
+| Sleep current at ff_hot (goal) | 1 uA or less |  | 0.0027 uA, ff_hot | lna_core and lna_bias extracted |
+| Input P1dB (model) | -22 dBm or more | -15.5 dBm | -16.9 dBm, ss_cold | model, lna_core and lna_bias extracted |
+| Sidebands, 50 mV ripple at 1 MHz (model) | -45 dBc or less | -48.54 dBc | -45.35 dBc, ss_cold | model, lna_core and lna_bias extracted |
+| Model S21 against the transistors | 0.7 dB or less | 0.071 dB | 0.105 dB, ff_hot | model, lna_core and lna_bias extracted |
+| S21 at tt (stretch) | 15 dB or more | 15.98 dB | tt only | lna_core and lna_bias extracted |
 
 Every row, locked and the project's own, is met at every corner with both leaf blocks extracted.
 `signoff run signoff/duflna.toml` checks every row, `signoff/lna_core.toml` and
