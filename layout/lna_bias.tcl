@@ -67,6 +67,13 @@ proc hbus {layer x1 x2 y} { rect $layer $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0
 proc vbar {layer x y1 y2 {half 0.13}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
+# a 0.6 um riser on metal 3 (v2 at both ends) or metal 4 (v3 at both ends) between two heights
+proc riser {layer x y1 y2} {
+    vbar $layer $x $y1 $y2 0.3
+    set via [dict get {m3 v2 m4 v3} $layer]
+    $via $x $y1
+    $via $x $y2
+}
 
 # strip at sx taken sideways to a metal 2 column at cx, then to height to
 proc column {sx cx y to} {
@@ -269,15 +276,9 @@ vbar m2 59.0 $nbus(nwd) $kbus(high)
 v2 59.0 $nbus(nwd)
 
 # pair, mirror and cascodes joined by metal 3
-vbar m3 22.0 $pbus(vb) $kbus(gate) 0.3
-v2 22.0 $pbus(vb)
-v2 22.0 $kbus(gate)
-vbar m3 26.0 $pbus(pgate) $kbus(high) 0.3
-v2 26.0 $pbus(pgate)
-v2 26.0 $kbus(high)
-vbar m3 14.0 $cbus(pcas) $kbus(high) 0.3
-v2 14.0 $cbus(pcas)
-v2 14.0 $kbus(high)
+riser m3 22.0 $pbus(vb) $kbus(gate)
+riser m3 26.0 $pbus(pgate) $kbus(high)
+riser m3 14.0 $cbus(pcas) $kbus(high)
 
 # small pmos beside the vcas pair, tracks on metal 3
 set floor 0.2
@@ -338,12 +339,8 @@ rect m4 122.5 132.0 123.5 137.65
 v3 123.0 $band(ready_b)
 
 # metal 4 between the small pmos and the band
-vbar m4 130.0 $track(ready) $band(ready) 0.3
-v3 130.0 $track(ready)
-v3 130.0 $band(ready)
-vbar m4 132.0 $track(vcas) $band(vcas) 0.3
-v3 132.0 $track(vcas)
-v3 132.0 $band(vcas)
+riser m4 130.0 $track(ready) $band(ready)
+riser m4 132.0 $track(vcas) $band(vcas)
 vbar m4 136.0 124.1 128.3 0.3
 stack 135.8 127.8 136.2 128.2 1 4
 vbar m4 141.945 124.1 $band(kick) 0.3
