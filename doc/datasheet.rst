@@ -249,7 +249,7 @@ ss_hot and the highest S11 at ff_cold (see Results by corner).
 .. image:: noise.png
 
 The noise figure over the band at tt, ss_hot (highest NF) and ff_cold, from ``runs/nf_band.txt``
-(``make nf-band``, the noise bench widened to 41 points, lna_core extracted, recorded on the pad's
+(``make nf-band``, the noise bench widened to 41 points, lna_core extracted, lna_bias from its schematic, recorded on the pad's
 supply before the rail). It rises by less than 0.1 dB across 2.35 to 2.45 GHz.
 
 .. image:: stability.png
@@ -306,7 +306,7 @@ wake bench that saves the vdd meter).
      - 0.065 V
 
 The figures are the largest |Vds|, |Vgs| or |Vgd| of any thin bias or SLEEP device over 150 ns of
-a 0 dBm tone (``runs/bias_rail.txt``, lna_core extracted). On the pad's supply the same devices
+a 0 dBm tone (``runs/bias_rail.txt``, lna_core extracted, lna_bias from its schematic). On the pad's supply the same devices
 saw up to 2.09 V awake and 2.05 V asleep (``runs/bias_rail_pad_supply.txt``, recorded before the
 rail). The device nearest its rating awake is the inverter after the wake sense, whose output
 rides a few millivolts above the rail with the ringing that vcas carries.
@@ -355,7 +355,7 @@ value (ff_cold).
 .. image:: compression.png
 
 ``make compression`` steps a 2.4 GHz tone from -30 to 0 dBm in 2 dB steps of 150 ns, from the
-operating point, at tt, ss_cold and ff_hot (lna_core extracted, ``runs/compression.txt``). The
+operating point, at tt, ss_cold and ff_hot (lna_core extracted, lna_bias from its schematic, ``runs/compression.txt``). The
 gain holds within 0.5 dB up to -16 dBm and then falls as M1 compresses and the drain's trough
 reaches the cascode node. The tap now presents about 460 ohm at the drain, which the thick M2
 can swing, and the lower vcas level of the local rail leaves M1 0.19 to 0.27 V of Vds, so P1dB
