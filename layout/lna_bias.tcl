@@ -268,9 +268,7 @@ place lna_bias_rvb 42.0 $yr 90
 v1 38.9 $yr
 vbar m2 38.9 $kbus(gate) $yr
 v1 45.1 $yr
-v2 45.1 $yr
-vbar m3 45.1 $nbus(ngate) $yr 0.3
-v2 45.1 $nbus(ngate)
+riser m3 45.1 $nbus(ngate) $yr
 # pgate down to the start device's track, which runs at the height of nwd
 vbar m2 59.0 $nbus(nwd) $kbus(high)
 v2 59.0 $nbus(nwd)
