@@ -4,7 +4,7 @@ vsupply vdd 0 pwl(0 0 1u {vdd})
 vsleep sleep 0 0
 vgate gate 0 {0.78 + 0}
 vmeter ibias gate 0
-xbias vdd 0 sleep ibias vcas slp hold lna_bias
+xbias vdd 0 sleep ibias vcas slp hold rail ngate lna_bias
 
 .control
 tran 10n 20u

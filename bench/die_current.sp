@@ -8,7 +8,7 @@ vmeter supply drain 0
 vsleep sleep 0 0
 rsource gin 0 50
 rload rfout 0 50
-xdie gin drain rfout 0 supply 0 supply 0 sleep lna_die
+xdie gin drain rfout 0 supply 0 supply 0 sleep rail ngate lna_die
 
 .control
 * the drain coil is off the macro, so the meter ties drain to vddrf

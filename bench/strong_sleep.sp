@@ -8,7 +8,7 @@ duflna 0 dBm tone, asleep
 
 * the board's seeds are for the awake state, and at ff_cold they sent the sleeping operating
 * point to gmin stepping
-.nodeset v(xdut.xdie.xbias.ngate)=0 v(xdut.xdie.xbias.pgate)=0 v(xdut.xdie.xbias.source)=0 v(xdut.xdie.xbias.stack)=0 v(xdut.xdie.xbias.rail)=0
+.nodeset v(xdut.ngate)=0 v(xdut.xdie.xbias.pgate)=0 v(xdut.xdie.xbias.source)=0 v(xdut.xdie.xbias.stack)=0 v(xdut.rail)=0
 + v(xdut.xdie.xbias.awake)=0 v(xdut.xdie.slp)={vdd} v(xdut.xdie.vcas)=0 v(xdut.xdie.ibias)=0 v(xdut.xdie.hold)={vdd}
 
 .param amp = {sqrt(8 * 50 * 1e-3)}

@@ -64,7 +64,7 @@ proc label_box {cell name} {
 set core {-23.2 -43.2 187.7 60.7}
 load lna_core
 set bias [extent lna_bias]
-foreach name {vcas slp ibias hold vdd sleep} {
+foreach name {vcas slp ibias hold vdd sleep rail ngate} {
     set at($name) [label_box lna_bias $name]
 }
 
@@ -132,6 +132,13 @@ foreach name {vcas slp ibias hold} {
     set b [expr {max($x($name), $column($name)) + 0.8}]
     rect m5 $a [expr {$y - 0.8}] $b [expr {$y + 0.8}]
     rect m5 [expr {$column($name) - 0.8}] [expr {$y - 0.8}] [expr {$column($name) + 0.8}] $core_bottom
+}
+
+# rail and ngate for the self-test block, pinned on the bias block's own metal under their labels
+foreach {name layer} {rail m4 ngate m2} {
+    lassign $at($name) x1 y1 x2 y2
+    rect $layer [expr {$bias_x + $x1}] [expr {$bias_y + $y1}] [expr {$bias_x + $x2}] [expr {$bias_y + $y2}]
+    pin $name $layer [expr {$bias_x + $x1}] [expr {$bias_y + $y1}] [expr {$bias_x + $x2}] [expr {$bias_y + $y2}]
 }
 
 # supply and sleep pins down from the bias block's bottom edge

@@ -36,7 +36,7 @@ def run(job):
 
     time_s = np.real(plot[plot.scale])
     inside = (time_s >= WINDOW[0]) & (time_s <= WINDOW[1])
-    vss, vdd, rail = (np.real(plot[f"v({net})"])[inside] for net in ("vss", "vdd", "xdut.xdie.xbias.rail"))
+    vss, vdd, rail = (np.real(plot[f"v({net})"])[inside] for net in ("vss", "vdd", "xdut.rail"))
     return {"corner": corner, "state": state, "volts": volts, "device": device,
             "rail_peak": float(np.max(rail - vss)), "vdd_peak": float(np.max(vdd - vss)),
             "drop": float(np.mean(vdd - rail)), "seconds": time.time() - start}

@@ -1,7 +1,7 @@
 * duflna top level
 .subckt duflna rfin rfout src vddrf vdd gndrf vss sleep
 xcoils rfin gin vddrf drain vss lna_coils
-xdie gin drain rfout src vddrf gndrf vdd vss sleep lna_die
+xdie gin drain rfout src vddrf gndrf vdd vss sleep rail ngate lna_die
 
 * die straps
 * the wiring of lna_die's own extraction less that of its two leaf blocks, between nets that

@@ -1,4 +1,4 @@
-.subckt lna_bias vdd vss sleep ibias vcas slp hold
+.subckt lna_bias vdd vss sleep ibias vcas slp hold rail ngate
 
 * sleep input
 * the pin is referred to the board's ground through its wire, so its resistor and the MIM to the
