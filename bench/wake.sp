@@ -19,7 +19,7 @@ let id_op = i(vmeter_rf)
 * the post step reads the operating point and the transient from one file
 write wake.raw i(vmeter_rf)
 set appendwrite
-save i(vmeter_rf) v(xdut.xdie.xcore.gate) v(xdut.xdie.vcas) v(xdut.xdie.ibias) v(sleep_in) v(drive)
+save i(vmeter_rf) v(xdut.xdie.xcore.gate) v(xdut.xdie.vcas) v(xdut.xdie.ibias) v(xdut.xdie.hold) v(sleep_in) v(drive)
 tran 2n 12u
 write wake.raw
 let id_op = op1.id_op

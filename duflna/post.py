@@ -86,6 +86,8 @@ def _parser():
     wake.add_argument("--pin", default="v(drive)")
     wake.add_argument("--releases", type=int, required=True)
     wake.add_argument("--band", type=float, default=0.05)
+    wake.add_argument("--ibias", default="v(xdut.xdie.ibias)")
+    wake.add_argument("--hold", default="v(xdut.xdie.hold)")
 
     headroom = modes.add_parser("headroom")
     headroom.add_argument("--file", default="headroom.txt")
@@ -204,11 +206,21 @@ def _release(time, current, release, end, op_current, band):
     return settling, None
 
 
+def _held_peak(time, ibias, hold, start, end):
+    """Highest ibias from START to END while hold is above half of its swing."""
+    level = (np.max(hold) + np.min(hold)) / 2
+    inside = (time >= start) & (time < end) & (hold > level)
+    if not np.any(inside):
+        raise measure.MeasureError(f"hold is never high from {1e6 * start:.4g} to {1e6 * end:.4g} us")
+    return float(np.max(ibias[inside]))
+
+
 def wake(folder, options):
     path = os.path.join(folder, options.file)
     op_current = float(np.real(read_plot(path, "operating point")[options.current][0]))
     plot = read_plot(path, "transient")
     time, current, pin = plot[plot.scale], plot[options.current], plot[options.pin]
+    ibias, hold = np.real(plot[options.ibias]), np.real(plot[options.hold])
 
     level = (np.max(pin) + np.min(pin)) / 2
     releases = measure.crossings(time, pin, level, "fall")
@@ -219,6 +231,7 @@ def wake(folder, options):
     # a release that never slept, never reached its operating point or did not settle before
     # SLEEP returned is given its whole awake stretch, which the row must not allow
     times = []
+    peaks = []
     for release in releases:
         end = min([sleep for sleep in sleeps if sleep > release], default=time[-1])
         settling, reason = _release(time, current, release, end, op_current, options.band)
@@ -226,7 +239,8 @@ def wake(folder, options):
             settling = end - release
             print(f"duflna.post: release at {1e6 * release:.4g} us does not count, {reason}", file=sys.stderr)
         times.append(1e9 * settling)
-    return {"wake_time_ns": times}
+        peaks.append(_held_peak(time, ibias, hold, release, end))
+    return {"wake_time_ns": times, "ibias_hold_peak_v": peaks}
 
 
 def headroom(folder, options):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import run_post_values, uneven_time, write_raw
+from conftest import run_ngspice, run_post_values, uneven_time, write_raw
 from duflna import measure
 
 LN20 = np.log(20)
@@ -88,7 +88,11 @@ def write_wake(folder, current, op_current=CURRENT, drive=None, operating=True):
     path = folder / "wake.raw"
     if operating:
         write_raw(path, [VDD], {"i(vmeter_rf)": [op_current]}, plot="Operating Point", scale="v(supply)")
-    write_raw(path, time, {"v(drive)": drive, "i(vmeter_rf)": current(time)}, append=operating)
+    # hold stays high for 300 ns after each release
+    hold = np.interp(time - 300e-9, EDGES, LEVELS)
+    vectors = {"v(drive)": drive, "i(vmeter_rf)": current(time),
+               "v(xdut.xdie.ibias)": np.full_like(time, 0.15), "v(xdut.xdie.hold)": hold}
+    write_raw(path, time, vectors, append=operating)
     return path
 
 
@@ -156,3 +160,30 @@ def test_missing_or_garbled_raw_fails(tmp_path):
     path = write_wake(tmp_path, two_releases(150e-9, 150e-9))
     path.write_bytes(path.read_bytes()[:-100])
     assert run_post_values(tmp_path, "wake", "--releases", 2)[0] == 1
+
+
+# ibias while hold is high
+
+HOLD_OPTIONS = ("--releases", 2, "--ibias", "v(ibias)", "--hold", "v(hold)")
+
+
+def test_ibias_peak_while_hold_is_high(tmp_path, cases):
+    run_ngspice((cases / "wake_hold.sp").read_text(), tmp_path)
+    code, figures = run_post_values(tmp_path, "wake", *HOLD_OPTIONS)
+    assert code == 0
+    # the higher level after hold falls is not counted
+    assert figures["ibias_hold_peak_v"] == pytest.approx([0.7, 0.35], abs=1e-6)
+    assert figures["wake_time_ns"] == pytest.approx([287, 287], abs=0.5)
+
+
+def test_missing_hold_fails(tmp_path, cases):
+    run_ngspice((cases / "wake_hold.sp").read_text(), tmp_path)
+    assert run_post_values(tmp_path, "wake", "--releases", 2, "--ibias", "v(ibias)")[0] == 1
+    assert run_post_values(tmp_path, "wake", "--releases", 2, "--hold", "v(hold)")[0] == 1
+
+
+def test_hold_that_never_rises_fails(tmp_path, cases):
+    deck = (cases / "wake_hold.sp").read_text()
+    deck = deck.replace("vhold hold 0 pwl(", "vhold hold 0 0\n* pwl(")
+    run_ngspice(deck, tmp_path)
+    assert run_post_values(tmp_path, "wake", *HOLD_OPTIONS)[0] == 1
