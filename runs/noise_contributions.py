@@ -11,9 +11,11 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "runs"))
-from duflna import measure  # noqa: E402
+from duflna import measure, ratings  # noqa: E402
 from duflna.raw import read_plot  # noqa: E402
-from single_bench import simulate  # noqa: E402
+from single_bench import netlist_source, simulate  # noqa: E402
+
+CORE = "xdut.xdie.xcore"
 
 deck = (ROOT / "bench" / "noise.sp").read_text()
 deck = deck.replace("noise v(out) vsource lin 3 2.39g 2.41g",
@@ -24,6 +26,14 @@ folder = simulate("noise_contributions", deck, "tt", post=".venv/bin/python -m d
 frequency, inoise = measure.read_wrdata(str(folder / "noise.txt"))
 point = measure.point(frequency, 2.4e9)
 nf = measure.noise_figure_db(inoise[point])
+
+# the extraction renumbers the core's instances, so R_iso is found as the poly resistor from ibias to gate
+subcircuits, top = ratings.parse(ratings.netlist_text(folder))
+_, instances = ratings.subcircuit_at(subcircuits, top, CORE)
+isolation = [instance for instance, nets, master in instances
+             if master.startswith("sky130_fd_pr__res_") and set(nets[:2]) == {"ibias", "gate"}]
+if not isolation:
+    raise SystemExit(f"no resistor from ibias to gate in {CORE}")
 
 plot = read_plot(str(folder / "contributions.raw"))
 if measure.point(np.real(plot["frequency"]), 2.4e9) != point:
@@ -46,7 +56,7 @@ lines = [
     "",
     "Run with `.venv/bin/python runs/noise_contributions.py`: bench/noise.sp with a per-device",
     "summary (.noise ... 1), through signoff sim on a copy under build/runs, at tt.",
-    "Schematic of lna_core and lna_bias; the 50 ohm source is held at 290 K and the load is",
+    f"Netlists: {netlist_source()}. The 50 ohm source is held at 290 K and the load is",
     "noiseless. The kit's M1 model has no gate resistance, so none appears here.",
     f"NF at 2.4 GHz: {nf:.2f} dB. Shares are of the output noise power at 2.4 GHz.",
     "",
@@ -56,7 +66,10 @@ lines = [
 for device, share in sorted(shares.items(), key=lambda item: -item[1]):
     if share >= 0.01:
         lines.append(f"| {share:.2f} | {device} |")
-riso = sum(share for device, share in shares.items() if "xriso" in device)
+riso = sum(share for device, share in shares.items()
+           if any(device.startswith(f"r.{CORE}.{instance}.") for instance in isolation))
+if not riso > 0:
+    raise SystemExit(f"R_iso ({', '.join(isolation)}) has no share of the output noise")
 lines += ["", f"R_iso's share is {riso:.2f}%, which adds "
           f"{10 * np.log10(1 / (1 - riso / 100)):.3f} dB to the noise figure."]
 (ROOT / "runs" / "noise_contributions.txt").write_text("\n".join(lines) + "\n")
