@@ -108,9 +108,9 @@ device lna_bias_sinkcas sky130_fd_pr__nfet_01v8_lvt {w 4 l 1 nf 4 guard 0}
 set punit {w 12 l 8}
 device lna_bias_punit sky130_fd_pr__pfet_01v8_lvt [dict merge $punit {nf 1 guard 0}]
 device lna_bias_cunit sky130_fd_pr__pfet_01v8_lvt {w 12 l 2 nf 2 guard 0}
-device lna_bias_start sky130_fd_pr__nfet_01v8 {w 4 l 1 nf 1 guard 0}
+device lna_bias_start sky130_fd_pr__nfet_01v8 {w 2 l 1 nf 1 guard 0}
 device lna_bias_square_n sky130_fd_pr__nfet_01v8 {w 0.42 l 4 nf 1 guard 0}
-device lna_bias_kick sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 10 nf 1 guard 0}
+device lna_bias_kick sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 5 nf 1 guard 0}
 device lna_bias_ready_p sky130_fd_pr__pfet_01v8 {w 0.42 l 4 nf 1 guard 0}
 device lna_bias_switch sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 0}
 device lna_bias_square_p sky130_fd_pr__pfet_01v8 {w 1 l 0.5 nf 1 guard 0}
@@ -288,12 +288,12 @@ foreach {net y} {vcas 115.0 ready 119.0 extra 121.0} {
 }
 hbus m3 124.0 169.2 123.0
 stack 168.8 122.8 169.2 123.2 1 3
-small lna_bias_kick 136.0 $ys 5.145 0.53 123.0 124.3 124.3 {right gate}
+small lna_bias_kick 136.0 $ys 2.645 0.53 123.0 124.3 124.3 {right gate}
 small lna_bias_ready_p 152.0 $ys 2.145 0.53 123.0 119.0 115.0
 small lna_bias_square_p 159.0 $ys 0.395 0.82 123.0 124.3 119.0 right
 small lna_bias_switch 165.0 $ys 0.22 0.82 121.0 119.0 124.3 gate
 rect m1 164.855 112.2 165.145 112.795
-foreach x {141.945 160.195 136.0} {
+foreach x {139.445 160.195 136.0} {
     v2 $x 124.3
     rect m3 [expr {$x - 0.26}] 124.04 [expr {$x + 0.26}] 125.26
     v3 $x 125.0
@@ -307,7 +307,7 @@ foreach {net y x1 x2} {pgate 135.1 57.3 84.1  kick 136.6 57.3 147.6  ready_b 137
     set band($net) $y
 }
 v2 57.5 $nbus(kick)
-small lna_bias_start 82.0 131.5 0.645 2.275 down 135.1 136.6
+small lna_bias_start 82.0 131.5 0.645 1.275 down 135.1 136.6
 small lna_bias_square_n 88.0 131.5 2.145 0.49 down 137.4 138.2
 small lna_bias_replica 96.0 131.5 0.395 2.675 128.6 139.0 139.0 left
 small lna_bias_replica 100.0 131.5 0.395 2.675 128.6 138.2 139.0 left
@@ -341,8 +341,8 @@ riser m4 130.0 $track(ready) $band(ready)
 riser m4 132.0 $track(vcas) $band(vcas)
 vbar m4 136.0 124.1 128.3 0.3
 stack 135.8 127.8 136.2 128.2 1 4
-vbar m4 141.945 124.1 $band(kick) 0.3
-v3 141.945 $band(kick)
+vbar m4 139.445 124.1 $band(kick) 0.3
+v3 139.445 $band(kick)
 vbar m4 160.195 94.2 $band(ready_b) 0.3
 v3 160.195 $band(ready_b)
 

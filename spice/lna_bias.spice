@@ -73,9 +73,9 @@ xready_filter ready_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF against rin
 
 * start-up
 * the rail ramps from vss at every release, so the leg starts the reference each time
-xstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong enough for the gate area of the 8 um pmos on pgate
+xstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ at w = 4 it took pgate to 0.37 V at ff_cold, 0.93 V settled, and ibias to 0.8 V under hold
 xsense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of xn_diode
-xkick_pullup kick vss rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt still conducts at ss_cold, and charges the kick's wiring early in the release
+xkick_pullup kick vss rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt still conducts at ss_cold; short, so that the kick rises early and the weaker leg loses no wake time
 
 * rail decoupling, 18 pF in ten units of the largest MIM
 xdecouple1 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
