@@ -1,10 +1,17 @@
-* board around the packaged die: an ammeter on each supply wire, the mcu's SLEEP pin behind 100 ohm
+* board around the packaged die: an ammeter on each supply wire, the mcu's SLEEP pin behind 100 ohm,
+* and the tester's forced source on the self-test pin
 vmeter_rf supply vddrf_b 0
 vmeter_dd supply vdd_b 0
 rdrive drive sleep_in 100
+* the tester forces the self-test pin and reads the current that leaves vtest into the pin. The
+* load board bypasses the pin with 1 nF behind 10 ohm, so that the carrier that the pad picks up
+* from the substrate closes there and not through the meter.
+vtest tester 0 {0.5 + 0}
+rtester tester test_b 10
+ctester test_b 0 1n
 
-xpkg in out vddrf_b vdd_b sleep_in rfin rfout src vddrf vdd gndrf vss sleep package
-xdut rfin rfout src vddrf vdd gndrf vss sleep duflna
+xpkg in out vddrf_b vdd_b sleep_in test_b rfin rfout src vddrf vdd gndrf vss sleep test package
+xdut rfin rfout src vddrf vdd gndrf vss sleep test duflna
 
 * Newton from all-zero nodes oscillates in the beta multiplier's loop above 2.0 V at ff_cold, so
 * the bias nodes get a starting guess, the cascode nodes too. It only seeds the first iterations

@@ -1,6 +1,6 @@
 * package: bondwires and pads between the board and the die
 
-.subckt package in out vddrf_b vdd_b sleep_in rfin rfout src vddrf vdd gndrf vss sleep
+.subckt package in out vddrf_b vdd_b sleep_in test_b rfin rfout src vddrf vdd gndrf vss sleep test
 .param lmm = 0.9n
 .param qw = 20
 .param w24 = 15.0796e9
@@ -34,6 +34,8 @@ lrfout out w11 {1.1*lmm*(1-0.730/qw)}
 xrfout w11 rfout bondwire_loss r24={w24*1.1*lmm/qw}
 lvddrf vddrf_b w12 {1.0*lmm*(1-0.730/qw)}
 xvddrf w12 vddrf bondwire_loss r24={w24*1.0*lmm/qw}
+ltest test_b w13 {1.0*lmm*(1-0.730/qw)}
+xtest w13 test bondwire_loss r24={w24*1.0*lmm/qw}
 
 * neighbour coupling
 k1 lsleep lvdd {kpad}
@@ -47,6 +49,7 @@ k8 lsrc2 lgndrf1 {kpad}
 k9 lgndrf1 lgndrf2 {kpair}
 k10 lgndrf2 lrfout {kpad}
 k11 lrfout lvddrf {kpad}
+k12 lvddrf ltest {kpad}
 
 * pads, returned to the substrate
 csleep sleep vss 60f
@@ -56,6 +59,7 @@ csrc src vss 60f
 cgndrf gndrf vss 60f
 crfout rfout vss 60f
 cvddrf vddrf vss 60f
+ctest test vss 60f
 .ends package
 
 * skin loss of one wire, rising as sqrt(f) and equal to r24 at 2.4 GHz. It adds 0.730 r24/w24

@@ -5,3 +5,5 @@
 + v(xdut.xdie.xbias.stack) v(xdut.xdie.xbias.pcas) v(xdut.xdie.xbias.ready) v(xdut.xdie.xbias.ready_b) v(xdut.xdie.xbias.kick)
 + v(xdut.rail) v(xdut.xdie.xbias.sleep_inner) v(xdut.xdie.xbias.hold_stack)
 + v(xdut.xdie.xbias.ready_extra) v(xdut.xdie.xbias.vb) v(xdut.xdie.xbias.nwd) v(xdut.xdie.xbias.sink)
++ v(xdut.tank) v(test) v(xdut.xtest.s_casc) v(xdut.xtest.sgate) v(xdut.xtest.sout) v(xdut.xtest.c2)
++ v(xdut.xtest.pd) v(xdut.xtest.dbias) v(xdut.xtest.dgate) v(xdut.xtest.c1) v(xdut.xtest.cx) v(xdut.xtest.co)

@@ -390,6 +390,44 @@ def pick_devices(devices, path, instances):
     return picked
 
 
+def element_values(devices, path, instance, parameter, kind="r"):
+    """PARAMETER of every element of KIND inside the instance PATH.INSTANCE, at any depth: a kit
+    resistor is one element (res_generic_po) or a head and a body in series (res_high_po)."""
+    prefix = f"{kind}.{path}.{instance}.".lower()
+    names = sorted(name for name in devices if name.startswith(prefix))
+    if not names:
+        raise MeasureError(f"{path}.{instance}: no element of kind {kind}")
+    values = [devices[name].get(parameter) for name in names]
+    if any(not isinstance(value, float) or not np.isfinite(value) for value in values):
+        raise MeasureError(f"{path}.{instance}: {parameter} is not given for every element")
+    return values
+
+
+def read_printed(path, names):
+    """Values printed as 'name = number' by ngspice's print, every one of NAMES exactly once."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    wanted, found = {name.lower() for name in names}, {}
+    with open(path, errors="replace") as handle:
+        for number, line in enumerate(handle, 1):
+            name, equals, word = line.strip().partition(" = ")
+            name = name.strip().lower()
+            if not equals or name not in wanted:
+                continue
+            if name in found:
+                raise MeasureError(f"{path}:{number}: {name} printed twice")
+            try:
+                found[name] = float(word.split()[0])
+            except (ValueError, IndexError):
+                raise MeasureError(f"{path}:{number}: '{word}' is not a number for {name}") from None
+            if not np.isfinite(found[name]):
+                raise MeasureError(f"{path}:{number}: {name} is not finite")
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise MeasureError(f"{path}: {len(missing)} values missing, first {missing[0]}")
+    return {name: found[name.lower()] for name in names}
+
+
 def saturation_margin(parameters, reversed_unit=False):
     """Vds beyond Vdsat. ngspice reports vds and vdsat of either polarity as positive in forward
     operation, so a device that works reversed comes out negative. A unit drawn with drain and

@@ -11,6 +11,7 @@ from duflna.raw import RawError, read_plot
 
 CENTRE = 2.4e9
 BAND = (2.35e9, 2.45e9)
+ELECTRON = 1.602176634e-19
 
 
 def _numbers(text, form):
@@ -43,6 +44,13 @@ def _tone(text):
     if not 0 <= start < stop:
         raise argparse.ArgumentTypeError(f"'{text}' has no window")
     return start, stop, dbm
+
+
+def _nets(text):
+    nets = [net.strip() for net in text.split(",")]
+    if len(nets) < 2 or not all(nets):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a list of two or more names")
+    return nets
 
 
 def _parser():
@@ -93,6 +101,26 @@ def _parser():
     headroom.add_argument("--file", default="headroom.txt")
     headroom.add_argument("--under", required=True, metavar="PATH")
     headroom.add_argument("roles", nargs="+", metavar="NAME=GATE:DRAIN,SOURCE")
+
+    selftest = modes.add_parser("selftest")
+    selftest.add_argument("--file", default="selftest.raw")
+    selftest.add_argument("--current", default="i(vtest)")
+    selftest.add_argument("--idle", type=_window, required=True, metavar="START:STOP")
+    selftest.add_argument("--tone", type=_tone, action="append", required=True, metavar="START:STOP:DBM")
+    selftest.add_argument("--settled", type=float, default=0.002)
+
+    selftest_dc = modes.add_parser("selftest_dc")
+    selftest_dc.add_argument("--op", default="selftest_op.txt")
+    selftest_dc.add_argument("--devices", default="selftest_devices.txt")
+    selftest_dc.add_argument("--resistors", default="selftest_resistors.txt")
+    selftest_dc.add_argument("--under", required=True, metavar="PATH")
+    selftest_dc.add_argument("--reference", required=True, metavar="NAME=GATE:DRAIN,SOURCE")
+    selftest_dc.add_argument("--output", required=True, metavar="NAME=GATE:DRAIN,SOURCE")
+    selftest_dc.add_argument("--sense", type=_nets, required=True, metavar="NET,NET")
+    selftest_dc.add_argument("--supply-current", default="i(vmeter_rf)")
+    selftest_dc.add_argument("--temperature", default="@rdrive[temp]")
+    selftest_dc.add_argument("--slope", type=float, required=True, metavar="N")
+    selftest_dc.add_argument("--supplies", type=_nets, required=True, metavar="VECTOR,VECTOR")
 
     startup = modes.add_parser("startup", parents=[headroom], add_help=False)
     startup.add_argument("--leg", required=True, metavar="NAME=GATE:DRAIN,SOURCE")
@@ -287,8 +315,102 @@ def startup(folder, options):
     return figures
 
 
+def selftest(folder, options):
+    """Mean current into the test pin over the settled end of each level: no tone, then the tones.
+
+    The tester forces the pin and reads the current that leaves its source into the pin, so the
+    reading is minus the source's current. A window whose halves differ by more than SETTLED of
+    the reading is not vouched for.
+    """
+    plot = _transient(folder, options.file)
+    time, current = plot[plot.scale], -np.real(plot[options.current])
+    tones = sorted(options.tone, key=lambda tone: tone[2])
+    if len({tone[2] for tone in tones}) != len(tones):
+        raise measure.MeasureError("two tones at the same level")
+
+    def reading(start, stop, label):
+        middle = (start + stop) / 2
+        value = measure.window_mean(time, current, start, stop)
+        early = measure.window_mean(time, current, start, middle)
+        late = measure.window_mean(time, current, middle, stop)
+        if not value > 0:
+            raise measure.MeasureError(f"{label}: {1e9 * value:.4g} nA, no current into the pin")
+        if abs(late - early) > options.settled * value:
+            raise measure.MeasureError(f"{label}: not settled, {1e9 * early:.6g} nA then {1e9 * late:.6g} nA")
+        print(f"duflna.post: {label} {1e9 * value:.6g} nA", file=sys.stderr)
+        return value
+
+    idle = reading(*options.idle, "no tone")
+    levels = [reading(start, stop, f"{dbm:g} dBm") for start, stop, dbm in tones]
+    figures = {"reading_idle_na": 1e9 * idle, "reading_high_na": 1e9 * levels[-1],
+               "tone_ratio": levels[-1] / idle}
+    if len(levels) > 1:
+        figures["reading_low_na"] = 1e9 * levels[-2]
+        figures["level_ratio"] = levels[-1] / levels[-2]
+    return figures
+
+
+def selftest_dc(folder, options):
+    """The supply-current sensor's current ratio against exp(I_DD R / (n UT)), and the block's
+    supply power, from the operating point.
+
+    The pair is found by its roles under the block, the sense resistor by its two nets, and the
+    block's supply current as the channel currents of its transistors on the supply nets.
+    """
+    _check_operating_point(folder)
+    names = [options.supply_current, options.temperature] + options.supplies
+    values = measure.read_printed(os.path.join(folder, options.op), names)
+    devices = measure.read_show(os.path.join(folder, options.devices))
+    resistors = measure.read_show(os.path.join(folder, options.resistors))
+    subcircuits, top = ratings.parse(ratings.netlist_text(pathlib.Path(folder)))
+    _, instances = ratings.subcircuit_at(subcircuits, top, options.under)
+
+    roles = ratings.instances_by_role(instances, [options.reference, options.output])
+    reference, output = (_role_current(devices, options.under, roles[ratings.parse_role(role)[0]])
+                         for role in (options.reference, options.output))
+    if reference <= 0:
+        raise measure.MeasureError("the sensor's reference side carries no current")
+    sense = ratings.resistors_between(instances, *options.sense)
+    if len(sense) != 1:
+        raise measure.MeasureError(f"{len(sense)} resistors between {' and '.join(options.sense)}")
+    ohms = sum(measure.element_values(resistors, options.under, sense[0], "resistance"))
+    supply_current = abs(values[options.supply_current])
+    kelvin = values[options.temperature] + 273.15
+    thermal_v = measure.BOLTZMANN * kelvin / ELECTRON
+    expected = math.exp(supply_current * ohms / (options.slope * thermal_v))
+    ratio = output / reference
+
+    # the block's own current from each supply net, as its transistors' channels draw it
+    supplies = {name[2:-1].lower(): values[name] for name in options.supplies
+                if name.lower().startswith("v(") and name.endswith(")")}
+    if len(supplies) != len(options.supplies):
+        raise measure.MeasureError("supplies are given as node voltages v(NET)")
+    prefix = options.under.lower() + "."
+    inside = [(name[len(prefix):], terminals) for name, _, terminals in ratings.transistors(subcircuits, top)
+              if name.startswith(prefix) and "." not in name[len(prefix):]]
+    picked = measure.pick_devices(devices, options.under, [instance for instance, _ in inside])
+    power = 0.0
+    for instance, (drain, _, source, _) in inside:
+        for net in {drain, source}.intersection(supplies):
+            current = picked[instance].get("id")
+            if not isinstance(current, float) or not math.isfinite(current):
+                raise measure.MeasureError(f"{options.under}.{instance} has no drain current")
+            power += abs(current) * supplies[net]
+    print(f"duflna.post: sensor {1e9 * output:.4g} nA over {1e9 * reference:.4g} nA, {1e3 * supply_current:.4g} mA "
+          f"through {ohms:.4g} ohm at {kelvin - 273.15:.4g} C", file=sys.stderr)
+    return {
+        "sensor_ratio": ratio,
+        "sensor_expected": expected,
+        "sensor_deviation_pct": 100 * (ratio / expected - 1),
+        "i_dd_ma": 1e3 * supply_current,
+        "r_sense_ohm": ohms,
+        "power_uw": 1e6 * power,
+    }
+
+
 MODES = {"sp": sp, "sp_wide": sp_wide, "noise": noise, "supply": supply, "function": function,
-         "voltages": voltages, "wake": wake, "headroom": headroom, "startup": startup}
+         "voltages": voltages, "wake": wake, "headroom": headroom, "startup": startup,
+         "selftest": selftest, "selftest_dc": selftest_dc}
 AC_MODES = ("sp", "sp_wide", "noise", "supply")
 
 

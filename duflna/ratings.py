@@ -172,11 +172,20 @@ def subcircuit_at(subcircuits, top, path):
 
 
 def parse_role(text):
-    """A device role NAME=GATE:DRAIN,SOURCE, named by the nets of its gate and channel."""
-    match = re.fullmatch(r"(\w+)=(\w+):(\w+),(\w+)", text.strip().lower())
+    """A device role NAME=GATE:DRAIN,SOURCE, named by the nets of its gate and channel. SOURCE may
+    be *, for a device known by its gate and drain whatever its source (a fault may move it)."""
+    match = re.fullmatch(r"(\w+)=(\w+):(\w+),(\w+|\*)", text.strip().lower())
     if not match:
         raise MeasureError(f"'{text}' is no role of the form name=gate:drain,source")
     return match.groups()
+
+
+def _plays(nets, gate, drain, source):
+    if nets[1] != gate:
+        return False
+    if source == "*":
+        return drain in (nets[0], nets[2])
+    return {nets[0], nets[2]} == {drain, source}
 
 
 def instances_by_role(instances, roles):
@@ -189,10 +198,20 @@ def instances_by_role(instances, roles):
     found = {}
     for role in roles:
         name, gate, drain, source = parse_role(role)
-        units = [(instance, nets[0] == source) for instance, nets, master in instances
+        units = [(instance, nets[0] != drain) for instance, nets, master in instances
                  if master.startswith(KIT_PREFIX) and "fet" in master and len(nets) == 4
-                 and nets[1] == gate and {nets[0], nets[2]} == {drain, source}]
+                 and _plays(nets, gate, drain, source)]
         if not units:
             raise MeasureError(f"no transistor of role {name} (gate {gate}, drain {drain}, source {source})")
         found[name] = units
+    return found
+
+
+def resistors_between(instances, a, b):
+    """Kit resistor instances whose two ends are the nets A and B, either way round."""
+    found = [instance for instance, nets, master in instances
+             if master.startswith(KIT_PREFIX) and "res_" in master and len(nets) >= 2
+             and {nets[0], nets[1]} == {a.lower(), b.lower()}]
+    if not found:
+        raise MeasureError(f"no kit resistor between {a} and {b}")
     return found
