@@ -10,27 +10,11 @@ T0 = 290.0
 CENTRE = 2.4e9
 Z0 = 50.0
 
-# the package, as bench/package.spice draws it: wire name, board end, die end, length in mm
-WIRE_NH_PER_MM = 0.9
-WIRE_Q = 20.0
-WIRES = [
-    ("vss1", "0", "vss", 0.6),
-    ("vss2", "0", "vss", 0.6),
-    ("vss3", "0", "vss", 0.6),
-    ("rfin", "in", "rfin", 1.1),
-    ("src1", "0", "src", 1.15),
-    ("src2", "0", "src", 1.15),
-    ("gndrf1", "0", "gndrf", 0.8),
-    ("gndrf2", "0", "gndrf", 0.8),
-    ("rfout", "out", "rfout", 1.1),
-    ("vddrf", "0", "vddrf", 1.0),
-]
-COUPLINGS = {
-    ("vss1", "vss2"): 0.3, ("vss2", "vss3"): 0.3, ("vss3", "rfin"): 0.15, ("rfin", "src1"): 0.15,
-    ("src1", "src2"): 0.3, ("src2", "gndrf1"): 0.15, ("gndrf1", "gndrf2"): 0.3, ("gndrf2", "rfout"): 0.15,
-    ("rfout", "vddrf"): 0.15,
-}
-PADS = {"rfin": 60e-15, "src": 60e-15, "gndrf": 60e-15, "rfout": 60e-15, "vddrf": 60e-15}
+# package nets that the model keeps; the vdd and sleep wires feed nodes at ac ground
+PACKAGE_NETS = {"vss", "rfin", "src", "gndrf", "rfout", "vddrf", "test"}
+BOARD_NETS = {"in", "out"}
+# the vddrf pad reaches the tank's decoupled node, the model's vddrf, through the sense resistor
+PAD_NODES = {"vddrf": "vddrf_pad"}
 
 # nets of lna_core that the model keeps; the rest are bias nets at ac ground, taken as vss
 CORE_NETS = {"gin", "gate", "src", "mid", "drain", "vcas", "vddrf", "gndrf", "rfout", "vss"}
@@ -269,6 +253,66 @@ def finger(values, reversed_channel):
     return Device(values["gm"], values["gds"], values["gmbs"], capacitance)
 
 
+# package
+
+def package(text):
+    """Wires, couplings and pads of the package deck that reach the model's nets.
+
+    Wires are (name, board end, die end, henries at 2.4 GHz, q at 2.4 GHz), couplings map a pair of
+    wire names to k, and pads map a die net to its capacitance.
+    """
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    body = []
+    inside = False
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "package"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and not words[0].startswith("*"):
+            body.append(words)
+    if not body:
+        raise ModelError("no package subcircuit")
+
+    params = {words[1]: spice_number(words[3]) for words in body if words[0] == ".param" and len(words) == 4}
+    for name in ("lmm", "qw"):
+        if name not in params:
+            raise ModelError(f"the package has no parameter {name}")
+
+    # each wire is a series inductor and its skin loss, which together give length * lmm at 2.4 GHz
+    inductors, die_ends = {}, {}
+    for words in body:
+        name = words[0].lower()
+        if name.startswith("l"):
+            length = re.fullmatch(r"\{([0-9.]+)\*lmm\*\(1-0\.730/qw\)\}", words[3])
+            if not length:
+                raise ModelError(f"wire {name} has an unread length '{words[3]}'")
+            inductors[name] = (words[1], words[2], float(length.group(1)) * params["lmm"])
+        elif name.startswith("x") and words[3:4] == ["bondwire_loss"]:
+            die_ends[words[1]] = words[2]
+    wires = []
+    for name, (board, inner, henries) in inductors.items():
+        if inner not in die_ends:
+            raise ModelError(f"wire {name} has no skin loss after it")
+        if die_ends[inner] in PACKAGE_NETS:
+            wires.append((name[1:], board, die_ends[inner], henries, params["qw"]))
+
+    kept = {wire[0] for wire in wires}
+    couplings, pads = {}, {}
+    for words in body:
+        name = words[0].lower()
+        if name.startswith("k"):
+            first, second = (word.lower()[1:] for word in words[1:3])
+            value = words[3].strip("{}")
+            k = params[value] if value in params else spice_number(value)
+            if first in kept and second in kept:
+                couplings[(first, second)] = k
+        elif name.startswith("c") and words[1] in PACKAGE_NETS:
+            pads[words[1]] = spice_number(words[3])
+    return wires, couplings, pads
+
+
 # the lna around its operating point
 
 def coil_values(text):
@@ -296,11 +340,19 @@ def lna(parameters, gate_ohms=0.0):
         circuit.node(node)
 
     # package
-    branches = [(a, b, WIRE_NH_PER_MM * 1e-9 * length, WIRE_Q) for _, a, b, length in WIRES]
-    names = [name for name, _, _, _ in WIRES]
-    circuit.inductors(branches, {(names.index(a), names.index(b)): k for (a, b), k in COUPLINGS.items()})
-    for pad, farads in PADS.items():
-        circuit.capacitor(pad, "vss", farads)
+    wires, couplings, pads = parameters["package"]
+    branches = [(board if board in BOARD_NETS else "0", PAD_NODES.get(die, die), henries, q)
+                for _, board, die, henries, q in wires]
+    names = [name for name, _, _, _, _ in wires]
+    circuit.inductors(branches, {(names.index(a), names.index(b)): k for (a, b), k in couplings.items()})
+    for pad, farads in pads.items():
+        circuit.capacitor(PAD_NODES.get(pad, pad), "vss", farads)
+
+    # self-test block: the sense resistor in the vddrf feed, the detector's MIM and gate on rfout
+    sensor = parameters["self_test"]
+    circuit.resistor(PAD_NODES["vddrf"], "vddrf", sensor["sense_ohms"])
+    circuit.capacitor("rfout", "detector", sensor["detector_mim"])
+    circuit.capacitor("detector", "vss", sensor["detector_gate"])
 
     # coils, with their winding capacitance split to the substrate
     coils = [(a, b, henries, parameters["coil_q"]) for a, b, henries, _ in parameters["coils"].values()]

@@ -94,6 +94,10 @@ def instances(lines, cell):
     return found, wiring
 
 
+# the die's vddrf pin sits on the top level's tank, which is lna_core's vddrf
+TOP_NETS = {"tank": "vddrf"}
+
+
 def die_straps(path=ROOT / "spice" / "duflna.spice"):
     """The wiring capacitors of the die's straps, which the top level puts between its pins."""
     lines = subcircuit(pathlib.Path(path).read_text(), "duflna")
@@ -101,7 +105,8 @@ def die_straps(path=ROOT / "spice" / "duflna.spice"):
     for line in lines:
         words = line.split("$")[0].split()
         if words and words[0].lower().startswith("cstrap"):
-            straps.append((words[1].lower(), words[2].lower(), model.spice_number(words[3])))
+            a, b = (TOP_NETS.get(net.lower(), net.lower()) for net in words[1:3])
+            straps.append((a, b, model.spice_number(words[3])))
     if not straps:
         raise BenchError(f"{path} has no die straps")
     return straps
@@ -175,6 +180,33 @@ def bias_parts(lines):
     return {"replica": (replica, replica_device), "level": (kind, level, level_device)}
 
 
+TEST_PATH = "xdut.xtest"
+
+
+def test_parts(lines):
+    """The sense resistor from vddrf to tank, the detector's MIM from rfout and the MOS whose gate
+    that MIM drives, in lna_test."""
+    found, _ = instances(lines, "lna_test")
+    senses = [(name, device) for name, nets, device, _ in found
+              if is_resistor(device) and set(nets[:2]) == {"vddrf", "tank"}]
+    mims = [(name, nets[0] if nets[1] == "rfout" else nets[1]) for name, nets, device, _ in found
+            if device == f"{KIT_PREFIX}cap_mim_m3_1" and "rfout" in nets[:2]]
+    if len(senses) != 1 or len(mims) != 1:
+        raise BenchError(f"lna_test has {len(senses)} sense resistors and {len(mims)} MIMs on rfout "
+                         "where each must be one")
+    mim, gate = mims[0]
+    detectors = [(name, device) for name, nets, device, _ in found if is_mos(device) and nets[1] == gate]
+    if len(detectors) != 1:
+        raise BenchError(f"lna_test has {len(detectors)} gates on the detector's MIM where it must be one")
+    sense, sense_device = senses[0]
+    detector, detector_device = detectors[0]
+    # res_generic_po is one kit element, the others a head and a body in series
+    sense_vectors = ([f"@r.{TEST_PATH}.{sense}.r0[resistance]"] if sense_device == f"{KIT_PREFIX}res_generic_po"
+                     else resistor_vectors(resistor_path(sense, sense_device), TEST_PATH))
+    return {"sense": sense_vectors, "mim": f"@c.{TEST_PATH}.{mim}.c1[capacitance]",
+            "gate": mos_vector(f"{TEST_PATH}.{detector}", detector_device, "cgg")}
+
+
 def mos_vector(path, device, value):
     # the kit wraps each MOS in a subcircuit whose one device is named m + the model
     return f"@m.{path}.m{device}[{value}]"
@@ -224,8 +256,9 @@ def compose(title, body):
             + body)
 
 
-def operating_point_deck(parts, bias):
+def operating_point_deck(parts, bias, test):
     prints = list(NODES.values()) + ["i(vmeter_rf)"] + [vector for group in bias_vectors(bias) for vector in group]
+    prints += test["sense"] + [test["mim"], test["gate"]]
     for key in ("m1", "m2"):
         prints += [finger_vector(name, line, value) for name, _, line in parts[key] for value in model.FINGER_VALUES]
     prints += [mim_vector(name) for name, _ in parts["mim"]]
@@ -449,9 +482,10 @@ def main():
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     parts = core_parts(subcircuit(netlist, "lna_core"))
     bias = bias_parts(subcircuit(netlist, "lna_bias"))
+    test = test_parts(subcircuit(netlist, "lna_test"))
 
     # operating point and transistor s-parameters at three supplies
-    deck, prints = operating_point_deck(parts, bias)
+    deck, prints = operating_point_deck(parts, bias, test)
     log = simulate(folder, "operating_point", deck)
     values = model.read_values(log, prints + ["gm1_low", "gm1_high"])
     networks = {label: measure.read_touchstone(str(folder / f"{label}.s2p")) for label in ("nominal", "low", "high")}
@@ -476,6 +510,9 @@ def main():
         "kelvin": kelvin,
         "coil_q": float(os.environ["SIGNOFF_COIL_Q"]),
         "coils": model.coil_values((ROOT / "spice" / "lna_coils.spice").read_text()),
+        "package": model.package((ROOT / "bench" / "package.spice").read_text()),
+        "self_test": {"sense_ohms": sum(values[vector] for vector in test["sense"]),
+                      "detector_mim": values[test["mim"]], "detector_gate": values[test["gate"]]},
         "capacitors": parts["wiring"] + die_straps()
         + [(nets[0], nets[1], values[mim_vector(name)]) for name, nets in parts["mim"]],
         "resistors": [(nets[0], nets[1], sum(values[vector] for vector in resistor_vectors(name)))

@@ -574,3 +574,30 @@ def test_top_level_without_straps_fails(tmp_path):
                    "xdie gin drain rfout src vddrf gndrf vdd vss sleep lna_die\n.ends duflna\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.die_straps(top)
+
+
+def test_package_is_read_from_the_deck():
+    wires, couplings, pads = model.package((model_bench.ROOT / "bench" / "package.spice").read_text())
+    by_name = {name: (board, die, henries, q) for name, board, die, henries, q in wires}
+    assert by_name["rfin"] == ("in", "rfin", pytest.approx(1.1 * 0.9e-9), 20)
+    assert by_name["test"][:2] == ("test_b", "test")
+    assert "sleep" not in by_name and "vdd" not in by_name
+    assert sum(die == "vss" for _, _, die, _, _ in wires) == 3
+    assert couplings[("vddrf", "test")] == pytest.approx(0.15)
+    assert couplings[("src1", "src2")] == pytest.approx(0.3)
+    assert ("sleep", "vdd") not in couplings
+    assert pads["test"] == pytest.approx(60e-15) and "sleep" not in pads
+
+
+def test_package_with_an_unread_wire_fails():
+    text = (model_bench.ROOT / "bench" / "package.spice").read_text()
+    with pytest.raises(model.ModelError):
+        model.package(text.replace("{1.1*lmm*(1-0.730/qw)}", "1n", 1))
+
+
+def test_self_test_parts_are_found_by_their_nets():
+    text = (model_bench.ROOT / "spice" / "lna_test.spice").read_text()
+    parts = model_bench.test_parts(subcircuit(text, "lna_test"))
+    assert parts["sense"] == ["@r.xdut.xtest.xsense.r0[resistance]"]
+    assert parts["mim"] == "@c.xdut.xtest.xd_mim.c1[capacitance]"
+    assert parts["gate"] == "@m.xdut.xtest.xd_det.msky130_fd_pr__nfet_01v8[cgg]"
