@@ -200,8 +200,10 @@ def test_parts(lines):
         raise BenchError(f"lna_test has {len(detectors)} gates on the detector's MIM where it must be one")
     sense, sense_device = senses[0]
     detector, detector_device = detectors[0]
-    # res_generic_po is one kit element, the others a head and a body in series
-    sense_vectors = ([f"@r.{TEST_PATH}.{sense}.r0[resistance]"] if sense_device == f"{KIT_PREFIX}res_generic_po"
+    # res_generic_po is one kit element, named after its model inside the kit's subcircuit, and
+    # the others a head and a body in series
+    sense_vectors = ([f"@r.{TEST_PATH}.{sense}.r{sense_device}[resistance]"]
+                     if sense_device == f"{KIT_PREFIX}res_generic_po"
                      else resistor_vectors(resistor_path(sense, sense_device), TEST_PATH))
     return {"sense": sense_vectors, "mim": f"@c.{TEST_PATH}.{mim}.c1[capacitance]",
             "gate": mos_vector(f"{TEST_PATH}.{detector}", detector_device, "cgg")}

@@ -598,6 +598,6 @@ def test_package_with_an_unread_wire_fails():
 def test_self_test_parts_are_found_by_their_nets():
     text = (model_bench.ROOT / "spice" / "lna_test.spice").read_text()
     parts = model_bench.test_parts(subcircuit(text, "lna_test"))
-    assert parts["sense"] == ["@r.xdut.xtest.xsense.r0[resistance]"]
+    assert parts["sense"] == ["@r.xdut.xtest.xsense.rsky130_fd_pr__res_generic_po[resistance]"]
     assert parts["mim"] == "@c.xdut.xtest.xd_mim.c1[capacitance]"
     assert parts["gate"] == "@m.xdut.xtest.xd_det.msky130_fd_pr__nfet_01v8[cgg]"
