@@ -105,7 +105,7 @@ proc small {cell x y s pad left right gate {bare {}}} {
 device lna_bias_nunit sky130_fd_pr__nfet_01v8 {w 8 l 1 nf 1 guard 0}
 device lna_bias_ncas sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.35 nf 16 guard 0}
 device lna_bias_sinkcas sky130_fd_pr__nfet_01v8_lvt {w 4 l 1 nf 4 guard 0}
-set punit {w 12 l 8}
+set punit {w 16 l 8}
 device lna_bias_punit sky130_fd_pr__pfet_01v8_lvt [dict merge $punit {nf 1 guard 0}]
 device lna_bias_cunit sky130_fd_pr__pfet_01v8_lvt {w 12 l 2 nf 2 guard 0}
 device lna_bias_start sky130_fd_pr__nfet_01v8 {w 2 l 1 nf 1 guard 0}
@@ -126,7 +126,7 @@ device lna_bias_thick_n1 sky130_fd_pr__nfet_g5v0d10v5 {w 1 l 0.5 nf 1 guard 0}
 device lna_bias_rset sky130_fd_pr__res_high_po_0p35 {w 1 l 14.6 nx 3 guard 0}
 device lna_bias_rsleep sky130_fd_pr__res_high_po_0p35 {w 1 l 6 guard 0}
 device lna_bias_rlevel sky130_fd_pr__res_high_po_0p35 {w 0.35 l 8 guard 0}
-device lna_bias_rvb sky130_fd_pr__res_high_po_0p35 {w 0.35 l 4.2 guard 0}
+device lna_bias_rvb sky130_fd_pr__res_high_po_0p35 {w 0.35 l 3.5 guard 0}
 foreach size {30 22 4} {
     device lna_bias_cap$size sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]
 }
@@ -135,16 +135,16 @@ load lna_bias
 
 # outline and rings
 set width 172.0
-set height 148.8
+set height 152.8
 set top [expr {$height - 0.21}]
 set right [expr {$width - 0.21}]
 ring 0.21 0.21 $right $top
-ring 0.21 128.0 $right $top
-nring 3.0 96.0 169.0 126.0 0.265 nwell
+ring 0.21 132.0 $right $top
+nring 3.0 96.0 169.0 130.0 0.265 nwell
 nring 37.0 13.0 167.0 28.6 0.415 mvnwell
 
 # beta multiplier pair: 1:16 about the diode, with sense and cas_sink at the ends
-set yn 133.6
+set yn 137.6
 set order {dummy sink wide wide wide wide wide wide wide wide diode wide wide wide wide wide wide wide wide sense dummy}
 # ngate sits between vss and the tail source, so that pgate, which lags the rail, sees
 # little of it
@@ -175,7 +175,7 @@ hbus m2 10.8 14.3 $nbus(kick)
 hbus m2 54.0 57.8 $nbus(kick)
 
 # pmos mirror: diode D, mirror M and 6x output B in equal units about the centre
-set yp 104.0
+set yp 106.0
 set phalf [expr {[dict get $punit l] / 2.0 + 0.145}]
 set order {dummy B B B D B B B M M B B B D B B B dummy}
 # a shield bus on the unit sources (the rail) lies between pgate and ibias
@@ -189,14 +189,22 @@ foreach kind $order {
     v1 $sx $pbus(rail)
     v1 $sx $pbus(shield)
     switch $kind {
-        dummy { rect m1 [expr {$x - $phalf - 0.115}] [expr {$yp + 5.9}] [expr {$x + $phalf + 0.115}] [expr {$yp + 6.435}] }
+        dummy { rect m1 [expr {$x - $phalf - 0.115}] [expr {$yp + 7.9}] [expr {$x + $phalf + 0.115}] [expr {$yp + 8.435}] }
         B { v1 $dx $pbus(ibias) }
-        D { v1 $dx $pbus(pgate); rect m1 [expr {$dx - 0.115}] [expr {$yp + 5.9}] [expr {$dx + 0.115}] [expr {$yp + 6.435}] }
+        D { v1 $dx $pbus(pgate); rect m1 [expr {$dx - 0.115}] [expr {$yp + 7.9}] [expr {$dx + 0.115}] [expr {$yp + 8.435}] }
         M { v1 $dx $pbus(vb) }
     }
     incr i
 }
-rect m1 14.02 [expr {$yp + 6.205}] 156.98 [expr {$yp + 6.435}]
+rect m1 14.02 [expr {$yp + 8.205}] 156.98 [expr {$yp + 8.435}]
+# the 16 um units reach past the ring's 15 um latch-up reach, so a tap strip on the rail runs
+# between the pmos and the vcas rows
+set yt [expr {$yp + 9.0}]
+rect nsubdiff 3.0 [expr {$yt - 0.225}] 169.0 [expr {$yt + 0.225}]
+rect nsc 3.3 [expr {$yt - 0.085}] 168.7 [expr {$yt + 0.085}]
+rect locali 3.0 [expr {$yt - 0.165}] 169.0 [expr {$yt + 0.165}]
+rect mcon 3.3 [expr {$yt - 0.085}] 168.7 [expr {$yt + 0.085}]
+rect m1 2.8 [expr {$yt - 0.145}] 169.2 [expr {$yt + 0.145}]
 hbus m2 2.8 169.2 $pbus(rail)
 v1 3.0 $pbus(rail)
 v1 169.0 $pbus(rail)
@@ -207,7 +215,7 @@ hbus m2 25.7 130.4 $pbus(pgate)
 hbus m2 21.7 94.4 $pbus(vb)
 
 # vcas source pair with the ready quarters, in nf = 2 units of w = 12
-set yc 118.0
+set yc 122.0
 set order {dummy D S D S R E D S D S S D S D E R S D S D dummy}
 foreach {net dy} {rail -5.0 vcas -3.0 pcas -1.0 ready 1.0 extra 3.0} { set cbus($net) [expr {$yc + $dy}] }
 set i 0
@@ -231,9 +239,9 @@ v1 3.0 $cbus(rail)
 foreach net {vcas pcas ready extra} { hbus m2 10.0 121.3 $cbus($net) }
 
 # cascode strip above the pair: the wide side's cascode, the sink's cascode and the vb resistor
-set yk 142.0
+set yk 146.0
 foreach {net dy} {low -1.0 high 1.0 gate 3.0} { set kbus($net) [expr {$yk + $dy}] }
-set yr 146.6
+set yr 150.6
 # sink cascode: sources on the sink, drains on pcas
 set xs 15.5
 place lna_bias_sinkcas $xs $yk
@@ -264,11 +272,11 @@ foreach x [list $xs $xw] {
 }
 hbus m2 13.0 39.03 $kbus(gate)
 # vb resistor from vb down to ngate
-place lna_bias_rvb 42.0 $yr 90
+place lna_bias_rvb 41.65 $yr 90
 v1 38.9 $yr
 vbar m2 38.9 $kbus(gate) $yr
-v1 45.1 $yr
-riser m3 45.1 $nbus(ngate) $yr
+v1 44.4 $yr
+riser m3 44.4 $nbus(ngate) $yr
 # pgate down to the start device's track, which runs at the height of nwd
 vbar m2 59.0 $nbus(nwd) $kbus(high)
 v2 59.0 $nbus(nwd)
@@ -280,68 +288,68 @@ riser m3 14.0 $cbus(pcas) $kbus(high)
 
 # small pmos beside the vcas pair, tracks on metal 3
 set floor 0.2
-set ys 113.5
-foreach {net y} {vcas 115.0 ready 119.0 extra 121.0} {
+set ys 117.5
+foreach {net y} {vcas 119.0 ready 123.0 extra 125.0} {
     hbus m3 120.8 [dict get {vcas 152.3 ready 166.6 extra 164.3} $net] $y
     v2 121.0 $y
     set track($net) $y
 }
-hbus m3 124.0 169.2 123.0
-stack 168.8 122.8 169.2 123.2 1 3
-small lna_bias_kick 136.0 $ys 2.645 0.53 123.0 124.3 124.3 {right gate}
-small lna_bias_ready_p 152.0 $ys 2.145 0.53 123.0 119.0 115.0
-small lna_bias_square_p 159.0 $ys 0.395 0.82 123.0 124.3 119.0 right
-small lna_bias_switch 165.0 $ys 0.22 0.82 121.0 119.0 124.3 gate
-rect m1 164.855 112.2 165.145 112.795
+hbus m3 124.0 169.2 127.0
+stack 168.8 126.8 169.2 127.2 1 3
+small lna_bias_kick 136.0 $ys 2.645 0.53 127.0 128.3 128.3 {right gate}
+small lna_bias_ready_p 152.0 $ys 2.145 0.53 127.0 123.0 119.0
+small lna_bias_square_p 159.0 $ys 0.395 0.82 127.0 128.3 123.0 right
+small lna_bias_switch 165.0 $ys 0.22 0.82 125.0 123.0 128.3 gate
+rect m1 164.855 116.2 165.145 116.795
 foreach x {139.445 160.195 136.0} {
-    v2 $x 124.3
-    rect m3 [expr {$x - 0.26}] 124.04 [expr {$x + 0.26}] 125.26
-    v3 $x 125.0
+    v2 $x 128.3
+    rect m3 [expr {$x - 0.26}] 128.04 [expr {$x + 0.26}] 129.26
+    v3 $x 129.0
 }
-rect m2 160.065 124.15 165.13 124.45
+rect m2 160.065 128.15 165.13 128.45
 
 # rest of the nmos band: tracks on metal 3 above, vss down to the ring
-set floor 128.0
-foreach {net y x1 x2} {pgate 135.1 57.3 84.1  kick 136.6 57.3 147.6  ready_b 137.4 90.7 160.5  ready 138.2 87.7 130.3  vcas 139.0 95.7 132.3} {
+set floor 132.0
+foreach {net y x1 x2} {pgate 139.1 57.3 84.1  kick 140.6 57.3 147.6  ready_b 141.4 90.7 160.5  ready 142.2 87.7 130.3  vcas 143.0 95.7 132.3} {
     hbus m3 $x1 $x2 $y
     set band($net) $y
 }
 v2 57.5 $nbus(kick)
-small lna_bias_start 82.0 131.5 0.645 1.275 down 135.1 136.6
-small lna_bias_square_n 88.0 131.5 2.145 0.49 down 137.4 138.2
-small lna_bias_replica 96.0 131.5 0.395 2.675 128.6 139.0 139.0 left
-small lna_bias_replica 100.0 131.5 0.395 2.675 128.6 138.2 139.0 left
+small lna_bias_start 82.0 135.5 0.645 1.275 down 139.1 140.6
+small lna_bias_square_n 88.0 135.5 2.145 0.49 down 141.4 142.2
+small lna_bias_replica 96.0 135.5 0.395 2.675 132.6 143.0 143.0 left
+small lna_bias_replica 100.0 135.5 0.395 2.675 132.6 142.2 143.0 left
 
 # stack node: replica pair and level resistor
-rect m2 94.6 128.45 104.8 128.75
-place lna_bias_rlevel 109.5 131.0 90
-v1 104.6 131.0
-vbar m2 104.6 128.45 131.0
-rect m1 113.4 127.8 114.6 131.13
+rect m2 94.6 132.45 104.8 132.75
+place lna_bias_rlevel 109.5 135.0 90
+v1 104.6 135.0
+vbar m2 104.6 132.45 135.0
+rect m1 113.4 131.8 114.6 135.13
 
 # source resistor between two dummy strips
-place lna_bias_rset 69.0 131.3 90
-v1 60.0 131.3
-rect m2 59.87 131.3 60.13 $nbus(source)
-rect m1 59.5 127.8 61.4 129.8
-rect m1 76.55 127.8 78.5 133.3
-v1 61.0 132.78
-v1 77.5 132.78
-rect m2 60.87 132.62 77.63 132.94
+place lna_bias_rset 69.0 135.3 90
+v1 60.0 135.3
+rect m2 59.87 135.3 60.13 $nbus(source)
+rect m1 59.5 131.8 61.4 133.8
+rect m1 76.55 131.8 78.5 137.3
+v1 61.0 136.78
+v1 77.5 136.78
+rect m2 60.87 136.62 77.63 136.94
 
 # ready filter
-place lna_bias_cap4 124.0 131.2
-stack 122.6 127.8 125.4 128.2 1 3
-rect m3 122.54 127.84 125.46 129.0
-rect m4 122.5 132.0 123.5 137.65
+place lna_bias_cap4 124.0 135.2
+stack 122.6 131.8 125.4 132.2 1 3
+rect m3 122.54 131.84 125.46 133.0
+rect m4 122.5 136.0 123.5 141.65
 v3 123.0 $band(ready_b)
 
 # metal 4 between the small pmos and the band
 riser m4 130.0 $track(ready) $band(ready)
 riser m4 132.0 $track(vcas) $band(vcas)
-vbar m4 136.0 124.1 128.3 0.3
-stack 135.8 127.8 136.2 128.2 1 4
-vbar m4 139.445 124.1 $band(kick) 0.3
+vbar m4 136.0 128.1 132.3 0.3
+stack 135.8 131.8 136.2 132.2 1 4
+vbar m4 139.445 128.1 $band(kick) 0.3
 v3 139.445 $band(kick)
 vbar m4 160.195 94.2 $band(ready_b) 0.3
 v3 160.195 $band(ready_b)
@@ -363,11 +371,11 @@ rect m3 168.0 60.14 171.86 61.86
 
 # rail from the upper row to the mirror rows
 foreach x $columns {
-    set y2 [expr {$x > 150 ? 123.3 : 113.3}]
+    set y2 [expr {$x > 150 ? 127.3 : 117.3}]
     rect m4 [expr {$x - 1.2}] 92.5 [expr {$x + 1.2}] $y2
     stack [expr {$x - 0.2}] [expr {$pbus(rail) - 0.2}] [expr {$x + 0.2}] [expr {$pbus(rail) + 0.2}] 2 4
     if {$x > 150} {
-        v3 $x 123.0
+        v3 $x 127.0
     } else {
         stack [expr {$x - 0.2}] [expr {$cbus(rail) - 0.2}] [expr {$x + 0.2}] [expr {$cbus(rail) + 0.2}] 2 4
     }
@@ -470,7 +478,7 @@ tag vb m2 30.0 [expr {$pbus(vb) - 0.25}] 31.0 [expr {$pbus(vb) + 0.25}]
 tag ngate m2 20.0 [expr {$nbus(ngate) - 0.25}] 21.0 [expr {$nbus(ngate) + 0.25}]
 tag nwd m2 33.0 [expr {$kbus(low) - 0.25}] 34.0 [expr {$kbus(low) + 0.25}]
 tag sink m2 17.0 [expr {$kbus(low) - 0.25}] 18.0 [expr {$kbus(low) + 0.25}]
-tag pcas m2 30.0 116.75 31.0 117.25
+tag pcas m2 30.0 120.75 31.0 121.25
 tag ready_b m2 90.7 31.2 91.7 31.6
 
 # write

@@ -32,16 +32,18 @@ xn_wide nwd ngate source vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=8 ad=33.4 as=4
 * the wide side's drain would otherwise ride the rail on pgate, and its output conductance put
 * 8 mV of a 1 V ripple on ngate at ss_cold, which the cas_sink and the pmos pair carry on to
 * vcas and ibias
-xn_cascode pgate vb nwd vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=16 ad=9.28 as=10.4 pd=78.6 ps=88.1 $ lvt, so that vb a resistor above ngate holds the wide side 100 mV beyond Vdsat
+xn_cascode pgate vb nwd vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=16 ad=9.28 as=10.4 pd=78.6 ps=88.1 $ lvt, so that vb a resistor above ngate holds the wide side beyond Vdsat
 xr_set source vss vss sky130_fd_pr__res_high_po w=1 l=14.6 $ sets gm, 150 uA ibias at tt with the wide side cascoded
 * the pmos pair and the output mirror are 8 um long, because at l = 2 their output conductance
-* moved m1's current by 15%/V of supply and set most of the 1 MHz ripple sideband
-xp_diode pgate pgate rail rail sky130_fd_pr__pfet_01v8_lvt w=24 l=8 nf=2 ad=3.48 as=6.96 pd=25.2 ps=50.4 $ lvt fits 1.595 V at ss_cold
-xp_mirror vb pgate rail rail sky130_fd_pr__pfet_01v8_lvt w=24 l=8 nf=2 ad=3.48 as=6.96 pd=25.2 ps=50.4 $ long for its gds
-xr_vb vb ngate vss sky130_fd_pr__res_high_po w=0.35 l=4.2 $ vb about 0.12 V above ngate, the cascodes' gate
+* moved m1's current by 15%/V of supply and set most of the 1 MHz ripple sideband. They are
+* 16 um a unit, because at 12 um the diode's vsg with low resistors at ss and 85 C left the
+* wide side's cascode 27 mV inside its vdsat
+xp_diode pgate pgate rail rail sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=2 ad=4.64 as=9.28 pd=33.2 ps=66.4 $ lvt fits 1.595 V at ss_cold
+xp_mirror vb pgate rail rail sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=2 ad=4.64 as=9.28 pd=33.2 ps=66.4 $ long for its gds
+xr_vb vb ngate vss sky130_fd_pr__res_high_po w=0.35 l=3.5 $ the cascodes' gate, which splits the room under pgate between the wide side and its cascode
 
 * outputs
-xp_bias ibias pgate rail rail sky130_fd_pr__pfet_01v8_lvt w=144 l=8 nf=12 ad=20.9 as=24.4 pd=156 ps=182 $ 6 times the reference, long for its gds
+xp_bias ibias pgate rail rail sky130_fd_pr__pfet_01v8_lvt w=192 l=8 nf=12 ad=27.8 as=32.5 pd=204 ps=238 $ 6 times the reference, long for its gds
 
 * cascode gate
 * vcas copies the thick m2's vgs on top of a resistor, so m1's vds follows the reference current,
