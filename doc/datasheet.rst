@@ -50,6 +50,10 @@ Pins
      - logic input
      - high puts the block to sleep, VDD levels, weak pull-up so that an open pin sleeps, about
        2 kohm in series and 1 pF to vss on the die
+   * - test
+     - current output
+     - production self-test reading, a current into a tester that forces 0.3 to 1.0 V (the benches
+       force 0.5 V), bypassed on the load board by 10 ohm and 1 nF
 
 Operating conditions are 1.62 to 1.98 V and -40 to 85 C.
 
@@ -664,8 +668,8 @@ Die macro
 
 lna_die places lna_core above lna_bias and keeps the two on-chip coils' areas clear on either
 side, with Lg on the left beside Cb and Ld on the right beside the tank. Its outline is
-739.5 um by 282.0 um (208,539 um2), and the coils' keep-outs take 128,125 um2 of it. lna_core's
-origin is at (311.8, 220.0) in the die's coordinates, which start at the lower left corner, and
+739.5 um by 286.0 um (211,497 um2), and the coils' keep-outs take 128,125 um2 of it. lna_core's
+origin is at (311.8, 224.0) in the die's coordinates, which start at the lower left corner, and
 lna_bias's origin is at (287.0, 12.0). ``layout/lna_die.tcl`` places the two blocks from their
 .mag files and draws only the straps and pins, and it writes the GDS, the .mag and the LEF into
 ``build/layout``. The picture of lna_bias alone is ``layout_bias.png``.
@@ -689,19 +693,26 @@ from ``build/layout/lna_die.lef``.
 ======  ======  ===============  ===============  ==========================================
 Pin     Metal   x (um)           y (um)           Connects to
 ======  ======  ===============  ===============  ==========================================
-gin     met5    270.0 to 272.0   193.8 to 200.2   Cb's top plate in lna_core, and Lg
-drain   met5    502.5 to 504.5   233.0 to 234.8   M2's drain, Ctune and C1, and Ld
-src     met5    302.8 to 314.8   276.0 to 282.0   M1's source bar
-gndrf   met5    376.8 to 388.8   276.0 to 282.0   the return of the tank, tap and decoupling
-rfout   met5    396.8 to 408.8   276.0 to 282.0   the tap between C1 and C2
-vddrf   met5    426.8 to 438.8   276.0 to 282.0   the vddrf decoupling, and Ld's supply end
+gin     met5    270.0 to 272.0   197.8 to 204.2   Cb's top plate in lna_core, and Lg
+drain   met5    502.5 to 504.5   237.0 to 238.8   M2's drain, Ctune and C1, and Ld
+src     met5    302.8 to 314.8   280.0 to 286.0   M1's source bar
+gndrf   met5    376.8 to 388.8   280.0 to 286.0   the return of the tank, tap and decoupling
+rfout   met5    396.8 to 408.8   280.0 to 286.0   the tap between C1 and C2
+vddrf   met5    426.8 to 438.8   280.0 to 286.0   the vddrf decoupling, and Ld's supply end
 vss     met5    275.0 to 285.0   0.0 to 6.0       both guard rings, through the gap's sheet
 vdd     met5    429.5 to 439.5   0.0 to 6.0       lna_bias's vdd pin
 sleep   met5    445.5 to 451.5   0.0 to 6.0       lna_bias's sleep pin
+rail    met4    372.0 to 374.0   108.0 to 110.0   lna_bias's local rail, for lna_test
+ngate   met2    307.0 to 308.0   147.85 to 148.35 the reference's ngate, for lna_test's sinks
 ======  ======  ===============  ===============  ==========================================
 
 The sleep pin of lna_bias lies left of its vdd pin, so the sleep strap passes under the vdd
 strap on metal 4 to keep the pad ring's order.
+
+rail and ngate are pinned on the bias block's own metal for lna_test, which is not drawn yet and
+is simulated from its schematic beside the die (``spice/duflna.spice``). There the vddrf pad
+reaches the die's vddrf pin through lna_test's 3 ohm sense resistor, so the pin is the tank's
+decoupled node, and the test pad has no pin on lna_die.
 
 Coil keep-outs
 ~~~~~~~~~~~~~~
@@ -713,8 +724,8 @@ size is found from the modified Wheeler formula (Mohan et al., IEEE JSSC, 1999).
 ====  ==========  =====  ==========  ==========  ============  ===================================
 Coil  Inductance  Turns  Outer (um)  Inner (um)  Kept (um)     Area in the die (um)
 ====  ==========  =====  ==========  ==========  ============  ===================================
-Lg    7.6 nH      6      228.8       88.8        270 by 270    x 0.0 to 270.0, y 12.0 to 282.0
-Ld    4.6 nH      5      194.0       78.0        235 by 235    x 504.5 to 739.5, y 47.0 to 282.0
+Lg    7.6 nH      6      228.8       88.8        270 by 270    x 0.0 to 270.0, y 16.0 to 286.0
+Ld    4.6 nH      5      194.0       78.0        235 by 235    x 504.5 to 739.5, y 51.0 to 286.0
 ====  ==========  =====  ==========  ==========  ============  ===================================
 
 Bonding plan
@@ -739,6 +750,7 @@ gndrf1   0.8          gndrf
 gndrf2   0.8          gndrf
 rfout    1.1          rfout
 vddrf    1.0          vddrf
+test     1.0          the test pad, not on lna_die until lna_test is drawn
 =======  ===========  =====================================
 
 Sign-off

@@ -8,7 +8,9 @@ plan for strong inputs read against the landed files (S1 to S5). The thick casco
 clone, its 0 dBm waveforms read and its supply ripple split by wire, and the plan for the bias rail
 read against the landed files (T1 to T8). The drawn bias and the die assembly were rerun with both
 leaf blocks extracted and their wake waveforms read against the schematic bias (D2), and the
-cascoded reference rerun at the crossed corners (D3). Each row below is a case that broke the design, its severity, what was changed,
+cascoded reference rerun at the crossed corners (D3). The wake waveforms were read again for the
+start-up kick (K1), and the plan of the production self-test against the landed bias and its rows
+(P1, P3 and P4). Each row below is a case that broke the design, its severity, what was changed,
 and the bench, test or run that shows the fix.
 
 .. list-table::
@@ -332,12 +334,51 @@ and the bench, test or run that shows the fix.
        every row of ``signoff/duflna.toml`` with both leaf blocks extracted, wake_time, strong_bias,
        sideband and headroom among them.
    * - D3
-     - At the crossed corner ss_hot_low_rc the wide side's cascode sits 26.9 mV inside its Vdsat at
-       VDD - 25 mV: pgate is 222 mV above the tail source, against the 254 mV that the wide side and
+     - At the crossed corner ss_hot_low_rc the wide side's cascode sat 26.9 mV inside its Vdsat at
+       VDD - 25 mV: pgate was 222 mV above the tail source, against the 254 mV that the wide side and
        its cascode need with 50 mV each.
      - medium
-     - None yet. The cascode's width and vb only trade the two margins; 6 um pmos units clear both but
-       cost about 0.8 dB of sideband at ss_cold, which the sideband row cannot spare. The wide side
-       keeps 94 mV, so the reference current holds at that crossing. Open.
-     - ``runs/crossings.txt`` (the headroom row missed at ss_hot_low_rc, met at the other three
-       crossings); the headroom row at the five sign-off corners (90 mV at worst).
+     - The cascode's width and vb only traded the two margins, and 6 um pmos units cost about 0.8 dB
+       of sideband at ss_cold. The pmos units are now 16 um wide at 8 um length, so the diode needs
+       less Vsg at the same current and its output conductance is unchanged, with vb's resistor at
+       3.5 um. A tap strip between the pmos and vcas rows keeps the taller units within LU.3.
+     - ``runs/crossings.txt`` (the headroom row at the four crossings), the headroom row at the five
+       sign-off corners, and the sideband row at every corner (``doc/failures.rst``).
+   * - K1
+     - At each release the start-up kick pulled pgate to 0.0 V at ff_cold (0.93 V settled) and 0.2 V
+       at ss_cold (0.5 V settled), so the output mirrors ran at several times their current and ibias
+       reached 0.80 V at ff_cold while hold was still high. The release was clean by timing alone.
+     - medium
+     - The start device is 2 um wide instead of 4 um, and the kick's pull-up 5 um long instead of
+       10 um, so the kick is weaker and rises earlier without slowing the wake.
+     - The wake bench prints ``ibias_hold_peak_v``, ibias's peak while hold is high after each release,
+       at every corner, beside the wake, wake_surge and wake_time rows.
+   * - P1
+     - The self-test's supply-current sensor sits in the vddrf domain, which SLEEP never cuts, while
+       the correlator it feeds is on the local rail. A thin device between the two domains would hold
+       about 1.98 V asleep at the fast corners and pass it under a 0 dBm tone.
+     - high
+     - Every device of lna_test that spans vddrf and the rail or vss is thick oxide: the sensor pair
+       (100 um2 each for matching) and the cascode that takes the pair's gate off the thin reference
+       sink and turns the sensor off asleep. The other devices run on the local rail.
+     - The 0 dBm rows awake and asleep (``strong`` and ``strong_sleep``), which judge every transistor
+       of the netlist, lna_test's among them, and the wake rows at every corner.
+   * - P3
+     - A harmful fault judged on S21, S11, noise figure, compression and power at tt misses faults
+       that scale a row at every corner, such as a doubled vcas MIM, which slows every wake past the
+       wake_time row.
+     - medium
+     - A fault is harmful when it breaks any locked row or the compression row at the corners where
+       the good design has that row's worst value, run with the rows' own benches. Faults that no DC
+       reading can see are listed as not covered.
+     - ``make selftest`` (``runs/selftest.txt``).
+   * - P4
+     - With the sensor pair's sources merged (or the sense resistor shorted) the sensor no longer
+       follows the supply current, and the tone and level rows of the plan could still pass, so no
+       row saw a dead sensor half.
+     - medium
+     - The selftest_dc bench reads the ratio of the sensor's output and reference currents at its
+       operating point and compares it with exp(I_DD R / (n UT)) from the printed vddrf current and
+       the sense resistor's value. The selftest_sensor row holds the deviation within -8 to +10%.
+     - Project row ``selftest_sensor`` at every corner, and the planted fault
+       ``sensor_sources_merged``, which that row catches.

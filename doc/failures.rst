@@ -334,5 +334,49 @@ units (6 um instead of 8 um) raise pgate by 90 mV and clear both, but their outp
 puts the sideband back up by about 0.8 dB at ss_cold in probe copies of the ripple deck, more than
 the sideband row's margin. The design keeps the 8 um units. At that crossing the wide side itself
 stays 94 mV beyond its Vdsat, so the reference current holds. The cascode's rejection of supply
-ripple at that crossing was not simulated, since the crossings run has no model bench. The case
-is open in the design review.
+ripple at that crossing was not simulated, since the crossings run has no model bench.
+
+The pmos units are now 16 um wide at the same 8 um length (diode and mirror 32 um, the output
+mirror 192 um), and the vb resistor 3.5 um long instead of 4.2 um. The wider diode needs less
+Vsg for the same reference current, so pgate rises and both the wide side and its cascode get
+their room back, while the output conductance per unit of current stays that of an 8 um device.
+The startup bench at ss_hot_low_rc reads 53.4 mV of headroom, and the model bench at ss_cold
+-45.29 dBc against -45.30 dBc before (both leaf blocks extracted). The taller units then broke
+the latch-up rule LU.3, since their diffusion reached more than 15 um from the n-well ring, so a
+tap strip on the rail now runs between the pmos row and the vcas row.
+
+Start-up kick overdriving the output mirrors
+--------------------------------------------
+The start-up device was 4 um wide and its kick pull-up 10 um long. At each release the kick
+pulled pgate to 0.0 V at ff_cold, against 0.93 V settled, and to 0.2 V against 0.5 V at ss_cold.
+Both output mirrors were then overdriven while hold still held the gates, ibias reached 0.80 V at
+ff_cold under hold and vcas passed 1.0 V about 40 ns later. The release was clean only because
+hold let go after the overdrive had passed. The start device is now 2 um wide and the pull-up
+5 um long, so that the kick is weaker, rises earlier and costs no wake time. The wake bench prints ibias's peak while hold is high after
+each release, which is 0.22 to 0.38 V over the five corners, and the wake_time row reads 311 to
+722 ns (both leaf blocks extracted).
+
+Sense resistor loading the tank's return
+----------------------------------------
+The first supply-current sensor had a 5 ohm resistor between the vddrf pad and the tank's
+decoupled node. The sp bench with and without lna_test put its loading at 0.053 to 0.069 dB of
+S21 over the five corners, against the budget of 0.05 dB. The tank's RF current returns through
+its MIMs to gndrf, but a part of it closes through the vddrf wire, and there the resistor adds
+about 0.6 ohm to the tank's AC ground. The resistor is now 3 ohm (48 um wide, 3 um long in
+res_generic_po), which costs 0.027 to 0.041 dB. The sensor's ratio falls from about 1.4 to 1.26
+at tt and still moves by more than the sensor row's band when its halves are merged.
+
+Readings taken before the correlator settled
+--------------------------------------------
+The first reading deck held each tone level for 100 ns and averaged it over its second half. At
+ss_cold the correlator's c1 node settles with a time constant of about 34 ns, so the readings
+were still moving by more than 0.2% at the end of their windows at the slow corners. Each level
+now lasts 200 ns (480 periods), and the post step reads its last 80 ns.
+
+Carrier in the pin current
+--------------------------
+The test pad picks up about 10 uA of the 2.4 GHz carrier from the substrate and its bondwire's
+coupling. With the tester's source straight on the wire, this current passed through the meter,
+and the window means of the pin current moved by about 5% from one run to the next with the
+time step. A load board bypasses the pin at the socket, so the board deck has 10 ohm and 1 nF
+between the tester's source and the wire, and the reading is the source's current.

@@ -3,19 +3,24 @@
 duflna is a 2.4 GHz ISM-band low-noise amplifier, delivered as hard IP for a wireless sensor-node
 chip on SKY130. It is an inductively degenerated cascode with power-constrained noise matching,
 biased by a constant-gm beta-multiplier reference with a start-up leg, and it has a SLEEP pin
-that cuts every current in the block. Its cascode device is thick oxide, and the bias runs from a
+that cuts every current in the block. A production self-test reads the correlation of the output
+voltage and the supply current as a DC current on a test pin, so a tester with a tone source and
+a DC meter can screen each die. The cascode device is thick oxide, and the bias runs from a
 local rail behind a thick header that SLEEP cuts, so a continuous 0 dBm neighbour in the band
 leaves every transistor within its rating, awake and asleep. It runs from the node's shared 1.8 V
 supply (1.62 to 1.98 V, -40 to 85 C) and draws about 6.0 mW.
 
 ```
  50 ohm          package            die (duflna)
- source --[bw_in]-- rfin --[Lg coil]--[Cb]--+-- M1 gate      tank: Ld from vddrf to the M2 drain,
+ source --[bw_in]-- rfin --[Lg coil]--[Cb]--+-- M1 gate      tank: Ld from the tank node to the M2 drain,
                                             |                tuning MIM, C1/C2 tap to rfout
                   lna_bias --MB--[R_iso]----+               M2 drain --C1-- rfout --[bw_out]-- 50 ohm load
                   (header and local rail,                    |                 |
                    beta multiplier,         M2 gate -- vcas  Ld               C2
                    start-up, SLEEP, vcas)   M1 source -- src --[bw_ls]-- package ground
+                        | rail, ngate                        | tank            |
+                  lna_test: detector on rfout, sensor on [R_sense] from vddrf to tank,
+                  correlator --> test --[bw_test]-- tester (forces 0.5 V, reads the current)
 ```
 
 ## Results
@@ -97,13 +102,14 @@ make check    # the measurement tests, then signoff run on every configuration i
 and assembles lna_die with its LEF from `layout/lna_die.tcl`, with Magic into `build/layout/`, and
 `make check` and `make` call it first. `make runs` remakes the recorded runs under `runs/`: the
 short benches at crossed corners, the src wire and Lg tuning sweeps, the gate resistance of the
-drawn core, the noise contributions and each bench's CPU time at tt. Four longer runs have
+drawn core, the noise contributions and each bench's CPU time at tt. Five longer runs have
 targets of their own and stay out of `make runs`: `make compression` steps a 2.4 GHz tone from
 -30 to 0 dBm at tt, ss_cold and ff_hot and sets the transistor P1dB beside the model's
 (`runs/compression.txt`), `make strong` steps the input from -22 to +5 dBm awake and asleep at
 every corner and releases SLEEP under a 0 dBm tone (`runs/strong.txt`), `make ripple` fits the
-1 MHz sidebands under 50 mV of supply ripple at tt and ss_cold (`runs/ripple.txt`), and `make
-nf-band` sweeps the noise figure from 2.3 to 2.5 GHz (`runs/nf_band.txt`). `make plots` redraws
+1 MHz sidebands under 50 mV of supply ripple at tt and ss_cold (`runs/ripple.txt`), `make
+nf-band` sweeps the noise figure from 2.3 to 2.5 GHz (`runs/nf_band.txt`), and `make selftest`
+runs the self-test's fault campaign (`runs/selftest.txt` and `runs/selftest.csv`). `make plots` redraws
 the datasheet's curves and its tables by corner from the last sign-off run and these records, and
 `make layout-png` the pictures of the two blocks and the die.
 
