@@ -34,7 +34,6 @@ SUPPLIES = {"vdd": "vsupply_dd", "vddrf": "vsupply_rf"}
 TONE_LEVELS_DBM = [-30, -24, -18, -14, -10]
 TONE_PERIODS = 240
 GATE_RECORD = ROOT / "runs" / "gate_resistance.txt"
-TIMEOUT_S = 1200
 # plausible gamma of a saturated channel; a fully-on nfet_g5v0d10v5 gets negative thermal noise from the kit
 GAMMA_RANGE = (0.3, 3.0)
 
@@ -416,12 +415,9 @@ write tones.raw v(out) v(xdut.drain)
 def simulate(folder, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    try:
-        # stderr apart, because its warnings would land inside printed lines
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}.sp ran past {TIMEOUT_S} s") from None
+    # stderr apart, because its warnings would land inside printed lines. No clock limit here:
+    # a loaded machine only slows a run, and the sign-off's own time-out ends a hung command.
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log, errors = folder / f"{name}.log", folder / f"{name}.err"
     log.write_text(result.stdout)
     errors.write_text(result.stderr)
