@@ -101,8 +101,8 @@ a few millivolts of ripple, and asleep the rail is cut (see Bias rail and SLEEP 
 Performance
 -----------
 
-From ``signoff run signoff/duflna.toml`` as ``.ci/run`` ran it on a clean clone (lna_core and
-lna_bias extracted, five corners, ten mismatch samples of sp and startup at tt). The worst corner is the
+From ``signoff run signoff/duflna.toml`` (lna_core and lna_bias extracted, lna_test from its
+schematic, five corners, ten mismatch samples of sp and startup at tt). The worst corner is the
 one where the figure is closest to its limit. The device-voltage rows judge each transistor
 against its own oxide's rating over the -22 dBm segment of the function bench and over 150 ns of
 a 0 dBm tone from the operating point (benches strong and strong_sleep).
@@ -116,12 +116,12 @@ a 0 dBm tone from the operating point (benches strong and strong_sleep).
      - Worst (corner)
    * - S21 at 2.4 GHz
      - 11 dB or more
-     - 15.98 dB
-     - 14.80 dB (ss_hot)
+     - 15.95 dB
+     - 14.77 dB (ss_hot)
    * - S21 over mismatch (10 samples)
      - 11 dB or more
      - 
-     - 15.54 dB (tt sample 9)
+     - 15.57 dB (tt sample 9)
    * - Noise figure at 2.4 GHz
      - 5.0 dB or less
      - 2.39 dB
@@ -133,102 +133,119 @@ a 0 dBm tone from the operating point (benches strong and strong_sleep).
    * - S21 change, VDD +/- 25 mV
      - 0.09 dB or less
      - 0.020 dB
-     - 0.039 dB (ss_hot)
+     - 0.037 dB (ss_hot)
    * - M1 current error 1 us after wake
      - 5% or less
-     - 0.27%
-     - 0.45% (ss_hot)
+     - 0.47%
+     - 0.52% (ss_cold)
    * - Wake time to 5%
      - 800 ns or less
-     - 433 ns
-     - 702 ns (ss_cold)
+     - 455 ns
+     - 718 ns (ss_cold)
    * - Peak M1 current after wake, over settled
      - 1.5 or less
      - 1.038
-     - 1.073 (ff_hot)
+     - 1.090 (ff_cold)
    * - Peak M1 current during supply ramps, over settled
      - 1.5 or less
-     - 1.009
-     - 1.017 (ff_cold)
+     - 1.002
+     - 1.014 (ff_cold)
    * - Power
      - 8 mW or less at tt
      - 5.98 mW
      - 5.98 mW (tt)
    * - Rollett K, 0.1 to 10 GHz
      - 1 or more
-     - 3.89
-     - 3.19 (ff_cold)
+     - 3.97
+     - 3.24 (ff_cold)
    * - Least mu, 0.1 to 10 GHz
      - 1 or more
-     - 1.003
+     - 1.004
      - 1.003 (ss_hot)
    * - Tone gain from a supply ramp
      - 11 dB or more
-     - 15.97 dB
-     - 14.78 dB (ss_hot)
+     - 15.93 dB
+     - 14.74 dB (ss_hot)
    * - Compression at -22 dBm
      - 1 dB or less
-     - 0.13 dB
-     - 0.23 dB (ss_cold)
+     - 0.14 dB
+     - 0.25 dB (ss_cold)
    * - Bias headroom at VDD - 25 mV
      - 50 mV or more
-     - 106 mV
-     - 90 mV (ss_hot)
+     - 91 mV
+     - 74 mV (ss_hot)
    * - Thin RF transistors at -22 dBm
      - 1.98 V or less
      - 0.83 V
      - 0.89 V (ss_cold)
    * - Thick transistors at -22 dBm
      - 5.5 V or less
-     - 1.89 V
-     - 2.15 V (ff_cold)
-   * - Thin bias and SLEEP devices at -22 dBm
+     - 1.88 V
+     - 2.14 V (ff_cold)
+   * - Thin bias, SLEEP and self-test devices at -22 dBm
      - 1.98 V or less
      - 1.777 V
-     - 1.965 V (ff_cold)
+     - 1.964 V (ff_cold)
    * - Thin RF transistors at 0 dBm, awake
      - 1.98 V or less
      - 1.65 V
      - 1.71 V (ss_cold)
    * - Thick transistors at 0 dBm, awake
      - 5.5 V or less
-     - 3.03 V
-     - 3.45 V (ff_cold)
-   * - Thin bias and SLEEP devices at 0 dBm, awake
+     - 3.00 V
+     - 3.40 V (ff_cold)
+   * - Thin bias, SLEEP and self-test devices at 0 dBm, awake
      - 1.98 V or less
-     - 1.785 V
-     - 1.975 V (ff_cold)
+     - 1.784 V
+     - 1.974 V (ff_cold)
    * - Thin RF transistors at 0 dBm, asleep
      - 1.98 V or less
-     - 1.07 V
+     - 1.06 V
      - 1.08 V (ss_cold)
    * - Thick transistors at 0 dBm, asleep
      - 5.5 V or less
      - 2.18 V
      - 2.38 V (ff_cold)
-   * - Thin bias and SLEEP devices at 0 dBm, asleep
+   * - Thin bias, SLEEP and self-test devices at 0 dBm, asleep
      - 1.98 V or less
-     - 0.046 V
-     - 0.058 V (ff_hot)
+     - 0.562 V
+     - 0.570 V (ff_hot)
    * - Sleep current at ff_hot (goal)
      - 1 uA or less
      - 
-     - 0.0027 uA (ff_hot)
+     - 0.0034 uA (ff_hot)
    * - Input P1dB (model)
      - -22 dBm or more
-     - -15.5 dBm
-     - -16.9 dBm (ss_cold)
+     - -15.6 dBm
+     - -17.0 dBm (ss_cold)
    * - Sidebands, 50 mV ripple at 1 MHz (model)
      - -45 dBc or less
-     - -48.54 dBc
-     - -45.35 dBc (ss_cold)
+     - -48.51 dBc
+     - -45.30 dBc (ss_cold)
    * - Model S21 against the transistors
      - 0.7 dB or less
-     - 0.071 dB
-     - 0.105 dB (ff_hot)
+     - 0.077 dB
+     - 0.106 dB (ff_hot)
+   * - Self-test reading, -25 dBm over no tone
+     - 1.2 or more
+     - 1.471
+     - 1.331 (ss_hot)
+   * - Self-test reading, -25 dBm over -26 dBm
+     - 1.03 or more
+     - 1.052
+     - 1.046 (ss_hot)
+   * - Self-test sensor against exp(I_DD R / (n UT))
+     - -8% to +10%
+     - +2.1%
+     - +7.5% (ff_hot)
+   * - Self-test block power
+     - 10 uW or less at tt
+     - 6.3 uW
+     - 6.3 uW (tt)
 
-The last three rows come from the model bench, which builds the model at each corner from that
-corner's transistor simulations (see Model).
+The three model rows come from the model bench, which builds the model at each corner from that
+corner's transistor simulations (see Model). The four self-test rows simulate lna_test from its
+schematic (see Production test).
 
 Against the earlier sign-off run with lna_bias from its schematic (lna_core extracted, no die
 straps, the reference before its cascodes), the figures that moved by more than 0.2 dB are S21
@@ -276,11 +293,13 @@ pad's supply in thick oxide: the SLEEP pull-up and its two buffers, the hold gat
 pull-downs in lna_core.
 
 The reference on the rail is a beta multiplier whose wide side's drain would follow the rail on
-pgate, and its cas_sink's drain on pcas. Both have lvt cascodes whose gate vb lies a 4.2 um
+pgate, and its cas_sink's drain on pcas. Both have lvt cascodes whose gate vb lies a 3.5 um
 res_high_po above ngate in the mirror's drain leg, so ripple on vdd no longer moves the reference
 current and vcas through their output conductance: ngate carries 5.3 mV per volt of 1 MHz ripple
 on vdd at ss_cold instead of 8.1 mV, and the sideband row gains about 1 dB (see Design failures).
-At the crossed corner ss_hot_low_rc the wide side's cascode leaves its saturation (review case D3).
+The pmos diode, its mirror and the output mirror are built of 16 um by 8 um units, wide enough
+that the diode's Vsg leaves room under pgate for the wide side and its cascode at the crossed
+corner ss_hot_low_rc, where the low resistors raise the reference current (review case D3).
 
 The SLEEP pin is bonded to the microcontroller, whose ground is the board's, so the pin carries
 the ringing between the two grounds. It reaches the buffer through about 2 kohm of res_high_po
@@ -325,16 +344,16 @@ the thick vcas replica, on the replica's own stack, carries more than half of th
 current. After that trip the copy works against only a quarter of it, so the 40 mV dip of vcas
 as M1 turns on cannot trip it back. ibias and M1's gate therefore stay at ground until MBc can
 conduct, and M1's current then rises without overshoot. The wake bench prints the time from each
-release until M1's current stays within 5% of its settled value: 702 ns at
-worst (ss_cold, both leaf blocks extracted, 649 ns with lna_bias from its schematic before its
-cascodes), against 800 ns.
+release until M1's current stays within 5% of its settled value: 718 ns at
+worst (ss_cold, both leaf blocks extracted), against 800 ns. It also prints ibias's peak while
+hold is still high after each release, 0.22 to 0.39 V over the five corners, so the start-up kick
+no longer overdrives the output mirrors (0.80 V at ff_cold with the earlier, stronger kick).
 
 .. image:: wake.png
 
 The curves are the wake bench of the same run, around the first release at 2 us. The dashed
-line is the 1 us point of the wake row. At tt ibias rises to about 0.55 V for some 100 ns after
-the release while hold is still high and before vcas is up (0.4 V before the reference had its
-cascodes), and M1's current stays at zero until hold falls.
+line is the 1 us point of the wake row. At tt ibias rises to about 0.3 V after the release while
+hold is still high and before vcas is up, and M1's current stays at zero until hold falls.
 
 Large signals
 -------------
@@ -447,7 +466,7 @@ capacitance would not cut the phase path, because near resonance the tank's phas
 omega R dC whatever share of the tank is fixed, and a lower R would cost gain.
 
 With both leaf blocks extracted and the die straps, the sideband row of the sign-off run reads
--48.54 dBc at tt and -45.35 dBc at ss_cold. At ss_cold the model's AM index from vdd is 3.7e-3 and
+-48.51 dBc at tt and -45.30 dBc at ss_cold. At ss_cold the model's AM index from vdd is 3.7e-3 and
 its phase index from vddrf 6.4e-3 rad, so the vddrf path now sets most of that sideband.
 
 The model's sideband, from each wire's path at 1 MHz (see Model), is compared with the larger
@@ -586,9 +605,11 @@ Results by corner
 -----------------
 
 Every row of ``signoff/duflna.toml``, with its value at each corner. All come from transistor
-simulations with lna_core and lna_bias extracted and the coils and the package from their
-schematics. The model rows come from the model bench, and the other rows from the sign-off run of
-the benches. Rows over mismatch show the worst of the ten samples at tt.
+simulations with lna_core and lna_bias extracted, lna_test and the coils and the package from
+their schematics. The model rows come from the model bench, and the other rows from the sign-off
+run of the benches. That run's model bench at ss_cold stopped at a clock limit, which the bench no
+longer has, so the model's ss_cold column comes from ``signoff sim signoff/duflna.toml model
+--corner ss_cold`` on the same design. Rows over mismatch show the worst of the ten samples at tt.
 
 .. include:: corner_table.rst
 
@@ -626,7 +647,7 @@ Bias layout
 
 .. image:: layout_bias.png
 
-lna_bias is 172.0 um by 148.8 um (25,594 um2) and is drawn by ``layout/lna_bias.tcl`` from the
+lna_bias is 172.0 um by 152.8 um (26,282 um2) and is drawn by ``layout/lna_bias.tcl`` from the
 kit's generators. Its thin devices sit in a band across the top and its thick devices along the
 bottom, with the ten rail decoupling MIMs between them. A strip along the top edge holds the
 two lvt cascodes and the vb resistor.
@@ -637,7 +658,7 @@ Group                                   Arrangement
 beta multiplier pair (1:16)             21 units of w = 8 um, l = 1 um in one row: dummy, cas_sink,
                                         eight wide, diode, eight wide, sense, dummy, so the pair is
                                         symmetric about the diode
-PMOS diode, mirror and 6x output        16 units of w = 12 um, l = 8 um with a dummy at each end,
+PMOS diode, mirror and 6x output        16 units of w = 16 um, l = 8 um with a dummy at each end,
                                         in the order B B B D B B B M M B B B D B B B
 vcas source pair and ready quarters     20 units of w = 12 um, l = 2 um, nf = 2 with two dummies,
                                         mirrored about the centre (D S D S R E D S D S and back)
@@ -648,7 +669,8 @@ cascodes and vb resistor                the wide side's cascode (16 fingers of w
 ======================================  ==========================================================
 
 Every dummy has its gate, drain and source on its body net. The thin PMOS sit in one n-well whose
-n+ ring is tied to the rail, because their bodies are on the rail. The header, the SLEEP pull-up
+n+ ring is tied to the rail, because their bodies are on the rail, with an n+ strip between
+the PMOS mirror row and the vcas row that keeps the 16 um units within the latch-up rule LU.3. The header, the SLEEP pull-up
 and the thick logic share a separate thick n-well tied to vdd. A p+ ring to vss surrounds the
 whole block, with a second bar that closes a ring around the thin NMOS band. ibias, vcas, slp
 and hold end on metal 4 at the top edge, facing lna_core, and vdd and sleep on metal 4 at the

@@ -341,7 +341,7 @@ mirror 192 um), and the vb resistor 3.5 um long instead of 4.2 um. The wider dio
 Vsg for the same reference current, so pgate rises and both the wide side and its cascode get
 their room back, while the output conductance per unit of current stays that of an 8 um device.
 The startup bench at ss_hot_low_rc reads 53.4 mV of headroom, and the model bench at ss_cold
--45.29 dBc against -45.30 dBc before (both leaf blocks extracted). The taller units then broke
+-45.30 dBc, as before (both leaf blocks extracted). The taller units then broke
 the latch-up rule LU.3, since their diffusion reached more than 15 um from the n-well ring, so a
 tap strip on the rail now runs between the pmos row and the vcas row.
 
@@ -352,9 +352,10 @@ pulled pgate to 0.0 V at ff_cold, against 0.93 V settled, and to 0.2 V against 0
 Both output mirrors were then overdriven while hold still held the gates, ibias reached 0.80 V at
 ff_cold under hold and vcas passed 1.0 V about 40 ns later. The release was clean only because
 hold let go after the overdrive had passed. The start device is now 2 um wide and the pull-up
-5 um long, so that the kick is weaker, rises earlier and costs no wake time. The wake bench prints ibias's peak while hold is high after
-each release, which is 0.22 to 0.38 V over the five corners, and the wake_time row reads 311 to
-722 ns (both leaf blocks extracted).
+5 um long, so that the kick is weaker, rises earlier and costs no wake time. The wake bench
+prints ibias's peak while hold is high after each release, which is 0.22 to 0.39 V over the five
+corners, and the wake_time row reads 335 to 718 ns (both leaf blocks extracted, with the 16 um
+pmos units of the entry above).
 
 Sense resistor loading the tank's return
 ----------------------------------------

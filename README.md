@@ -26,49 +26,57 @@ supply (1.62 to 1.98 V, -40 to 85 C) and draws about 6.0 mW.
 ## Results
 
 From `signoff run signoff/duflna.toml` at the five locked corners, with ten mismatch samples of
-S21 and start-up at tt, run by `.ci/run` on a clean clone. lna_core and lna_bias are simulated
+S21 and start-up at tt, run on a clean clone of the final design; the model rows at ss_cold are
+from `signoff sim signoff/duflna.toml model --corner ss_cold` on the same design, because that
+run's model bench stopped at a clock limit that the bench no longer has. lna_core and lna_bias are simulated
 from their Magic extractions (every transistor finger and unit, and their wiring capacitance), the
 straps of the die macro load the top level, and the coils and the package stay schematic.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| S21 at 2.4 GHz | 11 dB or more | 15.98 dB | 14.80 dB, ss_hot | lna_core and lna_bias extracted |
-| S21 over mismatch (10 samples) | 11 dB or more |  | 15.54 dB, tt sample 9 | lna_core and lna_bias extracted |
+| S21 at 2.4 GHz | 11 dB or more | 15.95 dB | 14.77 dB, ss_hot | lna_core and lna_bias extracted |
+| S21 over mismatch (10 samples) | 11 dB or more |  | 15.57 dB, tt sample 9 | lna_core and lna_bias extracted |
 | Noise figure at 2.4 GHz | 5.0 dB or less | 2.39 dB | 3.09 dB, ss_hot | lna_core and lna_bias extracted |
 | S11, 2.35 to 2.45 GHz | -8 dB or less | -18.5 dB | -14.5 dB, ff_cold | lna_core and lna_bias extracted |
-| S21 change, VDD +/- 25 mV | 0.09 dB or less | 0.020 dB | 0.039 dB, ss_hot | lna_core and lna_bias extracted |
-| M1 current error 1 us after wake | 5% or less | 0.27% | 0.45%, ss_hot | lna_core and lna_bias extracted |
-| Wake time to 5% | 800 ns or less | 433 ns | 702 ns, ss_cold | lna_core and lna_bias extracted |
-| Peak M1 current after wake, over settled | 1.5 or less | 1.038 | 1.073, ff_hot | lna_core and lna_bias extracted |
-| Peak M1 current during supply ramps, over settled | 1.5 or less | 1.009 | 1.017, ff_cold | lna_core and lna_bias extracted |
+| S21 change, VDD +/- 25 mV | 0.09 dB or less | 0.020 dB | 0.037 dB, ss_hot | lna_core and lna_bias extracted |
+| M1 current error 1 us after wake | 5% or less | 0.47% | 0.52%, ss_cold | lna_core and lna_bias extracted |
+| Wake time to 5% | 800 ns or less | 455 ns | 718 ns, ss_cold | lna_core and lna_bias extracted |
+| Peak M1 current after wake, over settled | 1.5 or less | 1.038 | 1.090, ff_cold | lna_core and lna_bias extracted |
+| Peak M1 current during supply ramps, over settled | 1.5 or less | 1.002 | 1.014, ff_cold | lna_core and lna_bias extracted |
 | Power | 8 mW or less at tt | 5.98 mW | 5.98 mW, tt | lna_core and lna_bias extracted |
-| Rollett K, 0.1 to 10 GHz | 1 or more | 3.89 | 3.19, ff_cold | lna_core and lna_bias extracted |
-| Least mu, 0.1 to 10 GHz | 1 or more | 1.003 | 1.003, ss_hot | lna_core and lna_bias extracted |
-| Tone gain from a supply ramp | 11 dB or more | 15.97 dB | 14.78 dB, ss_hot | lna_core and lna_bias extracted |
-| Compression at -22 dBm | 1 dB or less | 0.13 dB | 0.23 dB, ss_cold | lna_core and lna_bias extracted |
-| Bias headroom at VDD - 25 mV | 50 mV or more | 106 mV | 90 mV, ss_hot | lna_core and lna_bias extracted |
+| Rollett K, 0.1 to 10 GHz | 1 or more | 3.97 | 3.24, ff_cold | lna_core and lna_bias extracted |
+| Least mu, 0.1 to 10 GHz | 1 or more | 1.004 | 1.003, ss_hot | lna_core and lna_bias extracted |
+| Tone gain from a supply ramp | 11 dB or more | 15.93 dB | 14.74 dB, ss_hot | lna_core and lna_bias extracted |
+| Compression at -22 dBm | 1 dB or less | 0.14 dB | 0.25 dB, ss_cold | lna_core and lna_bias extracted |
+| Bias headroom at VDD - 25 mV | 50 mV or more | 91 mV | 74 mV, ss_hot | lna_core and lna_bias extracted |
 | Thin RF transistors at -22 dBm | 1.98 V or less | 0.83 V | 0.89 V, ss_cold | lna_core and lna_bias extracted |
-| Thick transistors at -22 dBm | 5.5 V or less | 1.89 V | 2.15 V, ff_cold | lna_core and lna_bias extracted |
-| Thin bias and SLEEP devices at -22 dBm | 1.98 V or less | 1.777 V | 1.965 V, ff_cold | lna_core and lna_bias extracted |
+| Thick transistors at -22 dBm | 5.5 V or less | 1.88 V | 2.14 V, ff_cold | lna_core and lna_bias extracted |
+| Thin bias, SLEEP and self-test devices at -22 dBm | 1.98 V or less | 1.777 V | 1.964 V, ff_cold | lna_core and lna_bias extracted |
 | Thin RF transistors at 0 dBm, awake | 1.98 V or less | 1.65 V | 1.71 V, ss_cold | lna_core and lna_bias extracted |
-| Thick transistors at 0 dBm, awake | 5.5 V or less | 3.03 V | 3.45 V, ff_cold | lna_core and lna_bias extracted |
-| Thin bias and SLEEP devices at 0 dBm, awake | 1.98 V or less | 1.785 V | 1.975 V, ff_cold | lna_core and lna_bias extracted |
-| Thin RF transistors at 0 dBm, asleep | 1.98 V or less | 1.07 V | 1.08 V, ss_cold | lna_core and lna_bias extracted |
+| Thick transistors at 0 dBm, awake | 5.5 V or less | 3.00 V | 3.40 V, ff_cold | lna_core and lna_bias extracted |
+| Thin bias, SLEEP and self-test devices at 0 dBm, awake | 1.98 V or less | 1.784 V | 1.974 V, ff_cold | lna_core and lna_bias extracted |
+| Thin RF transistors at 0 dBm, asleep | 1.98 V or less | 1.06 V | 1.08 V, ss_cold | lna_core and lna_bias extracted |
 | Thick transistors at 0 dBm, asleep | 5.5 V or less | 2.18 V | 2.38 V, ff_cold | lna_core and lna_bias extracted |
-| Thin bias and SLEEP devices at 0 dBm, asleep | 1.98 V or less | 0.046 V | 0.058 V, ff_hot | lna_core and lna_bias extracted |
-| Sleep current at ff_hot (goal) | 1 uA or less |  | 0.0027 uA, ff_hot | lna_core and lna_bias extracted |
-| Input P1dB (model) | -22 dBm or more | -15.5 dBm | -16.9 dBm, ss_cold | model, lna_core and lna_bias extracted |
-| Sidebands, 50 mV ripple at 1 MHz (model) | -45 dBc or less | -48.54 dBc | -45.35 dBc, ss_cold | model, lna_core and lna_bias extracted |
-| Model S21 against the transistors | 0.7 dB or less | 0.071 dB | 0.105 dB, ff_hot | model, lna_core and lna_bias extracted |
-| S21 at tt (stretch) | 15 dB or more | 15.98 dB | tt only | lna_core and lna_bias extracted |
+| Thin bias, SLEEP and self-test devices at 0 dBm, asleep | 1.98 V or less | 0.562 V | 0.570 V, ff_hot | lna_core and lna_bias extracted |
+| Sleep current at ff_hot (goal) | 1 uA or less |  | 0.0034 uA, ff_hot | lna_core and lna_bias extracted |
+| Input P1dB (model) | -22 dBm or more | -15.6 dBm | -17.0 dBm, ss_cold | model, lna_core and lna_bias extracted |
+| Sidebands, 50 mV ripple at 1 MHz (model) | -45 dBc or less | -48.51 dBc | -45.30 dBc, ss_cold | model, lna_core and lna_bias extracted |
+| Model S21 against the transistors | 0.7 dB or less | 0.077 dB | 0.106 dB, ff_hot | model, lna_core and lna_bias extracted |
+| S21 at tt (stretch) | 15 dB or more | 15.95 dB | tt only | lna_core and lna_bias extracted |
+| Self-test reading, -25 dBm over no tone | 1.2 or more | 1.471 | 1.331, ss_hot | lna_core and lna_bias extracted, lna_test schematic |
+| Self-test reading, -25 dBm over -26 dBm | 1.03 or more | 1.052 | 1.046, ss_hot | lna_core and lna_bias extracted, lna_test schematic |
+| Self-test sensor against exp(I_DD R / (n UT)) | -8% to +10% | +2.1% | +7.5%, ff_hot | lna_core and lna_bias extracted, lna_test schematic |
+| Self-test block power | 10 uW or less at tt | 6.3 uW | 6.3 uW, tt | lna_core and lna_bias extracted, lna_test schematic |
 
-Every row, locked and the project's own, is met at every corner with both leaf blocks extracted.
-`signoff run signoff/duflna.toml` checks every row, `signoff/lna_core.toml` and
-`signoff/lna_bias.toml` check each drawn block alone (DRC, LVS, extraction and a row of its own),
-and `signoff/lna_die.toml` checks the die macro lna_die (DRC, LVS against both blocks, its LEF and
-its drain current). All four end SIGNOFF PASS, and `signoff/pending` is empty. The datasheet is
-`doc/datasheet.rst`, with the die's pin map, its coil keep-outs and the bonding plan, and its
-absolute maximum ratings name the runs that show them.
+Every row, locked and the project's own, is met at every corner with both leaf blocks extracted
+and lna_test from its schematic. `signoff run signoff/duflna.toml` checks every row,
+`signoff/lna_core.toml` and `signoff/lna_bias.toml` check each drawn block alone (DRC, LVS,
+extraction and a row of its own), and `signoff/lna_die.toml` checks the die macro lna_die (DRC,
+LVS against both blocks, its LEF and its drain current). All four end SIGNOFF PASS. The one row of
+`signoff/pending` is `layout_lna_test`: the self-test block is not drawn yet, so lna_die has no
+test pad and every configuration simulates lna_test from its schematic beside the die. The
+datasheet is `doc/datasheet.rst`, with the die's pin map, its coil keep-outs and the bonding
+plan, the production test, and absolute maximum ratings that name the runs that show them.
 
 The bias runs from a local rail: a thick PMOS header from the vdd pad and 18 pF of MIM to the
 die's vss, so the ringing of the die's supply under a strong input stays off the thin devices,
@@ -81,13 +89,19 @@ crossed corners but one: at ss_hot_low_rc the headroom row reads -26.9 mV, becau
 cascode in the reference sits inside its Vdsat there (review case D3, open), while the vcas source
 keeps 55.8 mV.
 
+The self-test is read at the test pin as a current into a tester that forces 0.5 V: with no
+tone, and with -26 dBm and -25 dBm at 2.4 GHz, each level 200 ns from the operating point.
+`make selftest` runs the fault campaign of the production test (see the datasheet).
+
 The model rows come from `duflna/model.py`, a two-port of the amplifier that the model bench
 builds at each corner from that corner's transistor simulations (operating point, S-parameters at
 VDD +/- 25 mV, and five short tone segments). Its P1dB is within 0.75 dB of the transistor sweep of
 `make compression` at tt, ss_cold and ff_hot. Three planted circuit faults, each drawn in the
 schematic and the layout together, must fail the sign-off's rows: a start-up sense device on the
 wrong gate (leg_off), the reference's PMOS drawn short (sideband, a figure of the model) and M2
-drawn as a thin device again (the 0 dBm row on the RF transistors). Two layout faults must fail
+drawn as a thin device again (the 0 dBm row on the RF transistors). Two planted faults of lna_test
+must fail the self-test's rows: the detector's MIM on gndrf instead of rfout (the tone row) and
+the sensor pair's sources merged (the sensor row). Two layout faults must fail
 the blocks' own rows: a strip of each M1 segment left without its via (the core's mirror ratio)
 and two output-mirror units of the bias left without their drain via (the bias's ibias current).
 
