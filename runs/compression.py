@@ -104,7 +104,7 @@ def step_gains(plot, levels_dbm, periods=PERIODS):
 
 def run_corner(corner, levels_dbm=LEVELS_DBM, periods=PERIODS, name="compression"):
     started = time.time()
-    folder = simulate(f"{name}_{corner}", staircase_deck(levels_dbm, periods), corner, minutes=90)
+    folder = simulate(f"{name}_{corner}", staircase_deck(levels_dbm, periods), corner, minutes=480)
     wall = time.time() - started
 
     log = (folder / "run.log").read_text(errors="replace")

@@ -64,7 +64,7 @@ def run_case(case, settle=SETTLE, window=WINDOW, name="ripple"):
     corner, wires = case
     label = f"{corner}_{wires}"
     started = time.time()
-    folder = simulate(f"{name}_{label}", ripple_deck(wires, settle=settle, window=window), corner, minutes=90)
+    folder = simulate(f"{name}_{label}", ripple_deck(wires, settle=settle, window=window), corner, minutes=480)
     wall = time.time() - started
 
     fallbacks = measure.op_fallbacks(str(folder / "run.log"))

@@ -36,5 +36,8 @@ def simulate(name, deck, corner, post=None, schematic=False, minutes=None):
     command = ["signoff", "sim", f"build/runs/{name}.toml", name, "--corner", corner, "--samples", "0"]
     if schematic:
         command.append("--schematic")
-    subprocess.run(command, cwd=ROOT, capture_output=True, check=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        last = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
+        raise RuntimeError(f"signoff sim of {name} at {corner} exited {result.returncode}: {last[0]}")
     return ROOT / "build" / "signoff" / f"{name}.sim.{name}" / "spec" / name / corner

@@ -186,7 +186,7 @@ def staircase(options, corner, state):
     name = f"strong_staircase_{state}_{corner}"
     step_s = STEP_PERIODS / FREQUENCY
     deck, stop = staircase_deck(STATES[state], options.levels, step_s)
-    folder, cpu_s, wall_s = simulate(options.work, name, deck, corner, options.schematic, minutes=180)
+    folder, cpu_s, wall_s = simulate(options.work, name, deck, corner, options.schematic, minutes=480)
     plot = transient(folder, "staircase.raw", stop)
 
     subcircuits, top = ratings.parse(ratings.netlist_text(folder))
@@ -222,7 +222,7 @@ def release_run(options, corner, label):
     name = f"strong_wake_{label}_{corner}"
     release = options.release if label == "release" else None
     folder, cpu_s, wall_s = simulate(options.work, name, release_deck(release, stop), corner,
-                                     options.schematic, minutes=120)
+                                     options.schematic, minutes=480)
     plot = transient(folder, "release.raw", stop)
     starts, means = period_means(plot, "i(vmeter_rf)", stop)
     return {"starts": starts, "means": means, "cpu_s": cpu_s, "wall_s": wall_s, "points": len(plot["time"])}
