@@ -634,7 +634,7 @@ picture from the GDS. ``signoff run signoff/lna_core.toml`` finds no DRC error a
 with a mirror ratio of 20.4 to 21.1 at its three corners. The planted fault
 ``tests/faults/thin_cascode.patch`` redraws M2 and MBc as thin devices in the schematic and the
 layout together, so that LVS still matches, and the 0 dBm row on the thin RF transistors must
-catch it (4.25 V at ff_cold in the clean-clone run).
+catch it (4.07 V at ff_cold in the sign-off run on a clean clone).
 
 Magic's capacitance extraction adds the overlap of metal 4 over metal 3 across each MIM, about
 4% of the MIM's own value (743 fF across the vddrf decoupling and 80 fF across Cb, read from the
@@ -680,7 +680,7 @@ bottom edge. The extraction holds 169 devices and 147 wiring capacitors.
 sources from ibias into a gate held at 0.78 V with SLEEP low (``bench/bias_current.sp``), which
 must lie between 97 and 225 uA. The planted fault ``tests/faults/layout_bias_open_drain.patch``
 leaves two of the twelve output-mirror units without their drain via, and the row catches it at
-ss_cold (90.1 uA in the sign-off run's fault check; the row reads 149.2 uA at tt, 108.2 uA at
+ss_cold (90.0 uA in the sign-off run's fault check; the row reads 149.1 uA at tt, 108.0 uA at
 ss_cold and 203.8 uA at ff_hot on the drawn block).
 
 Die macro
@@ -787,8 +787,8 @@ returned through 50 ohm and src and gndrf grounded (``bench/die_current.sp``).
 Corner   Schematic (mA)           Extracted (mA)
 =======  =======================  =======================
 tt       3.09                     3.08
-ss_cold  2.27                     2.21
-ff_hot   4.24                     4.29
+ss_cold  2.26                     2.21
+ff_hot   4.24                     4.28
 =======  =======================  =======================
 
 The schematic column is from ``signoff sim signoff/lna_die.toml die_current --schematic`` and the

@@ -30,7 +30,7 @@ S21 and start-up at tt, run on a clean clone of the final design; the model rows
 from `signoff sim signoff/duflna.toml model --corner ss_cold` on the same design, because that
 run's model bench stopped at a clock limit that the bench no longer has. lna_core and lna_bias are simulated
 from their Magic extractions (every transistor finger and unit, and their wiring capacitance), the
-straps of the die macro load the top level, and the coils and the package stay schematic.
+straps of the die macro load the top level, and lna_test, the coils and the package stay schematic.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -63,10 +63,10 @@ straps of the die macro load the top level, and the coils and the package stay s
 | Sidebands, 50 mV ripple at 1 MHz (model) | -45 dBc or less | -48.51 dBc | -45.30 dBc, ss_cold | model, lna_core and lna_bias extracted |
 | Model S21 against the transistors | 0.7 dB or less | 0.077 dB | 0.106 dB, ff_hot | model, lna_core and lna_bias extracted |
 | S21 at tt (stretch) | 15 dB or more | 15.95 dB | tt only | lna_core and lna_bias extracted |
-| Self-test reading, -25 dBm over no tone | 1.2 or more | 1.471 | 1.331, ss_hot | lna_core and lna_bias extracted, lna_test schematic |
-| Self-test reading, -25 dBm over -26 dBm | 1.03 or more | 1.052 | 1.046, ss_hot | lna_core and lna_bias extracted, lna_test schematic |
-| Self-test sensor against exp(I_DD R / (n UT)) | -8% to +10% | +2.1% | +7.5%, ff_hot | lna_core and lna_bias extracted, lna_test schematic |
-| Self-test block power | 10 uW or less at tt | 6.3 uW | 6.3 uW, tt | lna_core and lna_bias extracted, lna_test schematic |
+| Self-test reading, -25 dBm over no tone | 1.2 or more | 1.471 | 1.331, ss_hot | lna_core and lna_bias extracted |
+| Self-test reading, -25 dBm over -26 dBm | 1.03 or more | 1.052 | 1.046, ss_hot | lna_core and lna_bias extracted |
+| Self-test sensor against exp(I_DD R / (n UT)) | -8% to +10% | +2.1% | +7.5%, ff_hot | lna_core and lna_bias extracted |
+| Self-test block power | 10 uW or less at tt | 6.3 uW | 6.3 uW, tt | lna_core and lna_bias extracted |
 
 Every row, locked and the project's own, is met at every corner with both leaf blocks extracted
 and lna_test from its schematic. `signoff run signoff/duflna.toml` checks every row,
