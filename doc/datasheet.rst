@@ -95,7 +95,7 @@ runs named below were made with lna_core extracted and lna_bias from its schemat
 A strong input rings the die's vss against the board by about 0.1 V at 2.4 GHz and the die's vdd
 in opposite phase, so the pads' own supply can exceed 1.98 V at the top of the supply range. Only
 thick devices sit across it. The thin bias devices see the local rail, which the header and
-18 pF of MIM to the die's vss hold 22 to 34 mV below the pad at tt and the fast corners and within
+18 pF of MIM to the die's vss hold 28 to 45 mV below the pad at tt and the fast corners and within
 a few millivolts of ripple, and asleep the rail is cut (see Bias rail and SLEEP input).
 
 Performance
@@ -284,7 +284,7 @@ Bias rail and SLEEP input
 
 lna_bias runs its thin devices from a local rail. A 150 um thick PMOS header feeds the rail from
 the vdd pad, and ten 30 um MIMs (18 pF) decouple it to the die's vss. Awake, the header's
-on-resistance (65 to 140 ohm over the corners) drops 22 to 34 mV at tt and the fast corners, and
+on-resistance (65 to 140 ohm over the corners) drops 28 to 45 mV at tt and the fast corners, and
 more at the slow ones. That is more than the ringing that passes its RC corner near 100 MHz, so
 the rail stays below 1.98 V at the top of the supply range.
 Asleep the header is off and a small thick NMOS takes the rail to vss, so no thin bias device is
@@ -314,22 +314,24 @@ wake bench that saves the vdd meter).
    * - Corner, 0 dBm input
      - Thin bias devices, awake
      - Header drop
-     - Thin bias devices, asleep
+     - Thin bias and self-test devices, asleep
    * - tt
-     - 1.780 V
-     - 27.8 mV
-     - 0.051 V
+     - 1.784 V
+     - 32.4 mV
+     - 0.562 V
    * - ff_cold
-     - 1.970 V
-     - 22.1 mV
-     - 0.048 V
+     - 1.974 V
+     - 28.3 mV
+     - 0.561 V
    * - ff_hot
-     - 1.961 V
-     - 34.2 mV
-     - 0.065 V
+     - 1.963 V
+     - 44.5 mV
+     - 0.570 V
 
 The figures are the largest |Vds|, |Vgs| or |Vgd| of any thin bias or SLEEP device over 150 ns of
-a 0 dBm tone (``runs/bias_rail.txt``, lna_core extracted, lna_bias from its schematic). On the pad's supply the same devices
+a 0 dBm tone (``runs/bias_rail.txt``, lna_core and lna_bias extracted, lna_test from its
+schematic). Asleep the largest is the self-test's output device, whose drain is the test pin that
+the tester holds at 0.5 V while the rail is at vss. On the pad's supply the bias and SLEEP devices
 saw up to 2.09 V awake and 2.05 V asleep (``runs/bias_rail_pad_supply.txt``, recorded before the
 rail). The device nearest its rating awake is the inverter after the wake sense, whose output
 rides a few millivolts above the rail with the ringing that vcas carries.

@@ -340,8 +340,9 @@ The pmos units are now 16 um wide at the same 8 um length (diode and mirror 32 u
 mirror 192 um), and the vb resistor 3.5 um long instead of 4.2 um. The wider diode needs less
 Vsg for the same reference current, so pgate rises and both the wide side and its cascode get
 their room back, while the output conductance per unit of current stays that of an 8 um device.
-The startup bench at ss_hot_low_rc reads 53.4 mV of headroom, and the model bench at ss_cold
--45.30 dBc, as before (both leaf blocks extracted). The taller units then broke
+At ss_hot_low_rc the startup bench now holds the wide side 91.2 mV and its cascode 64.0 mV beyond
+their Vdsat, and the headroom row reads 53.4 mV, set by the vcas source. The model bench gives
+-45.30 dBc at ss_cold, as before (both leaf blocks extracted). The taller units then broke
 the latch-up rule LU.3, since their diffusion reached more than 15 um from the n-well ring, so a
 tap strip on the rail now runs between the pmos row and the vcas row.
 

@@ -84,10 +84,10 @@ and SLEEP cuts the rail. The SLEEP input, its logic and the two pull-downs are t
 pad's supply. Three recorded runs outside CI check what no row catches. `make ripple` puts the
 larger 1 MHz sideband at -46.0 dBc at ss_cold and -49.7 dBc at tt, against the
 specification's -45 dBc, with the model within 0.2 dB of it (recorded with lna_bias from its
-schematic). `make crossings`, rerun with both leaf blocks extracted, holds every row at the four
-crossed corners but one: at ss_hot_low_rc the headroom row reads -26.9 mV, because the wide side's
-cascode in the reference sits inside its Vdsat there (review case D3, open), while the vcas source
-keeps 55.8 mV.
+schematic). `make crossings`, rerun with both leaf blocks extracted, holds every row at the four crossed
+corners. At ss_hot_low_rc, where the low resistors raise the reference current, the headroom row
+reads 53.4 mV, set by the vcas source, since the reference's 16 um pmos units leave room under
+pgate for the wide side and its cascode (review case D3).
 
 The self-test is read at the test pin as a current into a tester that forces 0.5 V: with no
 tone, and with -26 dBm and -25 dBm at 2.4 GHz, each level 200 ns from the operating point.
