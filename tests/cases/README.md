@@ -15,3 +15,5 @@ wake_hold.sp has no log: the tests run it and read the wake.raw that it writes.
 | show_bias.sp | transistors named as the kit names them under xdut.xbias, the vcas source on another PMOS model, the wide NMOS as two units with one drawn the other way round, a shorted dummy, and a core device with a bias device's instance name |
 | show_bias.txt | the vds and vdsat of every transistor of show_bias.sp, printed by show with altshow set |
 | wake_hold.sp | pin, M1 current, hold and ibias of a wake bench as sources, with ibias peaking at 0.7 V and 0.35 V while hold is high and settling at 0.8 V once hold is low |
+| fault_netlist.spice | a cascode with a two-unit MIM bank, a coil, a bare inductor and a resistor found by its nodes, edited by the fault cases |
+| fault_list.toml | faults of the self-test campaign's form on fault_netlist.spice: each kind of edit, and five that must be refused (an unknown element, a missing file, a terminal that the element lacks, a finger count that is not whole, a miscounted bank) |
