@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test signoff check pending lock crossings runs compression strong ripple nf-band plots layout layout-png
+.PHONY: all venv test signoff check pending lock crossings runs compression strong ripple nf-band selftest plots layout layout-png
 
 all: venv signoff
 
@@ -56,6 +56,11 @@ ripple: venv layout
 
 nf-band: venv layout
 	$(PY) runs/nf_band.py
+
+# self-test fault campaign on the schematics, hours of CPU; JOBS sets the workers
+JOBS ?= $(shell nproc)
+selftest: venv layout
+	$(PY) runs/selftest.py -j $(JOBS)
 
 layout: build/layout/lna_core.gds build/layout/lna_bias.gds build/layout/lna_die.gds
 
