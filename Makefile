@@ -57,8 +57,9 @@ ripple: venv layout
 nf-band: venv layout
 	$(PY) runs/nf_band.py
 
-# self-test fault campaign on the schematics, hours of CPU; JOBS sets the workers
-JOBS ?= $(shell nproc)
+# self-test fault campaign on the schematics, hours of CPU; JOBS sets the workers, each one
+# single-threaded ngspice run at a time
+JOBS ?= 3
 selftest: venv layout
 	$(PY) runs/selftest.py -j $(JOBS)
 

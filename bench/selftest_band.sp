@@ -20,30 +20,53 @@ vtone_high mid_off 0 sin(0 {amp} 2.45g 600n)
 rsource emf in 50
 rload out 0 50
 
-.options trtol=1
+* as in the selftest bench, trtol = 20 moves the readings by 0.5% at a third of the cpu time
+.options trtol=20
 
 .control
-* the reading: the vddrf current stands in until the test pin and its source vtest exist
-save i(vmeter_rf) v(out)
+save i(vtest) i(vmeter_rf) v(out) v(xdut.xtest.c1)
 tran 1n 800n
-let reading = i(vmeter_rf)
-
-* each level is averaged over its second 100 ns
-meas tran idd_none avg i(vmeter_rf) from=100n to=200n
-meas tran none avg reading from=100n to=200n
-meas tran low avg reading from=300n to=400n
-meas tran mid avg reading from=500n to=600n
-meas tran high avg reading from=700n to=800n
-let idd_none_ua = 1e6 * idd_none
-let reading_none_ua = 1e6 * none
-let reading_2g35_ua = 1e6 * low
-let reading_2g40_ua = 1e6 * mid
-let reading_2g45_ua = 1e6 * high
-echo "idd_none_ua = $&idd_none_ua"
-echo "reading_none_ua = $&reading_none_ua"
-echo "reading_2g35_ua = $&reading_2g35_ua"
-echo "reading_2g40_ua = $&reading_2g40_ua"
-echo "reading_2g45_ua = $&reading_2g45_ua"
 write selftest_band.raw
+
+* the reading is the current that the tester's source sends into the test pin, in nA
+let reading = -1e9 * i(vtest)
+let supply_ua = 1e6 * i(vmeter_rf)
+meas tran idd_none avg supply_ua from=120n to=200n
+
+* each level over its last 80 ns, because the correlator's c1 settles with a 34 ns time constant
+* at ss_cold. A level whose two 40 ns halves differ by more than 0.2% and 0.1 nA prints no
+* reading; the 0.1 nA floor, a tenth of the tester's offset, lets a dead pin read near zero.
+let starts = vector(4) * 200n + 120n
+let settled = 0.002
+let floor = 0.1
+let index = 0
+while index < 4
+  let start = starts[index]
+  let middle = start + 40n
+  let stop = start + 80n
+  let early = 1e30
+  let late = -1e30
+  meas tran early avg reading from=$&start to=$&middle
+  meas tran late avg reading from=$&middle to=$&stop
+  let value = (early + late) / 2
+  if abs(late - early) <= settled * abs(value) + floor
+    if index = 0
+      echo "reading_none_na = $&value"
+    end
+    if index = 1
+      echo "reading_2g35_na = $&value"
+    end
+    if index = 2
+      echo "reading_2g40_na = $&value"
+    end
+    if index = 3
+      echo "reading_2g45_na = $&value"
+    end
+  else
+    echo "selftest_band: level $&index not settled, $&early nA then $&late nA"
+  end
+  let index = index + 1
+end
+echo "idd_none_ua = $&idd_none"
 .endc
 .end

@@ -1,21 +1,16 @@
-"""Writes runs/selftest.txt and runs/selftest.csv: the self-test fault campaign, and doc/selftest.png.
-
-Each fault of runs/selftest_faults.toml is applied to a copy of the project under
-build/selftest/FAULT/tree, whose schematic netlists are then simulated through signoff sim: the
-locked rows' benches at the corners where the good design has each row's worst value, and the
-self-test readings of bench/selftest_band.sp at the test condition. The good band comes from the
-process corners of bench/selftest.toml and mismatch samples at tt.
-"""
+"""Self-test fault campaign, recorded in runs/selftest.txt, runs/selftest.csv and doc/selftest.png."""
 import argparse
 import csv
+import datetime
 import hashlib
 import json
-import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -31,26 +26,31 @@ LIMITS = "signoff/duflna.limits.toml"
 BAND_CONFIG = "bench/selftest.toml"
 BAND_BENCH = "selftest_band"
 OWN_ROWS = ["compression"]
-LOCKED_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 TEST_CORNER = "tt"
-PROCESS_CORNERS = ["tt", "ss_27c", "ff_27c", "sf_27c", "fs_27c"]
+JUDGED_CORNERS = ["ss_hot", "ss_cold", "ff_cold"]
 SAMPLES = 30
-SIMULATED = ("spice/", "bench/", "signoff/", "duflna/", "runs/")
 BAND_SEED = 1
 CHECK_SEED = 2
+SIMULATED = ("spice/", "bench/", "signoff/", "duflna/")
 
-# the readings, the supply current among them, printed by bench/selftest_band.sp in uA
-READINGS = ["reading_none_ua", "reading_2g35_ua", "reading_2g40_ua", "reading_2g45_ua"]
+READINGS = ["reading_none_na", "reading_2g35_na", "reading_2g40_na", "reading_2g45_na"]
 SUPPLY = "idd_none_ua"
-LABELS = {"reading_none_ua": "none", "reading_2g35_ua": "2.35 GHz", "reading_2g40_ua": "2.40 GHz",
-          "reading_2g45_ua": "2.45 GHz", SUPPLY: "vddrf"}
+LABELS = {"reading_none_na": "no tone", "reading_2g35_na": "2.35 GHz", "reading_2g40_na": "2.40 GHz",
+          "reading_2g45_na": "2.45 GHz", SUPPLY: "vddrf"}
+UNITS = {name: "nA" for name in READINGS} | {SUPPLY: "uA"}
 
-# tester's DC meter: 1% of reading plus 0.1 uA
-TESTER_ACCURACY = (0.01, 0.1)
+# tester's DC accuracy, a share of the reading plus an offset in the reading's unit
+ACCURACY = {name: (0.01, 1.0) for name in READINGS} | {SUPPLY: (0.01, 1.0)}
 
-# ngspice CPU seconds of one run, for the estimate
-BENCH_CPU_S = {"function": 40, "model": 40, "selftest_band": 35, "wake": 5, "startup": 4, "sleep": 4,
-               "power": 3, "sp": 2, "sp_wide": 3, "noise": 2, "supply": 2}
+# cheapest first; noise and sp run at every corner even after a broken row, so that every fault
+# has its noise figure and S21
+BENCH_ORDER = ["noise", "sp", "sp_wide", "supply", "power", "startup", "wake", "function", "model"]
+ALWAYS = ("noise", "sp")
+
+# CPU seconds of one run on the schematics (ngspice and the post step), for the estimate
+BENCH_CPU_S = {"noise": 1.4, "sp": 1.5, "sp_wide": 1.5, "supply": 1.4, "power": 1.6, "startup": 2.5,
+               "wake": 3.9, "function": 30, "model": 32, BAND_BENCH: 12}
+
 FIGURE_LINE = re.compile(r"^(\S+) (\S+?)(?: mismatch)?: (.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf"
 VALUE = re.compile(rf"^({NUMBER})(?:\.\.({NUMBER}))?(?:\(sigma [^)]*\))?$")
@@ -63,18 +63,24 @@ class CampaignError(Exception):
 
 # rows
 
-def rows():
-    """The locked rows without samples, then the project's own rows named in OWN_ROWS."""
-    with open(ROOT / LIMITS, "rb") as handle:
-        locked = [dict(row, locked=True) for row in tomllib.load(handle).get("spec", []) if "samples" not in row]
-    with open(ROOT / CONFIG, "rb") as handle:
-        own = [dict(row, locked=False) for row in tomllib.load(handle).get("spec", []) if row["name"] in OWN_ROWS]
+def rows(limits, config):
+    """The locked rows that bound a design, then the project's rows named in OWN_ROWS, and the
+    locked rows left out with the reason."""
+    judged, left_out = [], []
+    for row in limits.get("spec", []):
+        if row.get("stretch"):
+            left_out.append((row, "a goal, not a limit"))
+        elif row.get("samples"):
+            left_out.append((row, "over mismatch samples; the same figure is judged at nominal"))
+        else:
+            judged.append(dict(row, locked=True))
+    own = [dict(row, locked=False) for row in config.get("spec", []) if row["name"] in OWN_ROWS]
     if len(own) != len(OWN_ROWS):
         raise CampaignError(f"{CONFIG} lacks one of the rows {', '.join(OWN_ROWS)}")
-    for row in locked + own:
+    for row in judged + own:
         if "min" not in row and "max" not in row:
             raise CampaignError(f"row {row['name']} has no bound")
-    return locked + own
+    return judged + own, left_out
 
 
 def margin(row, low, high):
@@ -96,6 +102,14 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
+def bench_of(row):
+    return row["figure"].split(".")[0]
+
+
+def figure_name(row):
+    return row["figure"].split(".", 1)[1]
+
+
 # copies
 
 def project_files():
@@ -105,7 +119,8 @@ def project_files():
 
 
 def make_tree(name, fault, files):
-    """Copies the project into build/selftest/NAME/tree, applies FAULT, and returns its digest."""
+    """Copies the project into build/selftest/NAME/tree, applies FAULT, and returns the digest of
+    what the simulations read."""
     tree = WORK / name / "tree"
     if tree.exists():
         shutil.rmtree(tree)
@@ -122,12 +137,10 @@ def make_tree(name, fault, files):
 
     if fault is not None:
         netlist_faults.apply(fault, read, lambda path, text: (tree / path).write_text(text))
-    # what the simulations read, so that a change of this script or the docs keeps finished runs
     digest = hashlib.sha256()
     for path in files:
-        if not path.startswith(SIMULATED) or path.startswith("runs/") and not path.endswith(".txt"):
-            continue
-        digest.update(path.encode() + b"\0" + (tree / path).read_bytes())
+        if path.startswith(SIMULATED):
+            digest.update(path.encode() + b"\0" + (tree / path).read_bytes())
     return digest.hexdigest()[:16]
 
 
@@ -147,7 +160,8 @@ class Unit:
 
 
 def parse_summary(text):
-    """Figures of signoff's summary line, and how many it left out."""
+    """Figures of signoff's summary line, and how many it left out; None when the line holds a
+    message in place of figures."""
     left_out = 0
     tail = re.search(r" and (\d+) more$", text)
     if tail:
@@ -156,8 +170,8 @@ def parse_summary(text):
     for item in text.split(", "):
         name, equals, value = item.partition("=")
         match = VALUE.match(value)
-        if not equals or not match:
-            raise CampaignError(f"unparsed figure '{item}'")
+        if not equals or not match or not re.fullmatch(r"\w+", name):
+            return None, 0
         low = float(match.group(1))
         figures[name] = [low, float(match.group(2)) if match.group(2) else low]
     return figures, left_out
@@ -175,11 +189,15 @@ def log_figures(folder):
     return {name: [min(seen), max(seen)] for name, seen in values.items()}
 
 
-def post_reasons(folder):
+def bench_reasons(folder, bench):
+    """Why a bench held back a figure: the post step's lines and the deck's own."""
     reasons = []
     for log in sorted(folder.rglob("post.log")):
         reasons += [line.strip() for line in log.read_text(errors="replace").splitlines()
                     if line.startswith("duflna.post")]
+    for log in sorted(folder.rglob("run.log")):
+        reasons += [line.strip() for line in log.read_text(errors="replace").splitlines()
+                    if line.startswith(f"{bench}:")]
     return reasons
 
 
@@ -193,6 +211,7 @@ def simulate(unit, tree, digest):
     if unit.seed is not None:
         command += ["--seed", str(unit.seed)]
     # a run cut short must not leave an older result beside its emptied folder
+    unit.result_path.parent.mkdir(parents=True, exist_ok=True)
     unit.result_path.unlink(missing_ok=True)
     unit.log_path.unlink(missing_ok=True)
     started = time.time()
@@ -204,14 +223,16 @@ def simulate(unit, tree, digest):
     return run
 
 
-def parse(unit, run):
-    """The figures of a finished run, or its error."""
-    output = unit.log_path.read_text(errors="replace")
+def parse(unit, run, output=None):
+    """The figures of a finished run, the bench's reasons for any it held back, or an error of the
+    run itself."""
+    if output is None:
+        output = unit.log_path.read_text(errors="replace")
     result = dict(run, figures={}, reasons=[], status="ok", message="")
     try:
         if run["exit"] not in (0, 1) or "Traceback" in output or "SIGNOFF ERROR" in output:
             raise CampaignError(f"signoff sim exited {run['exit']}: " + " / ".join(output.strip().splitlines()[-2:]))
-        result["reasons"] = post_reasons(unit.folder)
+        result["reasons"] = bench_reasons(unit.folder, unit.bench)
         lines = [line for line in output.splitlines() if line.startswith(f"{unit.bench} {unit.corner}")]
         if len(lines) > 1:
             raise CampaignError(f"{len(lines)} figure lines for {unit.bench} at {unit.corner}")
@@ -227,46 +248,50 @@ def parse(unit, run):
             if not match:
                 raise CampaignError(f"unparsed line '{lines[0]}'")
             summary, left_out = parse_summary(match.group(3))
-            logged = log_figures(unit.folder / "spec" / unit.bench / unit.corner)
-            for name, value in summary.items():
-                if name not in logged or not agrees(value, logged[name]):
-                    raise CampaignError(f"{name} of the summary is not in the run's logs as {value}")
-            if len(logged) < len(summary) + left_out:
-                raise CampaignError(f"the logs hold {len(logged)} figures, the summary {len(summary) + left_out}")
-            result["figures"] = logged
-        if not lines and not result["reasons"]:
+            if summary is None:
+                # the bench ran and gave no figures, for example a deck that failed under the fault
+                result["reasons"].append(match.group(3).strip())
+            else:
+                logged = log_figures(unit.folder / "spec" / unit.bench / unit.corner)
+                for name, value in summary.items():
+                    if name not in logged or not agrees(value, logged[name]):
+                        raise CampaignError(f"{name} of the summary is not in the run's logs as {value}")
+                if len(logged) < len(summary) + left_out:
+                    raise CampaignError(f"the logs hold {len(logged)} figures, the summary {len(summary) + left_out}")
+                result["figures"] = logged
+        if not lines and not unit.samples and not result["reasons"]:
             raise CampaignError("no figures and no reason: " + " / ".join(output.strip().splitlines()[-3:]))
     except (CampaignError, OSError, ValueError) as error:
         result["status"], result["message"] = "error", str(error)
     return result
 
 
-def run_units(units, trees, jobs, resume, label):
-    results, pending = {}, []
-    for unit in units:
-        if resume and unit.result_path.exists() and unit.log_path.exists():
+class Runner:
+    def __init__(self, trees, resume):
+        self.trees, self.resume = trees, resume
+        self.lock = threading.Lock()
+        self.kept = self.ran = 0
+
+    def run(self, unit):
+        digest = self.trees[unit.name]
+        if self.resume and unit.result_path.exists() and unit.log_path.exists():
             run = json.loads(unit.result_path.read_text())
-            if run.get("digest") == trees[unit.name]:
-                results[(unit.name, unit.key)] = parse(unit, run)
-                continue
-        pending.append(unit)
-    cpu = sum(unit.cpu_estimate() for unit in pending)
-    print(f"{label}: {len(pending)} runs ({len(units) - len(pending)} kept from an earlier run), "
-          f"about {cpu / 3600:.1f} h of CPU, {cpu / 3600 / jobs:.1f} h on {jobs} workers", flush=True)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(simulate, unit, WORK / unit.name / "tree", trees[unit.name]): unit for unit in pending}
-        for future in as_completed(futures):
-            unit = futures[future]
-            result = parse(unit, future.result())
-            results[(unit.name, unit.key)] = result
-            note = f" ERROR {result['message']}" if result["status"] == "error" else ""
-            print(f"  {unit.name} {unit.key} {result['wall_s']:.0f} s{note}", flush=True)
-    return results
+            if run.get("digest") == digest:
+                with self.lock:
+                    self.kept += 1
+                return parse(unit, run)
+        result = parse(unit, simulate(unit, WORK / unit.name / "tree", digest))
+        with self.lock:
+            self.ran += 1
+        note = f" ERROR {result['message']}" if result["status"] == "error" else ""
+        print(f"  {unit.name} {unit.key} {result['wall_s']:.0f} s{note}", flush=True)
+        return result
 
 
 # judging
 
 def figure_of(result, figure):
+    """(value, None), or (None, why) with why starting 'error' when the run itself failed."""
     if result is None:
         return None, "not run"
     if result["status"] == "error":
@@ -274,82 +299,431 @@ def figure_of(result, figure):
     if figure in result["figures"]:
         return result["figures"][figure], None
     if result["reasons"]:
-        # the bench ran and would not vouch for the figure, which fails its row
         return None, "no figure: " + " / ".join(result["reasons"])
     return None, "error: no figure"
 
 
-def worst_corners(judged_rows, results):
-    corners = {}
+def good_design(judged_rows, corners, results):
+    """Each row's figure in the good design at every judged corner. A row that the good design
+    does not meet there stops the campaign, because no fault could then be judged on it."""
+    good = {}
     for row in judged_rows:
-        if row.get("corners"):
-            corners[row["name"]] = list(row["corners"])
-            continue
-        bench, figure = row["figure"].split(".")
-        scored = []
-        for corner in LOCKED_CORNERS:
-            value, why = figure_of(results.get(("good", f"{bench}.{corner}")), figure)
+        good[row["name"]] = {}
+        for corner in corners:
+            value, why = figure_of(results.get((bench_of(row), corner)), figure_name(row))
             if value is None:
                 raise CampaignError(f"good design, {row['figure']} at {corner}: {why}")
-            scored.append((margin(row, *value), corner))
-        corners[row["name"]] = [min(scored)[1]]
-    return corners
+            if margin(row, *value) < 0:
+                raise CampaignError(f"good design breaks {row['name']} at {corner}: {shown(value)}")
+            good[row["name"]][corner] = value
+    return good
 
 
-def judge(name, judged_rows, corners, results):
-    """Each row at its corners: (row, corner, value or None, verdict) with verdict met, broken or error."""
+def steps(judged_rows, corners):
+    """(bench, corner) runs of a fault in the order they are taken."""
+    unknown = {bench_of(row) for row in judged_rows} - set(BENCH_ORDER)
+    if unknown:
+        raise CampaignError(f"no place in the bench order for {', '.join(sorted(unknown))}")
+    used = {bench_of(row) for row in judged_rows}
+    return [(bench, corner) for bench in BENCH_ORDER if bench in used for corner in corners]
+
+
+def verdicts_of(judged_rows, bench, corner, result):
+    """(row, corner, value, verdict, why) for each row judged on this run, verdict met, broken or
+    failed. A run that crashed or gave no value for a row has failed on that row."""
     verdicts = []
     for row in judged_rows:
-        bench, figure = row["figure"].split(".")
-        for corner in corners[row["name"]]:
-            value, why = figure_of(results.get((name, f"{bench}.{corner}")), figure)
-            if value is None:
-                verdicts.append((row, corner, None, "error" if why.startswith(("error", "not run")) else "broken", why))
-            else:
-                verdicts.append((row, corner, value, "broken" if margin(row, *value) < 0 else "met", ""))
+        if bench_of(row) != bench:
+            continue
+        value, why = figure_of(result, figure_name(row))
+        if value is None:
+            verdicts.append((row, corner, None, "failed", why))
+        else:
+            verdicts.append((row, corner, value, "broken" if margin(row, *value) < 0 else "met", ""))
     return verdicts
 
 
-def band_of(results, units, samples):
-    values = {reading: [] for reading in READINGS + [SUPPLY]}
-    for unit in units:
-        result = results[(unit.name, unit.key)]
-        if result["status"] == "error":
-            raise CampaignError(f"good band, {unit.key}: {result['message']}")
-        if unit.samples:
-            for figures in result["samples"].values():
-                for reading in values:
-                    if reading not in figures:
-                        raise CampaignError(f"good band, {unit.key}: a sample lacks {reading}")
-                    values[reading].append(figures[reading])
-        else:
-            for reading in values:
-                if reading not in result["figures"]:
-                    raise CampaignError(f"good band, {unit.key}: no {reading}")
-                values[reading].append(result["figures"][reading][0])
-    relative, absolute = TESTER_ACCURACY
+def chain(name, judged_rows, corners, run):
+    """A fault's harm runs, cheapest first, stopped at the first broken row: its verdicts and the
+    runs left out. A failed run does not stop the chain."""
+    verdicts, skipped, stopped = [], [], False
+    for bench, corner in steps(judged_rows, corners):
+        if stopped and bench not in ALWAYS:
+            skipped.append((bench, corner))
+            continue
+        found = verdicts_of(judged_rows, bench, corner, run(Unit(name, CONFIG, bench, corner)))
+        verdicts += found
+        stopped = stopped or any(verdict[3] == "broken" for verdict in found)
+    return verdicts, skipped
+
+
+def harm(verdicts):
+    """yes with the first broken row, else failed when a run failed, else no."""
+    broken = [verdict for verdict in verdicts if verdict[3] == "broken"]
+    if broken:
+        return "yes", broken[0]
+    if any(verdict[3] == "failed" for verdict in verdicts):
+        return "failed", None
+    return "no", None
+
+
+def band_of(values):
+    """Least and greatest of each reading, and the band widened by the tester's accuracy."""
     band = {}
-    for reading, seen in values.items():
+    for name, seen in values.items():
+        if not seen:
+            raise CampaignError(f"good band: no {name}")
+        relative, offset = ACCURACY[name]
         low, high = min(seen), max(seen)
-        band[reading] = (low - relative * abs(low) - absolute, high + relative * abs(high) + absolute, low, high)
+        band[name] = (low - relative * abs(low) - offset, high + relative * abs(high) + offset, low, high)
     return band
+
+
+def band_values(results):
+    values = {name: [] for name in READINGS + [SUPPLY]}
+    for key, result in results:
+        if result["status"] == "error":
+            raise CampaignError(f"good band, {key}: {result['message']}")
+        drawn = result["samples"].values() if "samples" in result else [
+            {name: value[0] for name, value in result["figures"].items()}]
+        for figures in drawn:
+            for name in values:
+                if name not in figures:
+                    raise CampaignError(f"good band, {key}: a run without {name}: "
+                                        + " / ".join(result["reasons"]))
+                values[name].append(figures[name])
+    return values
 
 
 def outside(band, readings, names):
     return [LABELS[name] for name in names if not band[name][0] <= readings[name] <= band[name][1]]
 
 
+def readings_of(result):
+    """The readings that a fault's run gave, None when it gave none, and the reason for any missing."""
+    if result["status"] == "error":
+        return None, result["message"]
+    figures = {name: value[0] for name, value in result["figures"].items()}
+    readings = {name: figures[name] for name in READINGS + [SUPPLY] if name in figures}
+    missing = [name for name in READINGS + [SUPPLY] if name not in figures]
+    why = ""
+    if missing:
+        why = "no " + ", ".join(LABELS[name] for name in missing) + (
+            ": " + " / ".join(result["reasons"]) if result["reasons"] else "")
+    return readings or None, why
+
+
+def judge_readings(entry, band):
+    """Detected when any reading lies outside the band; not known when none does and one is missing."""
+    readings = entry["readings"]
+    entry["by_readings"] = outside(band, readings, [name for name in READINGS if name in readings])
+    entry["by_supply"] = SUPPLY in readings and bool(outside(band, readings, [SUPPLY]))
+    if entry["by_readings"] or entry["by_supply"]:
+        entry["detected"] = "yes"
+    elif len(readings) < len(READINGS) + 1:
+        entry["detected"] = "failed"
+    else:
+        entry["detected"] = "no"
+
+
 # record
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def shown(value):
+    if value is None:
+        return "none"
+    return f"{value[0]:.4g}" if value[0] == value[1] else f"{value[0]:.4g}..{value[1]:.4g}"
+
+
+def figure_cells(entry):
+    cells = []
+    for row, corner, value, verdict, why in entry["verdicts"]:
+        mark = {"met": "", "broken": " BROKEN", "failed": " FAILED"}[verdict]
+        cells.append(f"{row['name']}@{corner} {shown(value)}{mark}" + (f" ({why})" if why else ""))
+    return cells
+
+
+def functional(entry, row_name, pick):
+    """The worst of a row's figure over the corners run, PICK being min or max."""
+    values = [value[0] if pick is min else value[1] for row, _, value, _, _ in entry["verdicts"]
+              if row["name"] == row_name and value is not None]
+    return f"{pick(values):.2f}" if values else "-"
+
+
+def detected_text(entry):
+    if entry["detected"] != "yes":
+        return entry["detected"]
+    return "yes (" + ", ".join(entry["by_readings"] + (["vddrf"] if entry["by_supply"] else [])) + ")"
+
+
+def harmful_text(entry):
+    if entry["harmful"] == "yes":
+        row, corner, _, _, _ = entry["first_broken"]
+        return f"yes ({row['name']}@{corner})"
+    if entry["harmful"] == "failed":
+        failed = [f"{row['name']}@{corner}" for row, corner, _, verdict, _ in entry["verdicts"] if verdict == "failed"]
+        return f"bench failed ({', '.join(failed)})"
+    return entry["harmful"]
+
+
+def record(context, entries, band, rejected, errors):
+    options, judged_rows, left_out, good = (context[key] for key in ("options", "rows", "left_out", "good"))
+    corners = context["corners"]
+    lines = [
+        "# Self-test fault campaign",
+        "",
+        f"Command: .venv/bin/python runs/selftest.py {' '.join(context['arguments'])}".rstrip()
+        + (" (make selftest)" if context["full"] else "")
+        + f", at commit {context['commit']}. Each fault is applied to a copy of the project "
+        f"under build/selftest/FAULT/tree, whose runs are signoff sim {CONFIG} BENCH --corner CORNER "
+        f"--schematic --samples 0 -j 1, and signoff sim {BAND_CONFIG} {BAND_BENCH} --corner {TEST_CORNER} "
+        "--schematic for the readings.",
+        "",
+        "Every block is simulated from its schematic (lna_core, lna_bias and lna_test), in the good design "
+        "and under each fault, with the coils, package, board, 50 ohm source and load. No extracted layout "
+        "is simulated.",
+    ]
+    if not context["full"]:
+        lines += ["", "This is a partial campaign: only the faults below, or a smaller good band, were run."]
+    if context.get("not_run"):
+        lines += ["", f"This record is partial: {len(context['not_run'])} faults did not run before the time "
+                  f"given with --until ({', '.join(context['not_run'])}). They are listed as not run."]
+    if context.get("effort"):
+        ran, kept, cpu, wall, jobs = context["effort"]
+        lines += ["", f"The campaign made {ran} runs" + (f" and kept {kept} from an earlier one" if kept else "")
+                  + f", {cpu / 3600:.2f} h of CPU in {wall / 3600:.2f} h on {jobs} workers."]
+    lines += [
+        "",
+        "## Readings",
+        "",
+        f"bench/selftest_band.sp starts from the operating point at {TEST_CORNER} (27 C, 1.8 V) and holds "
+        "each level for 200 ns: no tone, then -25 dBm at 2.35, 2.40 and 2.45 GHz. A reading is the mean "
+        "current that the tester's source sends into the test pin over the last 80 ns of its level, and a "
+        "level whose two 40 ns halves differ by more than 0.2% gives no reading. The vddrf current is the "
+        "mean of i(vmeter_rf) over the last 80 ns of the level without a tone. The deck runs with "
+        "trtol = 20, as the selftest bench does.",
+        "",
+        "## Good band",
+        "",
+        f"The band is the range over the process corners {', '.join(context['process_corners'])} at 27 C and "
+        f"1.8 V and {options.samples} mismatch samples at {TEST_CORNER} (seed {BAND_SEED}), widened by the "
+        "tester's accuracy: " + ", ".join(
+            f"{100 * ACCURACY[name][0]:g}% of the reading plus {ACCURACY[name][1]:g} {UNITS[name]} for "
+            + ("the test pin" if name in READINGS else "the vddrf current")
+            for name in (READINGS[0], SUPPLY)) + ". A fault is detected when any reading lies outside the band.",
+        "",
+        "| reading | unit | least | greatest | band low | band high |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name in READINGS + [SUPPLY]:
+        low, high, least, greatest = band[name]
+        lines.append(f"| {LABELS[name]} | {UNITS[name]} | {least:.2f} | {greatest:.2f} | {low:.2f} | {high:.2f} |")
+    lines += ["", f"Good samples rejected: {len(rejected)} of {options.check_samples} mismatch samples at "
+              f"{TEST_CORNER} of another draw (seed {CHECK_SEED})."]
+    lines += [f"- {sample}: {', '.join(names)} outside the band" for sample, names in rejected]
+
+    lines += ["", "## Rows and corners", "",
+              f"A fault is harmful when it breaks one of these rows at {', '.join(corners)}. Every row is "
+              "judged at these corners, in place of any corners of its own, and the good design meets each "
+              "row at each of them. A run that crashes or gives no value for a row has failed, and a fault "
+              "whose runs failed without breaking a row is recorded as such.", "",
+              "| row | figure | limit | " + " | ".join(f"good at {corner}" for corner in corners) + " |",
+              "|---|---|---|" + "---|" * len(corners)]
+    for row in judged_rows:
+        source = "locked" if row["locked"] else "project"
+        lines.append(f"| {row['name']} ({source}) | {row['figure']} | {limit_text(row)} | "
+                     + " | ".join(shown(good[row["name"]][corner]) for corner in corners) + " |")
+    lines += ["", "Locked rows left out: " + "; ".join(f"{row['name']} ({why})" for row, why in left_out) + "."]
+    order = ", ".join(f"{bench}@{corner}" for bench, corner in context["steps"])
+    lines += ["", f"Each fault takes its readings first, then these runs in turn: {order}. It stops at the "
+              f"first broken row, except that {' and '.join(ALWAYS)} always run at every corner, so the runs "
+              "after it are left out and its other rows are not known."]
+
+    lines += ["", "## Faults", "",
+              f"Each fault is an edit of a copy, listed in runs/selftest_faults.toml. An open moves one terminal "
+              f"to a node of its own, {netlist_faults.OPEN_OHMS:g} ohm from its net, and a short puts "
+              f"{netlist_faults.SHORT_OHMS:g} ohm across two terminals. NF and S21 are the worst over "
+              f"{', '.join(corners)}.", "",
+              "| fault | kind | NF dB | S21 dB | " + " | ".join(f"{LABELS[name]} {UNITS[name]}"
+                                                             for name in READINGS + [SUPPLY])
+              + " | harmful (first broken row) | detected |",
+              "|---|---|---|---|" + "---|" * (len(READINGS) + 3)]
+    for entry in entries:
+        fault = entry["fault"]
+        if entry["readings"]:
+            values = [f"{entry['readings'][name]:.2f}" if name in entry["readings"] else "-"
+                      for name in READINGS + [SUPPLY]]
+        else:
+            values = ["-"] * (len(READINGS) + 1)
+        lines.append(f"| {fault['name']} | {fault['kind']} | {functional(entry, 'nf', max)} | "
+                     f"{functional(entry, 's21', min)} | " + " | ".join(values)
+                     + f" | {harmful_text(entry)} | {detected_text(entry)} |")
+
+    lines += ["", "Each fault's edit, its figures at the judged corners, and the runs left out after its first "
+              "broken row:", ""]
+    for entry in entries:
+        fault = entry["fault"]
+        text = f"- {fault['name']} ({fault['about']}): "
+        if entry["status"] != "run":
+            text += entry["status"] + (f", {entry['why']}" if entry["why"] else "")
+        else:
+            text += "; ".join(figure_cells(entry)) or "no row judged"
+            if entry["skipped"]:
+                text += ". Not run: " + ", ".join(f"{bench}@{corner}" for bench, corner in entry["skipped"])
+            if entry["why"]:
+                text += f". Readings: {entry['why']}"
+        lines.append(text + ".")
+
+    lines += coverage(entries)
+    if errors:
+        lines += ["", f"## Errors ({len(errors)})", ""] + [f"- {error}" for error in errors]
+    return "\n".join(lines) + "\n"
+
+
+def coverage(entries):
+    ran = [entry for entry in entries if entry["status"] == "run"]
+    harmful = [entry for entry in ran if entry["harmful"] == "yes"]
+    harmless = [entry for entry in ran if entry["harmful"] == "no"]
+    failed = [entry for entry in ran if entry["harmful"] == "failed"]
+    not_run = [entry for entry in entries if entry["status"] == "not run"]
+    unapplied = [entry for entry in entries if entry["status"] == "error"]
+    catastrophic = sum(1 for entry in entries if entry["fault"]["kind"] == "catastrophic")
+
+    def count(group, test):
+        return sum(1 for entry in group if test(entry))
+
+    tests = (lambda entry: bool(entry.get("by_readings")), lambda entry: bool(entry.get("by_supply")),
+             lambda entry: entry["detected"] == "yes")
+    lines = ["", "## Coverage", "",
+             f"{len(entries)} faults ({catastrophic} catastrophic, {len(entries) - catastrophic} parametric): "
+             f"{len(harmful)} harmful, {len(harmless)} harmless, {len(failed)} whose benches failed, "
+             f"{len(not_run)} not run and {len(unapplied)} that could not be applied.", "",
+             "| faults | detected by the readings | by the vddrf current alone | by both together |",
+             "|---|---|---|---|"]
+    for label, group in (("harmful", harmful), ("harmless", harmless), ("benches failed", failed),
+                         ("all run", ran)):
+        share = (lambda caught: f"{caught} ({100 * caught / len(group):.0f}%)") if group else str
+        lines.append(f"| {label}, {len(group)} | " + " | ".join(share(count(group, test)) for test in tests) + " |")
+
+    missed = [entry for entry in ran if entry["detected"] == "no"]
+    lines += ["", "Not covered, seen by no DC reading:" if missed else "Not covered: none."]
+    lines += [f"- {entry['fault']['name']} ({entry['fault']['about']}), harmful {harmful_text(entry)}"
+              for entry in missed]
+    unread = [entry for entry in ran if entry["detected"] not in ("yes", "no")]
+    if unread:
+        lines += ["", "Readings failed, so detection is not known:"]
+        lines += [f"- {entry['fault']['name']}: {entry['why']}" for entry in unread]
+    if failed:
+        lines += ["", "Benches failed without a broken row, so harm is not known:"]
+        lines += [f"- {entry['fault']['name']}: " + "; ".join(
+            f"{row['name']}@{corner} ({why})" for row, corner, _, verdict, why in entry["verdicts"]
+            if verdict == "failed") for entry in failed]
+    if not_run:
+        lines += ["", "Not run:"] + [f"- {entry['fault']['name']} ({entry['fault']['about']})" for entry in not_run]
+    if unapplied:
+        lines += ["", "Not applied:"] + [f"- {entry['fault']['name']}: {entry['why']}" for entry in unapplied]
+
+    caught = count(harmful, tests[2])
+    share = f"{100 * caught / len(harmful):.0f}%" if harmful else "no share"
+    every = count(ran, tests[2])
+    every_share = f"{100 * every / len(ran):.0f}%" if ran else "no share"
+    lines += ["", "Low-Power In-Circuit Testing of a LNA detects 30 of its 37 faults (81%). Here the readings "
+              f"and the vddrf current together detect {caught} of the {len(harmful)} harmful faults ({share}) "
+              f"and {every} of the {len(ran)} faults run ({every_share})."]
+    return lines
+
+
+def write_csv(path, entries, judged_rows, corners):
+    columns = [f"{row['name']}@{corner}" for row in judged_rows for corner in corners]
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["fault", "kind", "about", "status", "harmful", "first_broken", "detected",
+                         "by_readings", "by_vddrf"] + READINGS + [SUPPLY] + columns + ["not_run"])
+        for entry in entries:
+            readings = entry["readings"] or {}
+            values = {f"{row['name']}@{corner}": "" if value is None else "..".join(
+                f"{number:.6g}" for number in sorted(set(value))) for row, corner, value, _, _ in entry["verdicts"]}
+            first = entry.get("first_broken")
+            writer.writerow([entry["fault"]["name"], entry["fault"]["kind"], entry["fault"]["about"],
+                             entry["status"], entry["harmful"], f"{first[0]['name']}@{first[1]}" if first else "",
+                             entry["detected"], " ".join(entry.get("by_readings", [])),
+                             "yes" if entry.get("by_supply") else "no"]
+                            + [f"{readings[name]:.4f}" if name in readings else "" for name in READINGS + [SUPPLY]]
+                            + [values.get(column, "") for column in columns]
+                            + [" ".join(f"{bench}@{corner}" for bench, corner in entry.get("skipped", []))])
+
+
+def plot(path, entries, band, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    shown_entries = [entry for entry in entries if entry["readings"]]
+    figure, axis = plt.subplots(figsize=(max(6, 0.14 * len(shown_entries) + 2), 3.6))
+    axis.axhspan(-1, 1, color="0.88", label="good band")
+    markers = dict(zip(READINGS + [SUPPLY], "os^vx"))
+    for name in READINGS + [SUPPLY]:
+        low, high = band[name][:2]
+        centre, half = (low + high) / 2, (high - low) / 2
+        for harmful, fill in (("yes", "full"), ("no", "none")):
+            points = [(index, (entry["readings"][name] - centre) / half)
+                      for index, entry in enumerate(shown_entries)
+                      if name in entry["readings"] and (entry["harmful"] == "yes") == (harmful == "yes")]
+            if points:
+                axis.plot(*zip(*points), markers[name], markersize=3.5, linestyle="none", fillstyle=fill,
+                          color=f"C{READINGS.index(name) if name in READINGS else 4}",
+                          label=LABELS[name] if harmful == "yes" else None)
+    axis.set_yscale("symlog", linthresh=1)
+    axis.set_xticks(range(len(shown_entries)), [entry["fault"]["name"] for entry in shown_entries],
+                    rotation=90, fontsize=5)
+    axis.set_ylabel("distance from band centre\nin band half-widths", fontsize=7)
+    axis.set_title(title, fontsize=7)
+    axis.legend(fontsize=6, ncol=6, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+# campaign
+
+def corner_names(path):
+    with open(ROOT / path, "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+
+
+def estimate(count, step_list, band_runs):
+    per_fault = BENCH_CPU_S[BAND_BENCH] + sum(BENCH_CPU_S.get(bench, 60) for bench, _ in step_list)
+    return per_fault, per_fault * count + BENCH_CPU_S[BAND_BENCH] * band_runs
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("-j", "--jobs", type=int, default=3)
     parser.add_argument("--faults", help="these faults only, with commas between them")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples of the good band")
     parser.add_argument("--check-samples", type=int, default=SAMPLES,
                         help="mismatch samples of another draw, judged against the band")
     parser.add_argument("--resume", action="store_true", help="keep finished runs of an unchanged copy")
+    parser.add_argument("--until", metavar="HH:MM",
+                        help="start no fault after this time of the machine clock; the faults left are "
+                        "recorded as not run")
     options = parser.parse_args()
+    started = time.time()
+    deadline = None
+    if options.until:
+        hour, minute = (int(part) for part in options.until.split(":"))
+        deadline = datetime.datetime.now().replace(hour=hour, minute=minute, second=0, microsecond=0)
 
     faults = netlist_faults.load(FAULT_LIST)
     if options.faults:
@@ -358,18 +732,25 @@ def main():
         if unknown:
             sys.exit(f"selftest: unknown faults {', '.join(unknown)}")
         faults = [fault for fault in faults if fault["name"] in wanted]
-    full = not options.faults and options.samples == SAMPLES and options.check_samples == SAMPLES
-    judged_rows = rows()
-    benches = sorted({row["figure"].split(".")[0] for row in judged_rows})
-
-    # estimate, with the rows' worst corners taken as three before the good design has run
-    per_fault = sum(BENCH_CPU_S.get(bench, 60) * 3 for bench in benches) + BENCH_CPU_S[BAND_BENCH]
-    good = sum(BENCH_CPU_S.get(bench, 60) for bench in benches) * len(LOCKED_CORNERS)
-    band = BENCH_CPU_S[BAND_BENCH] * (len(PROCESS_CORNERS) + options.samples + options.check_samples)
-    total = per_fault * len(faults) + good + band
-    print(f"selftest: {len(faults)} faults, about {total / 3600:.1f} h of ngspice CPU "
-          f"({per_fault / 60:.0f} min a fault, {good / 60:.0f} min for the good design, {band / 60:.0f} min "
-          f"for the band), {total / 3600 / options.jobs:.1f} h on {options.jobs} workers", flush=True)
+    recorded = not options.faults and options.samples == SAMPLES and options.check_samples == SAMPLES
+    with open(ROOT / LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    with open(ROOT / CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    try:
+        judged_rows, left_out = rows(limits, config)
+        step_list = steps(judged_rows, JUDGED_CORNERS)
+    except CampaignError as error:
+        sys.exit(f"selftest: {error}")
+    locked_corners = corner_names(LIMITS)
+    missing = [corner for corner in JUDGED_CORNERS if corner not in locked_corners]
+    if missing:
+        sys.exit(f"selftest: {LIMITS} has no corner {', '.join(missing)}")
+    process_corners = [TEST_CORNER] + corner_names(BAND_CONFIG)
+    benches = list(dict.fromkeys(bench for bench, _ in step_list))
+    context = {"options": options, "rows": judged_rows, "left_out": left_out, "full": recorded,
+               "arguments": sys.argv[1:], "commit": commit(), "process_corners": process_corners,
+               "corners": JUDGED_CORNERS, "steps": step_list}
 
     # copies
     WORK.mkdir(parents=True, exist_ok=True)
@@ -381,237 +762,99 @@ def main():
         except netlist_faults.FaultError as error:
             unapplied[fault["name"]] = str(error)
             print(f"selftest: {fault['name']} cannot be applied: {error}", flush=True)
-    applied = [fault for fault in faults if fault["name"] not in unapplied]
+    runner = Runner(trees, options.resume)
 
-    # good design at every locked corner, for the worst corners
-    good_units = [Unit("good", CONFIG, bench, corner) for bench in benches for corner in LOCKED_CORNERS]
-    band_units = [Unit("good", BAND_CONFIG, BAND_BENCH, corner) for corner in PROCESS_CORNERS]
+    # good design, band and the second draw, the long sample runs first
+    sample_units = []
     if options.samples:
-        band_units.append(Unit("good", BAND_CONFIG, BAND_BENCH, TEST_CORNER, options.samples, BAND_SEED))
-    check_units = []
+        sample_units.append(Unit("good", BAND_CONFIG, BAND_BENCH, TEST_CORNER, options.samples, BAND_SEED))
     if options.check_samples:
-        check_units.append(Unit("good", BAND_CONFIG, BAND_BENCH, TEST_CORNER, options.check_samples, CHECK_SEED))
-    reading_units = [Unit(fault["name"], BAND_CONFIG, BAND_BENCH, TEST_CORNER) for fault in applied]
-    results = run_units(good_units + band_units + check_units + reading_units, trees, options.jobs,
-                        options.resume, "good design, band and readings")
+        sample_units.append(Unit("good", BAND_CONFIG, BAND_BENCH, TEST_CORNER, options.check_samples, CHECK_SEED))
+    good_units = [Unit("good", CONFIG, bench, corner) for bench in benches for corner in JUDGED_CORNERS]
+    corner_units = [Unit("good", BAND_CONFIG, BAND_BENCH, corner) for corner in process_corners]
+    per_fault, total = estimate(len(faults), step_list,
+                                len(process_corners) + options.samples + options.check_samples)
+    total += sum(unit.cpu_estimate() for unit in good_units)
+    print(f"selftest: {len(faults)} faults, at most about {total / 3600:.1f} h of CPU "
+          f"({per_fault / 60:.1f} min a fault that breaks nothing), {total / 3600 / options.jobs:.1f} h on "
+          f"{options.jobs} workers", flush=True)
+    results = {}
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        futures = {pool.submit(runner.run, unit): unit for unit in sample_units + good_units + corner_units}
+        for future in as_completed(futures):
+            results[futures[future].key] = future.result()
+    band_units = corner_units + sample_units[:1 if options.samples else 0]
+    check_units = sample_units[1:] if options.samples else sample_units
+    try:
+        good = good_design(judged_rows, JUDGED_CORNERS,
+                           {(unit.bench, unit.corner): results[unit.key] for unit in good_units})
+        band = band_of(band_values([(unit.key, results[unit.key]) for unit in band_units]))
+    except CampaignError as error:
+        sys.exit(f"selftest: {error}")
+    context["good"] = good
+    print(f"selftest: good design meets every row at {', '.join(JUDGED_CORNERS)}, band set", flush=True)
+
+    # faults: readings first, then the harm runs
+    def run_fault(fault):
+        entry = {"fault": fault, "verdicts": [], "readings": None, "skipped": [], "why": "",
+                 "harmful": "not run", "detected": "not run", "status": "run"}
+        if fault["name"] in unapplied:
+            entry.update(status="error", why="cannot be applied: " + unapplied[fault["name"]],
+                         harmful="error", detected="error")
+            return entry
+        if deadline and datetime.datetime.now() >= deadline:
+            entry["status"] = "not run"
+            return entry
+        reading = runner.run(Unit(fault["name"], BAND_CONFIG, BAND_BENCH, TEST_CORNER))
+        entry["readings"], entry["why"] = readings_of(reading)
+        if entry["readings"]:
+            judge_readings(entry, band)
+        else:
+            entry["detected"] = "failed"
+        entry["verdicts"], entry["skipped"] = chain(fault["name"], judged_rows, JUDGED_CORNERS, runner.run)
+        entry["harmful"], entry["first_broken"] = harm(entry["verdicts"])
+        print(f"selftest: {fault['name']} harmful {harmful_text(entry)}, detected {detected_text(entry)}",
+              flush=True)
+        return entry
+
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        entries = list(pool.map(run_fault, faults))
 
     errors = []
-    try:
-        corners = worst_corners(judged_rows, results)
-    except CampaignError as error:
-        sys.exit(f"selftest: {error}")
-    bench_corners = {}
-    for row in judged_rows:
-        bench_corners.setdefault(row["figure"].split(".")[0], set()).update(corners[row["name"]])
-    fault_units = [Unit(fault["name"], CONFIG, bench, corner) for fault in applied
-                   for bench in benches for corner in sorted(bench_corners[bench])]
-    results.update(run_units(fault_units, trees, options.jobs, options.resume, "faults at the rows' worst corners"))
-
-    try:
-        good_band = band_of(results, band_units, options.samples)
-    except CampaignError as error:
-        sys.exit(f"selftest: {error}")
-
-    # each fault
-    entries = []
-    for fault in faults:
-        entry = {"fault": fault, "verdicts": [], "readings": None, "why": unapplied.get(fault["name"], "")}
-        if fault["name"] in unapplied:
-            entry["harmful"] = entry["detected"] = "error"
-            entries.append(entry)
-            errors.append(f"{fault['name']}: cannot be applied: {entry['why']}")
-            continue
-        entry["verdicts"] = judge(fault["name"], judged_rows, corners, results)
-        broken = [verdict for verdict in entry["verdicts"] if verdict[3] == "broken"]
-        failed = [verdict for verdict in entry["verdicts"] if verdict[3] == "error"]
-        entry["harmful"] = "yes" if broken else ("error" if failed else "no")
-        for row, corner, _, _, why in failed:
-            errors.append(f"{fault['name']}: {row['name']} at {corner}: {why}")
-
-        reading = results[(fault["name"], f"{BAND_BENCH}.{TEST_CORNER}")]
-        figures = {name: value[0] for name, value in reading["figures"].items()}
-        missing = [name for name in READINGS + [SUPPLY] if name not in figures]
-        if reading["status"] == "error" or missing:
-            entry["detected"] = "error"
-            errors.append(f"{fault['name']}: readings: {reading['message'] or 'no ' + ', '.join(missing)}")
-        else:
-            entry["readings"] = figures
-            entry["by_readings"] = outside(good_band, figures, READINGS)
-            entry["by_supply"] = outside(good_band, figures, [SUPPLY])
-            entry["detected"] = "yes" if entry["by_readings"] or entry["by_supply"] else "no"
-        entries.append(entry)
-
-    # good samples of another draw
+    for entry in entries:
+        name = entry["fault"]["name"]
+        if entry["status"] == "error":
+            errors.append(f"{name}: {entry['why']}")
+        elif entry["status"] == "run":
+            if entry["why"]:
+                errors.append(f"{name}: readings: {entry['why']}")
+            errors += [f"{name}: {row['name']} at {corner}: {why}"
+                       for row, corner, _, verdict, why in entry["verdicts"] if verdict == "failed"]
     rejected = []
     for unit in check_units:
-        result = results[(unit.name, unit.key)]
+        result = results[unit.key]
         if result["status"] == "error":
-            errors.append(f"check samples: {result['message']}")
+            errors.append(f"second draw: {result['message']}")
             continue
         for sample, figures in result["samples"].items():
             if any(name not in figures for name in READINGS + [SUPPLY]):
-                errors.append(f"check samples: {sample} lacks a reading")
-            elif outside(good_band, figures, READINGS + [SUPPLY]):
-                rejected.append((sample, outside(good_band, figures, READINGS + [SUPPLY])))
+                errors.append(f"second draw: {sample} lacks a reading")
+            elif outside(band, figures, READINGS + [SUPPLY]):
+                rejected.append((sample, outside(band, figures, READINGS + [SUPPLY])))
 
-    record_folder = ROOT / "runs" if full else WORK
-    text = record(options, faults, entries, judged_rows, corners, good_band, rejected, check_units, errors, full)
-    (record_folder / "selftest.txt").write_text(text)
-    write_csv(record_folder / "selftest.csv", entries, judged_rows, corners)
-    plot(ROOT / "doc" / "selftest.png" if full else WORK / "selftest.png", entries, good_band)
+    context["not_run"] = [entry["fault"]["name"] for entry in entries if entry["status"] == "not run"]
+    context["effort"] = (runner.ran, runner.kept, children_cpu(), time.time() - started, options.jobs)
+    folder = ROOT / "runs" if recorded else WORK
+    text = record(context, entries, band, rejected, errors)
+    (folder / "selftest.txt").write_text(text)
+    write_csv(folder / "selftest.csv", entries, judged_rows, JUDGED_CORNERS)
+    title = (f"readings at {TEST_CORNER}, 27 C, 1.8 V against the good band, from the schematics "
+             "(filled: harmful, open: harmless or not known)")
+    plot(ROOT / "doc" / "selftest.png" if recorded else WORK / "selftest.png", entries, band, title)
     print(text)
-    if not full:
-        print(f"selftest: a partial campaign, recorded in {record_folder.relative_to(ROOT)}")
+    print(f"selftest: recorded in {folder.relative_to(ROOT)}")
     if errors:
         sys.exit(f"selftest: {len(errors)} errors, see the record")
-
-
-def row_cells(entry):
-    cells = []
-    for row, corner, value, verdict, why in entry["verdicts"]:
-        shown = "none" if value is None else (f"{value[0]:.4g}" if value[0] == value[1]
-                                              else f"{value[0]:.4g}..{value[1]:.4g}")
-        mark = {"met": "", "broken": " BROKEN", "error": " ERROR"}[verdict]
-        cells.append(f"{row['name']}@{corner} {shown}{mark}" + (f" ({why})" if why else ""))
-    return cells
-
-
-def record(options, faults, entries, judged_rows, corners, band, rejected, check_units, errors, full):
-    relative, absolute = TESTER_ACCURACY
-    arguments = " ".join(sys.argv[1:])
-    lines = [
-        f"Command: .venv/bin/python runs/selftest.py {arguments}".rstrip() + " (make selftest), "
-        f"signoff sim {CONFIG} BENCH --corner CORNER --schematic --samples 0 -j 1 on a copy of the project "
-        f"for each fault, and signoff sim {BAND_CONFIG} {BAND_BENCH} for the readings.",
-        "Netlists: the schematics of lna_core and lna_bias (--schematic), with the coils, package and "
-        "board of the benches. No extracted layout is simulated.",
-        "" if full else "This is a partial campaign: only the faults below and a small good band were run.",
-        "The readings come from bench/selftest_band.sp: the mean over the second 100 ns of each 200 ns "
-        "level from the operating point, no tone, then -25 dBm at 2.35, 2.40 and 2.45 GHz, at "
-        f"{TEST_CORNER} (27 C, 1.8 V). The reading is the vddrf current, i(vmeter_rf), until the test "
-        "pin exists, so the no-tone reading equals the vddrf current.",
-        "",
-        "## Good band",
-        "",
-        f"Range over the process corners {', '.join(PROCESS_CORNERS)} (27 C, 1.8 V) and {options.samples} "
-        f"mismatch samples at tt (seed {BAND_SEED}), widened by the tester's accuracy of "
-        f"{100 * relative:g}% of the reading plus {absolute:g} uA.",
-        "",
-        "| reading | least uA | greatest uA | band low uA | band high uA |",
-        "|---|---|---|---|---|",
-    ]
-    for name in READINGS + [SUPPLY]:
-        low, high, least, greatest = band[name]
-        lines.append(f"| {LABELS[name]} | {least:.2f} | {greatest:.2f} | {low:.2f} | {high:.2f} |")
-
-    lines += ["", "## Rows and corners", "",
-              "A fault is harmful when it breaks one of these rows at the corners where the good design "
-              "has the row's worst value. A figure that a bench would not print breaks its row.", "",
-              "| row | figure | limit | corners |", "|---|---|---|---|"]
-    for row in judged_rows:
-        source = "locked" if row["locked"] else "project"
-        lines.append(f"| {row['name']} ({source}{', stretch' if row.get('stretch') else ''}) | {row['figure']} "
-                     f"| {limit_text(row)} | {', '.join(corners[row['name']])} |")
-
-    lines += ["", "## Faults", "", "Each fault is an edit of a copy, listed in runs/selftest_faults.toml. "
-              f"An open moves one terminal to a node of its own, {netlist_faults.OPEN_OHMS:g} ohm from the "
-              f"net, and a short puts {netlist_faults.SHORT_OHMS:g} ohm across two terminals.", "",
-              "| fault | kind | edit | " + " | ".join(LABELS[name] + " uA" for name in READINGS + [SUPPLY])
-              + " | harmful | detected |", "|---|---|---|" + "---|" * (len(READINGS) + 3)]
-    for entry in entries:
-        fault = entry["fault"]
-        if entry["readings"]:
-            values = [f"{entry['readings'][name]:.2f}" for name in READINGS + [SUPPLY]]
-            detected = "no"
-            if entry["detected"] == "yes":
-                detected = "yes (" + ", ".join(entry["by_readings"] + [f"vddrf" for _ in entry["by_supply"]]) + ")"
-        else:
-            values = ["error"] * (len(READINGS) + 1)
-            detected = entry["detected"]
-        broken = sorted({f"{row['name']}@{corner}" for row, corner, _, verdict, _ in entry["verdicts"]
-                         if verdict == "broken"})
-        harmful = entry["harmful"] + (f" ({', '.join(broken)})" if broken else "")
-        lines.append(f"| {fault['name']} | {fault['kind']} | {fault['about']} | " + " | ".join(values)
-                     + f" | {harmful} | {detected} |")
-
-    lines += ["", "Figures of each fault at the rows' corners:", ""]
-    for entry in entries:
-        if entry["why"]:
-            lines.append(f"- {entry['fault']['name']}: ERROR, cannot be applied: {entry['why']}")
-        else:
-            lines.append(f"- {entry['fault']['name']}: " + "; ".join(row_cells(entry)))
-
-    judged = [entry for entry in entries if entry["harmful"] in ("yes", "no") and entry["readings"]]
-    harmful = [entry for entry in judged if entry["harmful"] == "yes"]
-
-    def count(entries_in, test):
-        return sum(1 for entry in entries_in if test(entry))
-
-    by_readings = lambda entry: bool(entry["by_readings"])  # noqa: E731
-    by_supply = lambda entry: bool(entry["by_supply"])  # noqa: E731
-    by_both = lambda entry: bool(entry["by_readings"] or entry["by_supply"])  # noqa: E731
-    catastrophic = sum(1 for fault in faults if fault["kind"] == "catastrophic")
-    lines += ["", "## Coverage", "",
-              f"{len(faults)} faults ({catastrophic} catastrophic, {len(faults) - catastrophic} parametric), "
-              f"{len(judged)} judged, {len(faults) - len(judged)} with an error.", "",
-              "| | by the readings | by the vddrf current alone | by both |", "|---|---|---|---|",
-              f"| harmful faults detected, of {len(harmful)} | {count(harmful, by_readings)} | "
-              f"{count(harmful, by_supply)} | {count(harmful, by_both)} |",
-              f"| all faults detected, of {len(judged)} | {count(judged, by_readings)} | "
-              f"{count(judged, by_supply)} | {count(judged, by_both)} |", ""]
-    checked = sum(unit.samples for unit in check_units)
-    lines.append(f"Good samples rejected: {len(rejected)} of {checked} mismatch samples at tt of another draw "
-                 f"(seed {CHECK_SEED}); the band's own samples and corners lie inside it by construction.")
-    for sample, names in rejected:
-        lines.append(f"- {sample}: {', '.join(names)} outside the band")
-    missed = [entry for entry in judged if not by_both(entry)]
-    lines += ["", "Not covered, seen by no DC reading:" if missed else "Not covered: none."]
-    lines += [f"- {entry['fault']['name']} ({entry['fault']['about']}), harmful {entry['harmful']}" for entry in missed]
-    lines += ["", f"Detected: {count(judged, by_both)} of {len(faults)} faults here, against 30 of 37 in "
-              "Low-Power In-Circuit Testing of a LNA."]
-    if errors:
-        lines += ["", f"## Errors ({len(errors)})", ""] + [f"- {error}" for error in errors]
-    return "\n".join(line for line in lines) + "\n"
-
-
-def write_csv(path, entries, judged_rows, corners):
-    columns = [f"{row['name']}@{corner}" for row in judged_rows for corner in corners[row["name"]]]
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["fault", "kind", "about", "harmful", "detected", "by_readings", "by_vddrf"]
-                        + READINGS + [SUPPLY] + columns)
-        for entry in entries:
-            readings = entry["readings"] or {}
-            values = {f"{row['name']}@{corner}": ("" if value is None else f"{value[0]:.6g}")
-                      for row, corner, value, _, _ in entry["verdicts"]}
-            writer.writerow([entry["fault"]["name"], entry["fault"]["kind"], entry["fault"]["about"],
-                             entry["harmful"], entry["detected"], " ".join(entry.get("by_readings", [])),
-                             "yes" if entry.get("by_supply") else "no"]
-                            + [f"{readings[name]:.4f}" if name in readings else "" for name in READINGS + [SUPPLY]]
-                            + [values.get(column, "") for column in columns])
-
-
-def plot(path, entries, band):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    shown = [entry for entry in entries if entry["readings"]]
-    figure, axis = plt.subplots(figsize=(max(6, 0.18 * len(shown) + 2), 3.4))
-    axis.axhspan(-1, 1, color="0.88", label="good band")
-    markers = dict(zip(READINGS + [SUPPLY], "os^vx"))
-    for name in READINGS + [SUPPLY]:
-        low, high = band[name][:2]
-        centre, half = (low + high) / 2, (high - low) / 2
-        axis.plot(range(len(shown)), [(entry["readings"][name] - centre) / half for entry in shown],
-                  markers[name], markersize=4, linestyle="none", fillstyle="none", label=LABELS[name])
-    axis.set_yscale("symlog", linthresh=1)
-    axis.set_xticks(range(len(shown)), [entry["fault"]["name"] for entry in shown], rotation=90, fontsize=6)
-    axis.set_ylabel("reading against band")
-    axis.legend(fontsize=6, ncol=6, loc="upper right")
-    figure.tight_layout()
-    figure.savefig(path, dpi=120)
-    plt.close(figure)
 
 
 if __name__ == "__main__":

@@ -98,13 +98,8 @@ def test_fault_without_an_action_is_refused(tmp_path):
 
 
 def test_campaign_faults_touch_only_their_elements():
-    # faults found by nodes wait for a block that may not exist yet, and must then be errors
     for fault in netlist_faults.load(ROOT / "runs" / "selftest_faults.toml"):
-        try:
-            written = applied(fault, ROOT)
-        except netlist_faults.FaultError:
-            assert all("nodes" in edit for edit in fault["edit"]), fault["name"]
-            continue
+        written = applied(fault, ROOT)
         names = {edit.get("element", "").rstrip("*?").lower() for edit in fault["edit"]}
         for path, text in written.items():
             removed, added = changes((ROOT / path).read_text(), text)
