@@ -479,7 +479,8 @@ def record(context, entries, band, rejected, errors):
         "# Self-test fault campaign",
         "",
         f"Command: .venv/bin/python runs/selftest.py {' '.join(context['arguments'])}".rstrip()
-        + (" (make selftest)" if context["full"] else "")
+        + (" (make selftest)" if context["full"] and context["arguments"][:1] == ["-j"]
+           and len(context["arguments"]) == 2 else "")
         + f", at commit {context['commit']}. Each fault is applied to a copy of the project "
         f"under build/selftest/FAULT/tree, whose runs are signoff sim {CONFIG} BENCH --corner CORNER "
         f"--schematic --samples 0 -j 1, and signoff sim {BAND_CONFIG} {BAND_BENCH} --corner {TEST_CORNER} "
