@@ -304,36 +304,42 @@ def figure_of(result, figure):
 
 
 def good_design(judged_rows, corners, results):
-    """Each row's figure in the good design at every judged corner. A row that the good design
-    does not meet there stops the campaign, because no fault could then be judged on it."""
-    good = {}
+    """Each row's figure in the good design at every judged corner, and the (row, corner) pairs
+    where the good design's bench ran and gave no value, with its reason. A row that the good
+    design breaks, or a run that crashed, stops the campaign."""
+    good, unjudged = {}, {}
     for row in judged_rows:
         good[row["name"]] = {}
         for corner in corners:
-            value, why = figure_of(results.get((bench_of(row), corner)), figure_name(row))
+            result = results.get((bench_of(row), corner))
+            value, why = figure_of(result, figure_name(row))
+            if value is None and result is not None and result["status"] == "ok" and result["reasons"]:
+                unjudged[(row["name"], corner)] = why
+                continue
             if value is None:
                 raise CampaignError(f"good design, {row['figure']} at {corner}: {why}")
             if margin(row, *value) < 0:
                 raise CampaignError(f"good design breaks {row['name']} at {corner}: {shown(value)}")
             good[row["name"]][corner] = value
-    return good
+    return good, unjudged
 
 
-def steps(judged_rows, corners):
-    """(bench, corner) runs of a fault in the order they are taken."""
+def steps(judged_rows, corners, unjudged=()):
+    """(bench, corner) runs of a fault in the order they are taken, leaving out a run whose rows
+    are all unjudged there."""
     unknown = {bench_of(row) for row in judged_rows} - set(BENCH_ORDER)
     if unknown:
         raise CampaignError(f"no place in the bench order for {', '.join(sorted(unknown))}")
-    used = {bench_of(row) for row in judged_rows}
-    return [(bench, corner) for bench in BENCH_ORDER if bench in used for corner in corners]
+    return [(bench, corner) for bench in BENCH_ORDER for corner in corners
+            if any(bench_of(row) == bench and (row["name"], corner) not in unjudged for row in judged_rows)]
 
 
-def verdicts_of(judged_rows, bench, corner, result):
+def verdicts_of(judged_rows, bench, corner, result, unjudged=()):
     """(row, corner, value, verdict, why) for each row judged on this run, verdict met, broken or
     failed. A run that crashed or gave no value for a row has failed on that row."""
     verdicts = []
     for row in judged_rows:
-        if bench_of(row) != bench:
+        if bench_of(row) != bench or (row["name"], corner) in unjudged:
             continue
         value, why = figure_of(result, figure_name(row))
         if value is None:
@@ -343,15 +349,15 @@ def verdicts_of(judged_rows, bench, corner, result):
     return verdicts
 
 
-def chain(name, judged_rows, corners, run):
+def chain(name, judged_rows, corners, run, unjudged=()):
     """A fault's harm runs, cheapest first, stopped at the first broken row: its verdicts and the
     runs left out. A failed run does not stop the chain."""
     verdicts, skipped, stopped = [], [], False
-    for bench, corner in steps(judged_rows, corners):
+    for bench, corner in steps(judged_rows, corners, unjudged):
         if stopped and bench not in ALWAYS:
             skipped.append((bench, corner))
             continue
-        found = verdicts_of(judged_rows, bench, corner, run(Unit(name, CONFIG, bench, corner)))
+        found = verdicts_of(judged_rows, bench, corner, run(Unit(name, CONFIG, bench, corner)), unjudged)
         verdicts += found
         stopped = stopped or any(verdict[3] == "broken" for verdict in found)
     return verdicts, skipped
@@ -532,14 +538,18 @@ def record(context, entries, band, rejected, errors):
     lines += ["", "## Rows and corners", "",
               f"A fault is harmful when it breaks one of these rows at {', '.join(corners)}. Every row is "
               "judged at these corners, in place of any corners of its own, and the good design meets each "
-              "row at each of them. A run that crashes or gives no value for a row has failed, and a fault "
+              "row at each of them where it gives a value. A run that crashes or gives no value for a row has failed, and a fault "
               "whose runs failed without breaking a row is recorded as such.", "",
               "| row | figure | limit | " + " | ".join(f"good at {corner}" for corner in corners) + " |",
               "|---|---|---|" + "---|" * len(corners)]
     for row in judged_rows:
         source = "locked" if row["locked"] else "project"
         lines.append(f"| {row['name']} ({source}) | {row['figure']} | {limit_text(row)} | "
-                     + " | ".join(shown(good[row["name"]][corner]) for corner in corners) + " |")
+                     + " | ".join(shown(good[row["name"]][corner]) if corner in good[row["name"]]
+                                  else "not judged" for corner in corners) + " |")
+    for (name, corner), why in context.get("unjudged", {}).items():
+        lines += ["", f"The good design's own run gives no value for {name} at {corner}, so that row is not "
+                  f"judged there and no fault runs it there. The bench says: {why}"]
     lines += ["", "Locked rows left out: " + "; ".join(f"{row['name']} ({why})" for row, why in left_out) + "."]
     order = ", ".join(f"{bench}@{corner}" for bench, corner in context["steps"])
     lines += ["", f"Each fault takes its readings first, then these runs in turn: {order}. It stops at the "
@@ -787,13 +797,16 @@ def main():
     band_units = corner_units + sample_units[:1 if options.samples else 0]
     check_units = sample_units[1:] if options.samples else sample_units
     try:
-        good = good_design(judged_rows, JUDGED_CORNERS,
-                           {(unit.bench, unit.corner): results[unit.key] for unit in good_units})
+        good, unjudged = good_design(judged_rows, JUDGED_CORNERS,
+                                     {(unit.bench, unit.corner): results[unit.key] for unit in good_units})
         band = band_of(band_values([(unit.key, results[unit.key]) for unit in band_units]))
     except CampaignError as error:
         sys.exit(f"selftest: {error}")
-    context["good"] = good
-    print(f"selftest: good design meets every row at {', '.join(JUDGED_CORNERS)}, band set", flush=True)
+    step_list = steps(judged_rows, JUDGED_CORNERS, unjudged)
+    context.update(good=good, unjudged=unjudged, steps=step_list)
+    for (name, corner), why in unjudged.items():
+        print(f"selftest: {name} at {corner} not judged, the good design gives no value: {why}", flush=True)
+    print(f"selftest: good design meets every judged row at {', '.join(JUDGED_CORNERS)}, band set", flush=True)
 
     # faults: readings first, then the harm runs
     def run_fault(fault):
@@ -812,7 +825,8 @@ def main():
             judge_readings(entry, band)
         else:
             entry["detected"] = "failed"
-        entry["verdicts"], entry["skipped"] = chain(fault["name"], judged_rows, JUDGED_CORNERS, runner.run)
+        entry["verdicts"], entry["skipped"] = chain(fault["name"], judged_rows, JUDGED_CORNERS, runner.run,
+                                                    unjudged)
         entry["harmful"], entry["first_broken"] = harm(entry["verdicts"])
         print(f"selftest: {fault['name']} harmful {harmful_text(entry)}, detected {detected_text(entry)}",
               flush=True)

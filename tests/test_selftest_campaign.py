@@ -122,14 +122,26 @@ def test_margin_takes_the_nearer_bound():
 
 
 def test_good_design_is_taken_at_every_judged_corner():
-    good = selftest.good_design(ROWS, CORNERS, good_results())
+    good, unjudged = selftest.good_design(ROWS, CORNERS, good_results())
+    assert unjudged == {}
     assert good["s11"] == {"tt": [-18.0, -18.0], "ss_hot": [-21.0, -21.0], "ff_cold": [-14.5, -14.5]}
     assert list(good["power"]) == CORNERS
 
 
-def test_good_design_without_a_figure_stops_the_campaign():
+def test_good_design_without_a_figure_leaves_the_row_unjudged_there():
     results = good_results()
     results[("noise", "ff_cold")] = {"status": "ok", "message": "", "reasons": ["duflna.post: no noise"],
+                                     "figures": {}}
+    good, unjudged = selftest.good_design(ROWS, CORNERS, results)
+    assert unjudged == {("nf", "ff_cold"): "no figure: duflna.post: no noise"}
+    assert list(good["nf"]) == ["tt", "ss_hot"]
+    assert ("noise", "ff_cold") not in selftest.steps(ROWS, CORNERS, unjudged)
+    assert ("sp", "ff_cold") in selftest.steps(ROWS, CORNERS, unjudged)
+
+
+def test_good_design_whose_run_crashed_stops_the_campaign():
+    results = good_results()
+    results[("noise", "ff_cold")] = {"status": "error", "message": "signoff sim exited 2", "reasons": [],
                                      "figures": {}}
     with pytest.raises(selftest.CampaignError, match="noise.nf_db at ff_cold"):
         selftest.good_design(ROWS, CORNERS, results)
