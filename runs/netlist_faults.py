@@ -5,6 +5,9 @@ import tomllib
 
 SHORT_OHMS = 1.0
 OPEN_OHMS = 1e9
+KIT_PREFIX = "sky130_fd_pr__"
+KIT_RESISTOR = "sky130_fd_pr__res_generic_po"
+POLY_SHEET_OHMS = 48.2
 KINDS = ("catastrophic", "parametric")
 ACTIONS = ("open", "short", "scale", "set")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -147,6 +150,19 @@ def scaled(text, factor, integer=False):
 
 # edits
 
+def fault_resistor(element, first, second, ohms):
+    """The line that puts OHMS from FIRST to SECOND beside ELEMENT."""
+    name = f"rfault_{element.name}"
+    if not element.model.startswith(KIT_PREFIX):
+        return f"{name} {first} {second} {ohms:g}"
+    # a kit instance sits in a block that the model bench reads as kit devices only, so the fault
+    # is a poly resistor of the kit there, within the sheet resistance's corner spread of OHMS
+    squares = ohms / POLY_SHEET_OHMS
+    width, length = (1.0, squares) if squares >= 1 else (1 / squares, 1.0)
+    return f"x{name} {first} {second} {KIT_RESISTOR} w={width:.6g} l={length:.6g}"
+
+
+
 def apply_edit(lines, edit, where):
     """Edits LINES in place and returns the indices of the lines it replaced, last first."""
     indices = find(lines, edit, where)
@@ -160,7 +176,7 @@ def apply_edit(lines, edit, where):
                 raise FaultError(f"{where}: {element.name} has {len(positions)} terminals on {node}, expected 1")
             opened = f"{node}_open_{element.name}"
             element.tokens[1 + positions[0]] = opened
-            added.append(f"rfault_{element.name} {opened} {node} {OPEN_OHMS:g}")
+            added.append(fault_resistor(element, opened, node, OPEN_OHMS))
         elif "short" in edit:
             first, second = edit["short"]
             if first not in element.nodes:
@@ -172,7 +188,7 @@ def apply_edit(lines, edit, where):
                 second = others[0]
             elif second not in element.nodes:
                 raise FaultError(f"{where}: {element.name} has no terminal on {second}")
-            lines.insert(index + 1, f"rfault_{element.name} {first} {second} {SHORT_OHMS:g}")
+            lines.insert(index + 1, fault_resistor(element, first, second, SHORT_OHMS))
             continue
         elif "scale" in edit:
             for name, factor in edit["scale"].items():
@@ -186,11 +202,14 @@ def apply_edit(lines, edit, where):
                     element.tokens[position] = f"{key}={scaled(value, factor, integer=name.lower() == 'nf')}"
         else:
             for name, value in edit["set"].items():
-                position = element.param_index(name)
+                position = element.value_index if name == "value" else element.param_index(name)
                 if position is None:
                     raise FaultError(f"{where}: {element.name} has no {name}")
-                key = element.tokens[position].partition("=")[0]
-                element.tokens[position] = f"{key}={value}"
+                if name == "value":
+                    element.tokens[position] = value
+                else:
+                    key = element.tokens[position].partition("=")[0]
+                    element.tokens[position] = f"{key}={value}"
         lines[index:index + 1] = [element.text()] + added
     return indices
 

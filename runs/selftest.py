@@ -250,7 +250,9 @@ def parse(unit, run, output=None):
             summary, left_out = parse_summary(match.group(3))
             if summary is None:
                 # the bench ran and gave no figures, for example a deck that failed under the fault
-                result["reasons"].append(match.group(3).strip())
+                message = match.group(3).strip()
+                if not any(reason in message for reason in result["reasons"]):
+                    result["reasons"].append(message)
             else:
                 logged = log_figures(unit.folder / "spec" / unit.bench / unit.corner)
                 for name, value in summary.items():
@@ -559,7 +561,9 @@ def record(context, entries, band, rejected, errors):
     lines += ["", "## Faults", "",
               f"Each fault is an edit of a copy, listed in runs/selftest_faults.toml. An open moves one terminal "
               f"to a node of its own, {netlist_faults.OPEN_OHMS:g} ohm from its net, and a short puts "
-              f"{netlist_faults.SHORT_OHMS:g} ohm across two terminals. NF and S21 are the worst over "
+              f"{netlist_faults.SHORT_OHMS:g} ohm across two terminals. Beside a kit instance that resistor is "
+              f"the kit's {netlist_faults.KIT_RESISTOR}, sized at {netlist_faults.POLY_SHEET_OHMS:g} ohm a square, "
+              "so it follows the corner's sheet resistance. NF and S21 are the worst over "
               f"{', '.join(corners)}.", "",
               "| fault | kind | NF dB | S21 dB | " + " | ".join(f"{LABELS[name]} {UNITS[name]}"
                                                              for name in READINGS + [SUPPLY])

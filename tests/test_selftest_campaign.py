@@ -375,3 +375,15 @@ def test_functional_figures_are_the_worst_over_the_corners():
     item["verdicts"] = [(NF, "ss_hot", [3.0, 3.0], "met", ""), (NF, "ff_cold", [2.0, 2.0], "met", ""),
                         (S21, "ss_hot", [12.0, 12.0], "met", ""), (S21, "ff_cold", [14.0, 14.0], "met", "")]
     assert selftest.functional(item, "nf", max) == "3.00" and selftest.functional(item, "s21", min) == "12.00"
+
+
+def test_message_that_repeats_the_post_step_is_kept_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(selftest, "WORK", tmp_path)
+    unit = selftest.Unit("good", selftest.CONFIG, "startup", "ff_cold")
+    folder = unit.folder / "spec" / "startup" / "ff_cold"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("duflna.post startup: operating point did not converge directly\n")
+    output = ("startup ff_cold: the post of bench startup exited with 1: duflna.post startup: operating point "
+              "did not converge directly; see post.log\n")
+    result = selftest.parse(unit, {"exit": 1}, output)
+    assert result["reasons"] == ["duflna.post startup: operating point did not converge directly"]

@@ -42,8 +42,12 @@ CASES_EXPECTED = {
                  "ps=398.16 $ input device"],
                 ["xm1 mid_open_xm1 gate src vss sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=100 ad=57.75 as=59.78 "
                  "pd=383 ps=398.16 $ input device",
-                 "rfault_xm1 mid_open_xm1 mid 1e+09"]),
-    "m2_short": ([], ["rfault_xm2 drain mid 1"]),
+                 "xrfault_xm1 mid_open_xm1 mid sky130_fd_pr__res_generic_po w=1 l=2.07469e+07"]),
+    "m2_short": ([], ["xrfault_xm2 drain mid sky130_fd_pr__res_generic_po w=48.2 l=1"]),
+    "ld_open": (["xld vddrf drain vss lna_coil_winding l=4.6n cs=50f q={coil_q}"],
+                ["xld vddrf drain_open_xld vss lna_coil_winding l=4.6n cs=50f q={coil_q}",
+                 "rfault_xld drain_open_xld drain 1e+09"]),
+    "src_set": (["lsrc 0 src {1.15*lmm}"], ["lsrc 0 src {2.3*lmm}"]),
     "m1_half": (["xm1 mid gate src vss sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=100 ad=57.75 as=59.78 pd=383 "
                  "ps=398.16 $ input device"],
                 ["xm1 mid gate src vss sky130_fd_pr__nfet_01v8 w=175 l=0.15 nf=50 ad=57.75 as=59.78 pd=383 "
@@ -58,7 +62,7 @@ CASES_EXPECTED = {
     "rsense_half": (["rsense vddrf tank 5"], ["rsense vddrf tank 2.5"]),
     "cb_open_by_nodes": (["xcb gin gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30"],
                          ["xcb gin gate_open_xcb sky130_fd_pr__cap_mim_m3_1 w=30 l=30",
-                          "rfault_xcb gate_open_xcb gate 1e+09"]),
+                          "xrfault_xcb gate_open_xcb gate sky130_fd_pr__res_generic_po w=1 l=2.07469e+07"]),
 }
 
 
@@ -74,7 +78,7 @@ def test_edit_changes_only_its_line(name):
 def test_added_lines_follow_their_element():
     written = applied(faults(CASES / "fault_list.toml")["m2_short"], CASES)[NETLIST].splitlines()
     index = next(index for index, line in enumerate(written) if line.startswith("xm2 "))
-    assert written[index + 1] == "rfault_xm2 drain mid 1"
+    assert written[index + 1] == "xrfault_xm2 drain mid sky130_fd_pr__res_generic_po w=48.2 l=1"
 
 
 @pytest.mark.parametrize("name, words", [
@@ -105,5 +109,5 @@ def test_campaign_faults_touch_only_their_elements():
             removed, added = changes((ROOT / path).read_text(), text)
             assert len(added) >= len(removed) and added, fault["name"]
             for line in removed + added:
-                name = line.split()[0].lower().removeprefix("rfault_")
+                name = line.split()[0].lower().removeprefix("xrfault_").removeprefix("rfault_")
                 assert any(name.startswith(prefix) for prefix in names), (fault["name"], line)

@@ -49,6 +49,18 @@ about = "Cb found by its nodes and model, opened"
 edit = [{file = "fault_netlist.spice", nodes = ["gin"], model = "sky130_fd_pr__cap_mim_m3_1", open = "gate"}]
 
 [[fault]]
+name = "ld_open"
+kind = "catastrophic"
+about = "a coil outside the kit, opened"
+edit = [{file = "fault_netlist.spice", element = "xld", open = "drain"}]
+
+[[fault]]
+name = "src_set"
+kind = "parametric"
+about = "src wire written anew"
+edit = [{file = "fault_netlist.spice", element = "lsrc", set = {value = "{2.3*lmm}"}}]
+
+[[fault]]
 name = "unknown_element"
 kind = "catastrophic"
 about = "an element that the netlist lacks"
