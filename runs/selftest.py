@@ -273,6 +273,7 @@ class Runner:
         self.trees, self.resume = trees, resume
         self.lock = threading.Lock()
         self.kept = self.ran = 0
+        self.seconds = 0.0
 
     def run(self, unit):
         digest = self.trees[unit.name]
@@ -281,10 +282,12 @@ class Runner:
             if run.get("digest") == digest:
                 with self.lock:
                     self.kept += 1
+                    self.seconds += run["wall_s"]
                 return parse(unit, run)
         result = parse(unit, simulate(unit, WORK / unit.name / "tree", digest))
         with self.lock:
             self.ran += 1
+            self.seconds += result["wall_s"]
         note = f" ERROR {result['message']}" if result["status"] == "error" else ""
         print(f"  {unit.name} {unit.key} {result['wall_s']:.0f} s{note}", flush=True)
         return result
@@ -504,9 +507,10 @@ def record(context, entries, band, rejected, errors):
         lines += ["", f"This record is partial: {len(context['not_run'])} faults did not run before the time "
                   f"given with --until ({', '.join(context['not_run'])}). They are listed as not run."]
     if context.get("effort"):
-        ran, kept, cpu, wall, jobs = context["effort"]
-        lines += ["", f"The campaign made {ran} runs" + (f" and kept {kept} from an earlier one" if kept else "")
-                  + f", {cpu / 3600:.2f} h of CPU in {wall / 3600:.2f} h on {jobs} workers."]
+        ran, kept, seconds, cpu, wall, jobs = context["effort"]
+        lines += ["", f"The record holds {ran + kept} single-threaded runs of {seconds / 3600:.2f} h in all. "
+                  f"This command made {ran} of them" + (f" and kept {kept} from an earlier one" if kept else "")
+                  + f", using {cpu / 3600:.2f} h of CPU in {wall / 3600:.2f} h on {jobs} workers."]
     lines += [
         "",
         "## Readings",
@@ -862,7 +866,8 @@ def main():
                 rejected.append((sample, outside(band, figures, READINGS + [SUPPLY])))
 
     context["not_run"] = [entry["fault"]["name"] for entry in entries if entry["status"] == "not run"]
-    context["effort"] = (runner.ran, runner.kept, children_cpu(), time.time() - started, options.jobs)
+    context["effort"] = (runner.ran, runner.kept, runner.seconds, children_cpu(), time.time() - started,
+                         options.jobs)
     folder = ROOT / "runs" if recorded else WORK
     text = record(context, entries, band, rejected, errors)
     (folder / "selftest.txt").write_text(text)

@@ -316,7 +316,7 @@ def test_record_lists_every_fault_and_the_coverage():
     context = {"options": types.SimpleNamespace(samples=30, check_samples=30), "rows": [S21, NF],
                "left_out": [({"name": "s21_stretch"}, "a goal, not a limit")], "full": True,
                "arguments": ["-j", "3"], "commit": "abc1234", "process_corners": ["tt", "ss_27c"],
-               "corners": ["ss_hot"], "not_run": ["ld_q_half"], "effort": (40, 0, 3600.0, 1800.0, 3),
+               "corners": ["ss_hot"], "not_run": ["ld_q_half"], "effort": (40, 0, 3500.0, 3600.0, 1800.0, 3),
                "good": {"s21": {"ss_hot": [14.8, 14.8]}, "nf": {"ss_hot": [3.1, 3.1]}},
                "steps": [("noise", "ss_hot"), ("sp", "ss_hot")]}
     text = selftest.record(context, entries, band, [("tt_sample_10003", ["2.40 GHz"])], [])
@@ -326,7 +326,8 @@ def test_record_lists_every_fault_and_the_coverage():
         assert f"| {name} |" in text
     assert "| harmful, 2 | 1 (50%) | 0 (0%) | 1 (50%) |" in text
     assert "did not run before the time given with --until (ld_q_half)" in text
-    assert "1.00 h of CPU in 0.50 h on 3 workers" in text
+    assert "40 single-threaded runs of 0.97 h in all" in text
+    assert "made 40 of them, using 1.00 h of CPU in 0.50 h on 3 workers" in text
     assert "Good samples rejected: 1 of 30" in text
     assert "- m2_half (m2_half edit), harmful yes (s21@ss_hot)" in text
     assert "Not run:\n- ld_q_half" in text
