@@ -30,6 +30,8 @@ def load(path):
         names.add(fault["name"])
         if fault["kind"] not in KINDS:
             raise FaultError(f"fault {fault['name']}: kind {fault['kind']} is not one of {', '.join(KINDS)}")
+        if not all(isinstance(vector, str) for vector in fault.get("save", [])):
+            raise FaultError(f"fault {fault['name']}: save lists vectors by name")
         for edit in fault["edit"]:
             actions = [action for action in ACTIONS if action in edit]
             if len(actions) != 1:

@@ -21,6 +21,7 @@ import netlist_faults  # noqa: E402
 
 WORK = ROOT / "build" / "selftest"
 FAULT_LIST = ROOT / "runs" / "selftest_faults.toml"
+RATED_NODES = "bench/rated_nodes.spice"
 CONFIG = "signoff/duflna.toml"
 LIMITS = "signoff/duflna.limits.toml"
 BAND_CONFIG = "bench/selftest.toml"
@@ -118,6 +119,10 @@ def project_files():
     return sorted(path for path in listed.split("\0") if path and (ROOT / path).is_file())
 
 
+def with_saves(text, vectors):
+    return text.rstrip("\n") + "\n.save " + " ".join(vectors) + "\n"
+
+
 def make_tree(name, fault, files):
     """Copies the project into build/selftest/NAME/tree, applies FAULT, and returns the digest of
     what the simulations read."""
@@ -137,6 +142,8 @@ def make_tree(name, fault, files):
 
     if fault is not None:
         netlist_faults.apply(fault, read, lambda path, text: (tree / path).write_text(text))
+        if fault.get("save"):
+            (tree / RATED_NODES).write_text(with_saves(read(RATED_NODES), fault["save"]))
     digest = hashlib.sha256()
     for path in files:
         if path.startswith(SIMULATED):
@@ -251,7 +258,7 @@ def parse(unit, run, output=None):
             if summary is None:
                 # the bench ran and gave no figures, for example a deck that failed under the fault
                 message = match.group(3).strip()
-                if not any(reason in message for reason in result["reasons"]):
+                if not any(reason[:80] in message for reason in result["reasons"]):
                     result["reasons"].append(message)
             else:
                 logged = log_figures(unit.folder / "spec" / unit.bench / unit.corner)
@@ -300,12 +307,26 @@ def figure_of(result, figure):
     if result is None:
         return None, "not run"
     if result["status"] == "error":
-        return None, "error: " + result["message"]
+        return None, "error: " + brief(result["message"])
     if figure in result["figures"]:
         return result["figures"][figure], None
     if result["reasons"]:
-        return None, "no figure: " + " / ".join(result["reasons"])
+        return None, "no figure: " + brief(" / ".join(result["reasons"]))
     return None, "error: no figure"
+
+
+def brief(text, size=240):
+    return text if len(text) <= size else text[:size].rstrip() + " ..."
+
+
+def failed_runs(entry):
+    """Each failed run of a fault once, as (bench@corner, rows, why)."""
+    runs = {}
+    for row, corner, _, verdict, why in entry["verdicts"]:
+        if verdict == "failed":
+            key = f"{bench_of(row)}@{corner}"
+            runs.setdefault(key, ([], why))[0].append(row["name"])
+    return [(key, names, why) for key, (names, why) in runs.items()]
 
 
 def good_design(judged_rows, corners, results):
@@ -413,14 +434,14 @@ def outside(band, readings, names):
 def readings_of(result):
     """The readings that a fault's run gave, None when it gave none, and the reason for any missing."""
     if result["status"] == "error":
-        return None, result["message"]
+        return None, brief(result["message"])
     figures = {name: value[0] for name, value in result["figures"].items()}
     readings = {name: figures[name] for name in READINGS + [SUPPLY] if name in figures}
     missing = [name for name in READINGS + [SUPPLY] if name not in figures]
     why = ""
     if missing:
         why = "no " + ", ".join(LABELS[name] for name in missing) + (
-            ": " + " / ".join(result["reasons"]) if result["reasons"] else "")
+            ": " + brief(" / ".join(result["reasons"])) if result["reasons"] else "")
     return readings or None, why
 
 
@@ -478,8 +499,7 @@ def harmful_text(entry):
         row, corner, _, _, _ = entry["first_broken"]
         return f"yes ({row['name']}@{corner})"
     if entry["harmful"] == "failed":
-        failed = [f"{row['name']}@{corner}" for row, corner, _, verdict, _ in entry["verdicts"] if verdict == "failed"]
-        return f"bench failed ({', '.join(failed)})"
+        return f"bench failed ({', '.join(run for run, _, _ in failed_runs(entry))})"
     return entry["harmful"]
 
 
@@ -641,12 +661,17 @@ def coverage(entries):
     if failed:
         lines += ["", "Benches failed without a broken row, so harm is not known:"]
         lines += [f"- {entry['fault']['name']}: " + "; ".join(
-            f"{row['name']}@{corner} ({why})" for row, corner, _, verdict, why in entry["verdicts"]
-            if verdict == "failed") for entry in failed]
+            f"{run} for {', '.join(names)} ({why})" for run, names, why in failed_runs(entry)) for entry in failed]
     if not_run:
         lines += ["", "Not run:"] + [f"- {entry['fault']['name']} ({entry['fault']['about']})" for entry in not_run]
     if unapplied:
         lines += ["", "Not applied:"] + [f"- {entry['fault']['name']}: {entry['why']}" for entry in unapplied]
+
+    model_only = [entry for entry in harmful if entry["first_broken"][0]["name"] == "model_s21"]
+    if model_only:
+        lines += ["", "Harmful through model_s21 alone, the agreement of the model bench's own model, built from "
+                  "the netlists' element values, with the transistor-level S21 (every row before it is met): "
+                  + ", ".join(entry["fault"]["name"] for entry in model_only) + "."]
 
     caught = count(harmful, tests[2])
     share = f"{100 * caught / len(harmful):.0f}%" if harmful else "no share"
@@ -851,8 +876,7 @@ def main():
         elif entry["status"] == "run":
             if entry["why"]:
                 errors.append(f"{name}: readings: {entry['why']}")
-            errors += [f"{name}: {row['name']} at {corner}: {why}"
-                       for row, corner, _, verdict, why in entry["verdicts"] if verdict == "failed"]
+            errors += [f"{name}: {run} ({', '.join(names)}): {why}" for run, names, why in failed_runs(entry)]
     rejected = []
     for unit in check_units:
         result = results[unit.key]

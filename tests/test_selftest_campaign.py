@@ -365,10 +365,10 @@ def test_failed_bench_is_recorded_as_such():
     item = entry("cvcas_open", "catastrophic", "failed", False)
     item["verdicts"] = [(NF, "ss_hot", [3.0, 3.0], "met", ""),
                         (S21, "ss_hot", None, "failed", "no figure: wake: M1 never settles")]
-    assert selftest.harmful_text(item) == "bench failed (s21@ss_hot)"
+    assert selftest.harmful_text(item) == "bench failed (sp@ss_hot)"
     lines = "\n".join(selftest.coverage([item]))
     assert "1 whose benches failed" in lines
-    assert "- cvcas_open: s21@ss_hot (no figure: wake: M1 never settles)" in lines
+    assert "- cvcas_open: sp@ss_hot for s21 (no figure: wake: M1 never settles)" in lines
 
 
 def test_functional_figures_are_the_worst_over_the_corners():
@@ -388,3 +388,9 @@ def test_message_that_repeats_the_post_step_is_kept_once(tmp_path, monkeypatch):
               "did not converge directly; see post.log\n")
     result = selftest.parse(unit, {"exit": 1}, output)
     assert result["reasons"] == ["duflna.post startup: operating point did not converge directly"]
+
+
+def test_saves_of_a_fault_follow_the_rated_nodes():
+    text = "* rated nodes\n.save v(out)\n+ v(xdut.tank)\n"
+    assert selftest.with_saves(text, ["v(xdut.xdie.xcore.vcas_open_xmslc)"]).splitlines()[-1] == \
+        ".save v(xdut.xdie.xcore.vcas_open_xmslc)"
