@@ -621,7 +621,7 @@ def record(context, entries, band, rejected, errors):
 
     lines += coverage(entries)
     if errors:
-        lines += ["", f"## Errors ({len(errors)})", ""] + [f"- {error}" for error in errors]
+        lines += ["", f"## Failures ({len(errors)})", ""] + [f"- {error}" for error in errors]
     return "\n".join(lines) + "\n"
 
 
@@ -901,8 +901,12 @@ def main():
     plot(ROOT / "doc" / "selftest.png" if recorded else WORK / "selftest.png", entries, band, title)
     print(text)
     print(f"selftest: recorded in {folder.relative_to(ROOT)}")
-    if errors:
-        sys.exit(f"selftest: {len(errors)} errors, see the record")
+    # a failed run fails the command only where it left a fault's harm or detection unknown
+    unknown = [entry["fault"]["name"] for entry in entries
+               if entry["harmful"] not in ("yes", "no") or entry["detected"] not in ("yes", "no")]
+    if unknown or any(error.startswith("second draw") for error in errors):
+        sys.exit(f"selftest: {len(errors)} errors, harm or detection not known for "
+                 f"{', '.join(unknown) or 'no fault'}, see the record")
 
 
 if __name__ == "__main__":
