@@ -475,6 +475,152 @@ The model's sideband, from each wire's path at 1 MHz (see Model), is compared wi
 transistor sideband of the both-wires case. A run without ripple puts the floor of the fit at
 -166 dBc.
 
+Production test
+---------------
+
+lna_test reads the zero-lag correlation of the output voltage and the supply current, after
+Low-Power In-Circuit Testing of a LNA (section II), as a DC current on the test pin. A tester
+with a 2.4 GHz tone source and a DC meter can then screen each die without RF measurement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Design
+   * - Output detector
+     - A 30 fF MIM from rfout onto the gate of a small subthreshold NMOS, biased from a replica
+       diode through 160 kohm of res_high_po. A tone on rfout raises the device's mean current
+       i1 by the factor I0(v / (n UT)), with v the tone's amplitude at the gate.
+   * - Supply-current sensor
+     - A 3 ohm res_generic_po resistor in the vddrf feed, between the pad and the tank's decoupled
+       node, and a pair of thick PMOS (100 um2 each) whose sources sit across it and whose gates
+       are shared. The output side carries the reference current times exp(I_DD R / (n UT)),
+       about 1.26 at tt, and is mirrored to the correlator as i2.
+   * - Correlator
+     - The translinear cell of that paper's Fig. 3 in four subthreshold PMOS, which gives
+       i_o = i1 i2 r31 r42 / (i1 r31 + i2 r42) with r31 = 1 and r42 = 1.5, mirrored 1:1 to the
+       test pin.
+
+Everything but the sensor runs on the local rail and is cut by SLEEP. The sensor pair's sink is
+cascoded by a thick NMOS whose gate is the rail, which cuts the sensor's current asleep, and every
+device that spans vddrf and the rail or vss is thick oxide. Asleep the whole circuit draws
+0.0034 uA from both supplies at ff_hot (the sleep bench). The block draws 6.3 uW at tt
+(selftest_power row, at most 10 uW).
+
+Procedure
+~~~~~~~~~
+
+The die is powered at 1.8 V on vdd and vddrf at 27 C with SLEEP low, and the tester forces the
+test pin to a fixed voltage between 0.3 and 1.0 V, bypassed on the load board by 10 ohm and
+1 nF, so that the carrier that the pad picks up closes on the board and not through the meter.
+The benches force 0.5 V. The tester reads the current into the pin and the vddrf supply current
+
+#. with no tone at rfin,
+#. with a -25 dBm tone at 2.35, 2.40 and 2.45 GHz in turn.
+
+A die passes when every reading falls within the good band below. The correlator's slowest node
+settles with a time constant of about 34 ns at ss_cold, so the test time is set by the tester's
+meter.
+
+Rows
+~~~~
+
+The selftest bench holds no tone from the operating point, then -26 dBm and -25 dBm at 2.4 GHz
+for 200 ns each, and reads the pin current averaged over the last 80 ns of each level. The
+selftest_dc bench reads the sensor's current ratio and the block's power at the operating point.
+Figures are from ``signoff run signoff/duflna.toml`` with lna_core and lna_bias extracted and
+lna_test from its schematic.
+
+=========  =======  =======  =======  ===========  ===========  ==============  ==========
+Corner     No tone  -26 dBm  -25 dBm  Tone ratio   Level ratio  Sensor ratio    Sensor
+           (nA)     (nA)     (nA)     (1.2 min)    (1.03 min)                   deviation
+=========  =======  =======  =======  ===========  ===========  ==============  ==========
+tt         353.0    493.6    519.3    1.471        1.052        1.260           +2.1%
+ss_hot     295.0    375.6    392.7    1.331        1.046        1.246           +2.7%
+ss_cold    188.1    280.4    296.1    1.574        1.056        1.195           -4.5%
+ff_cold    404.0    610.7    645.0    1.596        1.056        1.290           +0.7%
+ff_hot     580.9    754.5    789.6    1.359        1.046        1.331           +7.5%
+=========  =======  =======  =======  ===========  ===========  ==============  ==========
+
+The sensor deviation is the sensor's ratio against exp(I_DD R / (n UT)) with n = 1.7, I_DD the
+printed vddrf current and R the sense resistor's value at that corner (3.02 ohm at tt, 3.48 ohm
+at the ss corners and 2.63 ohm at the ff corners), and the selftest_sensor row holds it within
+-8% to +10%. Two planted faults must fail these rows: the detector's MIM on gndrf instead of rfout
+(selftest_tone) and the sensor pair's sources merged (selftest_sensor).
+
+lna_test loads the amplifier through the detector's MIM on rfout and the sense resistor in the
+tank's supply, a part of whose RF current returns through the vddrf wire. The sp and noise benches
+with and without lna_test (``signoff sim signoff/duflna.toml sp`` and ``noise`` at each corner,
+the copy without it taking ``spice/duflna.spice`` and the package and board decks from before the
+test pin) give
+
+=========  ===========  ===========  ========  ===========  ===========  ========
+Corner     S21 without  S21 with     Change    NF without   NF with      Change
+=========  ===========  ===========  ========  ===========  ===========  ========
+tt         15.979 dB    15.945 dB    0.034 dB  2.3920 dB    2.3938 dB    0.0018 dB
+ss_hot     14.800 dB    14.766 dB    0.034 dB  3.0882 dB    3.0905 dB    0.0023 dB
+ss_cold    15.286 dB    15.259 dB    0.027 dB  2.1167 dB    2.1182 dB    0.0015 dB
+ff_cold    16.503 dB    16.468 dB    0.035 dB  1.7338 dB    1.7352 dB    0.0014 dB
+ff_hot     16.151 dB    16.110 dB    0.041 dB  2.5244 dB    2.5266 dB    0.0022 dB
+=========  ===========  ===========  ========  ===========  ===========  ========
+
+against a budget of 0.05 dB of S21 and 0.02 dB of noise figure. The sense resistor was 5 ohm at
+first and cost up to 0.069 dB of S21 (see the design failures).
+
+Fault campaign
+~~~~~~~~~~~~~~
+
+``make selftest`` (``runs/selftest.py``, record in ``runs/selftest.txt`` and ``runs/selftest.csv``)
+applies 82 faults, one at a time, to copies of the schematic netlists: every element of lna_core,
+the two coils, the src wires and lna_test's connections to rfout and vddrf, each opened and
+shorted (40 catastrophic) and doubled and halved (42 parametric), with each coil's Q halved and
+the widths of M1 and M2 among them. A fault is harmful when it breaks a locked row or the
+compression row at ss_hot, ss_cold or ff_cold, run with the rows' own benches from the cheapest
+up to the first broken row. The readings are taken at the test condition. Every block, lna_core
+and lna_bias included, is simulated from its schematic in the campaign.
+
+The good band is the range of the readings over the five process corners at 27 C and 1.8 V and
+30 mismatch samples at tt, widened by a tester's accuracy of 1% of the reading plus 1 nA at the
+test pin and 1% plus 1 uA for the vddrf current.
+
+=================  ===============
+Reading            Good band
+=================  ===============
+no tone            264 to 486 nA
+-25 dBm, 2.35 GHz  373 to 653 nA
+-25 dBm, 2.40 GHz  378 to 668 nA
+-25 dBm, 2.45 GHz  381 to 681 nA
+vddrf current      2.64 to 3.77 mA
+=================  ===============
+
+None of 30 further mismatch samples at tt (another seed) falls outside the band. A fault is
+detected when any reading does.
+
+======================  ===============  ====================  ===============
+Faults                  By the readings  By the vddrf current  By both
+======================  ===============  ====================  ===============
+41 harmful              17 (41%)         21 (51%)              28 (68%)
+41 harmless             2 (5%)           1 (2%)                3 (7%)
+all 82                  19 (23%)         22 (27%)              31 (38%)
+======================  ===============  ====================  ===============
+
+Low-Power In-Circuit Testing of a LNA detects 30 of its 37 faults (81%). This design detects 28
+of its 41 harmful faults (68%) with the readings and the vddrf current together, and 31 of all
+82. The band is wide because it spans the process corners at the test condition, so most
+parametric faults stay inside it. Thirteen harmful faults are seen by no DC reading: M2 doubled,
+R_iso opened and shorted, Cb halved, the vcas decoupling opened, C1 halved, Lg shorted, doubled,
+halved and with its Q halved, Ld with its Q halved, the src pad shorted to vss and the src wires
+halved. The two Q faults break only the model's agreement with the transistors (model_s21),
+because the model takes the coils' Q from the corner and not from the faulty netlist. On the
+schematic the good design's startup bench needs gmin stepping at ff_cold, so that row is not
+judged there, and eight runs of three faults that an earlier row had already found harmful gave
+no figure for the same reason (listed in the record).
+
+.. image:: selftest.png
+
+Each fault's readings at tt, 27 C and 1.8 V, as distances from the centre of the good band in
+half-widths of the band, so that the grey stripe is the band. Filled marks are harmful faults.
+
 Design values
 -------------
 
@@ -714,21 +860,21 @@ edges, 6 um deep, and are strapped from there to the pads of the pad ring. gin a
 the edges of the coil keep-outs, where each coil's lead crosses its clear ring. Positions are
 from ``build/layout/lna_die.lef``.
 
-======  ======  ===============  ===============  ==========================================
-Pin     Metal   x (um)           y (um)           Connects to
-======  ======  ===============  ===============  ==========================================
-gin     met5    270.0 to 272.0   197.8 to 204.2   Cb's top plate in lna_core, and Lg
-drain   met5    502.5 to 504.5   237.0 to 238.8   M2's drain, Ctune and C1, and Ld
-src     met5    302.8 to 314.8   280.0 to 286.0   M1's source bar
-gndrf   met5    376.8 to 388.8   280.0 to 286.0   the return of the tank, tap and decoupling
-rfout   met5    396.8 to 408.8   280.0 to 286.0   the tap between C1 and C2
-vddrf   met5    426.8 to 438.8   280.0 to 286.0   the vddrf decoupling, and Ld's supply end
-vss     met5    275.0 to 285.0   0.0 to 6.0       both guard rings, through the gap's sheet
-vdd     met5    429.5 to 439.5   0.0 to 6.0       lna_bias's vdd pin
-sleep   met5    445.5 to 451.5   0.0 to 6.0       lna_bias's sleep pin
-rail    met4    372.0 to 374.0   108.0 to 110.0   lna_bias's local rail, for lna_test
-ngate   met2    307.0 to 308.0   147.85 to 148.35 the reference's ngate, for lna_test's sinks
-======  ======  ===============  ===============  ==========================================
+======  ======  ===============  ================  ===========================================
+Pin     Metal   x (um)           y (um)            Connects to
+======  ======  ===============  ================  ===========================================
+gin     met5    270.0 to 272.0   197.8 to 204.2    Cb's top plate in lna_core, and Lg
+drain   met5    502.5 to 504.5   237.0 to 238.8    M2's drain, Ctune and C1, and Ld
+src     met5    302.8 to 314.8   280.0 to 286.0    M1's source bar
+gndrf   met5    376.8 to 388.8   280.0 to 286.0    the return of the tank, tap and decoupling
+rfout   met5    396.8 to 408.8   280.0 to 286.0    the tap between C1 and C2
+vddrf   met5    426.8 to 438.8   280.0 to 286.0    the vddrf decoupling, and Ld's supply end
+vss     met5    275.0 to 285.0   0.0 to 6.0        both guard rings, through the gap's sheet
+vdd     met5    429.5 to 439.5   0.0 to 6.0        lna_bias's vdd pin
+sleep   met5    445.5 to 451.5   0.0 to 6.0        lna_bias's sleep pin
+rail    met4    372.0 to 374.0   108.0 to 110.0    lna_bias's local rail, for lna_test
+ngate   met2    307.0 to 308.0   147.85 to 148.35  the reference's ngate, for lna_test's sinks
+======  ======  ===============  ================  ===========================================
 
 The sleep pin of lna_bias lies left of its vdd pin, so the sleep strap passes under the vdd
 strap on metal 4 to keep the pad ring's order.

@@ -371,7 +371,23 @@ and the bench, test or run that shows the fix.
      - A fault is harmful when it breaks any locked row or the compression row at the corners where
        the good design has that row's worst value, run with the rows' own benches. Faults that no DC
        reading can see are listed as not covered.
-     - ``make selftest`` (``runs/selftest.txt``).
+     - ``make selftest`` (``runs/selftest.txt``): of 82 faults on the schematics, 41 are harmful and
+       the readings with the vddrf current detect 28 of them. A doubled vcas MIM (cvcas_double) is
+       harmless there, since the wake row at 1 us still holds at the three corners.
+   * - C1
+     - In the fault campaign the good design's startup bench needs gmin stepping for its operating
+       point at ff_cold on the schematics (not on the extracted blocks), and so do eight runs of
+       faults on MB and MBc, so the campaign cannot judge those rows there.
+     - low
+     - None yet. The startup row is not judged at ff_cold in the campaign, and each affected fault
+       was already harmful through an earlier row.
+     - ``runs/selftest.txt`` (rows and corners, errors).
+   * - C2
+     - The model takes the coils' Q from the corner and not from the netlist, so a fault that halves
+       one coil's Q shows only as a model error (model_s21 1.47 dB for Lg's Q halved at ss_hot).
+     - low
+     - None yet. In the product both coils take the corner's Q, so the model bench's figures hold.
+     - ``runs/selftest.txt`` (lg_q_half, ld_q_half).
    * - P4
      - With the sensor pair's sources merged (or the sense resistor shorted) the sensor no longer
        follows the supply current, and the tone and level rows of the plan could still pass, so no

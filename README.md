@@ -91,7 +91,10 @@ pgate for the wide side and its cascode (review case D3).
 
 The self-test is read at the test pin as a current into a tester that forces 0.5 V: with no
 tone, and with -26 dBm and -25 dBm at 2.4 GHz, each level 200 ns from the operating point.
-`make selftest` runs the fault campaign of the production test (see the datasheet).
+`make selftest` runs the fault campaign of the production test on the schematics
+(`runs/selftest.txt`): of 82 faults, 41 break a locked row or the compression row, and the readings
+with the vddrf current detect 28 of those (68%, against the 30 of 37 of Low-Power In-Circuit
+Testing of a LNA), with none of 30 good mismatch samples rejected.
 
 The model rows come from `duflna/model.py`, a two-port of the amplifier that the model bench
 builds at each corner from that corner's transistor simulations (operating point, S-parameters at
