@@ -594,7 +594,9 @@ vddrf current      2.64 to 3.77 mA
 =================  ===============
 
 None of 30 further mismatch samples at tt (another seed) falls outside the band. A fault is
-detected when any reading does.
+detected when any reading does. The band comes from the schematics. With lna_core and lna_bias
+extracted, the sign-off run reads 353.0 nA without a tone and 519.3 nA at -25 dBm and 2.40 GHz
+at tt, inside it.
 
 ======================  ===============  ====================  ===============
 Faults                  By the readings  By the vddrf current  By both
