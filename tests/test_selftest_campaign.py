@@ -60,11 +60,16 @@ def test_logged_figures_take_every_printed_value(tmp_path):
                                               "nf_db": [2.0, 2.0]}
 
 
-def test_run_whose_summary_disagrees_with_its_logs_is_an_error(tmp_path, monkeypatch):
+def unit_folder(tmp_path, monkeypatch, bench, corner):
     monkeypatch.setattr(selftest, "WORK", tmp_path)
-    unit = selftest.Unit("good", selftest.CONFIG, "noise", "tt")
-    folder = unit.folder / "spec" / "noise" / "tt"
+    unit = selftest.Unit("good", selftest.CONFIG, bench, corner)
+    folder = unit.folder / "spec" / bench / corner
     folder.mkdir(parents=True)
+    return unit, folder
+
+
+def test_run_whose_summary_disagrees_with_its_logs_is_an_error(tmp_path, monkeypatch):
+    unit, folder = unit_folder(tmp_path, monkeypatch, "noise", "tt")
     (folder / "run.log").write_text("nf_db = 2.5\n")
     result = selftest.parse(unit, {"exit": 0}, "noise tt: nf_db=2.4\n")
     assert result["status"] == "error" and "nf_db" in result["message"]
@@ -379,10 +384,7 @@ def test_functional_figures_are_the_worst_over_the_corners():
 
 
 def test_message_that_repeats_the_post_step_is_kept_once(tmp_path, monkeypatch):
-    monkeypatch.setattr(selftest, "WORK", tmp_path)
-    unit = selftest.Unit("good", selftest.CONFIG, "startup", "ff_cold")
-    folder = unit.folder / "spec" / "startup" / "ff_cold"
-    folder.mkdir(parents=True)
+    unit, folder = unit_folder(tmp_path, monkeypatch, "startup", "ff_cold")
     (folder / "post.log").write_text("duflna.post startup: operating point did not converge directly\n")
     output = ("startup ff_cold: the post of bench startup exited with 1: duflna.post startup: operating point "
               "did not converge directly; see post.log\n")
