@@ -307,15 +307,15 @@ def figure_of(result, figure):
     if result is None:
         return None, "not run"
     if result["status"] == "error":
-        return None, "error: " + brief(result["message"])
+        return None, "error: " + shortened(result["message"])
     if figure in result["figures"]:
         return result["figures"][figure], None
     if result["reasons"]:
-        return None, "no figure: " + brief(" / ".join(result["reasons"]))
+        return None, "no figure: " + shortened(" / ".join(result["reasons"]))
     return None, "error: no figure"
 
 
-def brief(text, size=240):
+def shortened(text, size=240):
     return text if len(text) <= size else text[:size].rstrip() + " ..."
 
 
@@ -434,14 +434,14 @@ def outside(band, readings, names):
 def readings_of(result):
     """The readings that a fault's run gave, None when it gave none, and the reason for any missing."""
     if result["status"] == "error":
-        return None, brief(result["message"])
+        return None, shortened(result["message"])
     figures = {name: value[0] for name, value in result["figures"].items()}
     readings = {name: figures[name] for name in READINGS + [SUPPLY] if name in figures}
     missing = [name for name in READINGS + [SUPPLY] if name not in figures]
     why = ""
     if missing:
         why = "no " + ", ".join(LABELS[name] for name in missing) + (
-            ": " + brief(" / ".join(result["reasons"])) if result["reasons"] else "")
+            ": " + shortened(" / ".join(result["reasons"])) if result["reasons"] else "")
     return readings or None, why
 
 
