@@ -270,8 +270,8 @@ ss_hot and the highest S11 at ff_cold (see Results by corner).
 .. image:: noise.png
 
 The noise figure over the band at tt, ss_hot (highest NF) and ff_cold, from ``runs/nf_band.txt``
-(``make nf-band``, the noise bench widened to 41 points, lna_core extracted, lna_bias from its schematic, recorded on the pad's
-supply before the rail). It rises by less than 0.1 dB across 2.35 to 2.45 GHz.
+(``make nf-band``, the noise bench widened to 41 points, lna_core and lna_bias extracted, lna_test
+from its schematic). It rises by at most 0.07 dB across 2.35 to 2.45 GHz.
 
 .. image:: stability.png
 
@@ -659,7 +659,7 @@ Design values
      - with R_iso, 54.6 ns at ss_hot against the 58 ns wake bound
    * - R_iso
      - 18.7 kohm res_high_po (21.2 kohm at high R)
-     - adds 0.05 dB of NF (``runs/noise_contributions.txt``, schematic with the thin M2)
+     - adds 0.04 dB of NF at tt (``runs/noise_contributions.txt``, both leaf blocks extracted)
    * - M2
      - 600 um / 0.5 um nfet_g5v0d10v5, 100 fingers of 6 um
      - thick oxide, so the drain swing of a 0 dBm input stays within its 5.5 V rating

@@ -45,7 +45,7 @@ and the bench, test or run that shows the fix.
        230 ohm through the input network.
      - low
      - R_iso is 16 kohm or more, with R_iso (Cb + C_in) kept under 58 ns at the high-R, high-C corner.
-     - ``runs/noise_contributions.txt`` (tt, run with the thin M2) and the wake bench at ss_hot.
+     - ``runs/noise_contributions.txt`` (tt, both leaf blocks extracted: 0.037 dB) and the wake bench at ss_hot.
    * - O5
      - The kit's model has no gate resistance and C-only extraction adds none, so the transistor rows
        read about 0.1 dB of NF and 0.15 dB of S21 better than the drawn device.
