@@ -344,7 +344,7 @@ the reference from the rising rail. vcas is charged by its own PMOS pair at the 
 (about 25 uA at tt). The ibias pull-down is driven by ``hold``, which stays high until a copy of
 the thick vcas replica, on the replica's own stack, carries more than half of the vcas source
 current. After that trip the copy works against only a quarter of it, so the 40 mV dip of vcas
-as M1 turns on cannot trip it back. ibias and M1's gate therefore stay at ground until MBc can
+as M1 turns on cannot trip it back. ibias and M1's gate therefore stay below M1's threshold until MBc can
 conduct, and M1's current then rises without overshoot. The wake bench prints the time from each
 release until M1's current stays within 5% of its settled value: 718 ns at
 worst (ss_cold, both leaf blocks extracted), against 800 ns. It also prints ibias's peak while
