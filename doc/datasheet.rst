@@ -380,11 +380,12 @@ value (ff_cold).
 .. image:: compression.png
 
 ``make compression`` steps a 2.4 GHz tone from -30 to 0 dBm in 2 dB steps of 150 ns, from the
-operating point, at tt, ss_cold and ff_hot (lna_core extracted, lna_bias from its schematic, ``runs/compression.txt``). The
-gain holds within 0.5 dB up to -16 dBm and then falls as M1 compresses and the drain's trough
+operating point, at tt, ss_cold and ff_hot (lna_core and lna_bias extracted, lna_test from its
+schematic, ``runs/compression.txt``). The
+gain holds within 0.5 dB up to -20 dBm at all three corners and then falls as M1 compresses and the drain's trough
 reaches the cascode node. The tap now presents about 460 ohm at the drain, which the thick M2
 can swing, and the lower vcas level of the local rail leaves M1 0.19 to 0.27 V of Vds, so P1dB
-sits about 3 dB lower than on the pad's supply and still 4.8 dB above the specification's -22 dBm
+sits about 3 dB lower than on the pad's supply and still 4.9 dB above the specification's -22 dBm
 (Design failures, P1dB lost to the lower vcas level). The dashed curves are the model's, from the model bench
 at the same corner.
 
@@ -396,17 +397,17 @@ at the same corner.
      - Model
      - Model less transistors
    * - tt
-     - -15.22 dBm
-     - -15.59 dBm
-     - -0.37 dB
+     - -15.26 dBm
+     - -15.61 dBm
+     - -0.35 dB
    * - ss_cold
-     - -17.20 dBm
-     - -17.11 dBm
+     - -17.10 dBm
+     - -17.02 dBm
      - +0.08 dB
    * - ff_hot
-     - -13.35 dBm
-     - -13.73 dBm
-     - -0.39 dB
+     - -13.50 dBm
+     - -13.84 dBm
+     - -0.34 dB
 
 With the thick M2 the drain's clip comes only near -6 dBm and the compression before it is M1's
 own, so the model's cubic sets its P1dB.
