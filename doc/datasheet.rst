@@ -384,7 +384,7 @@ operating point, at tt, ss_cold and ff_hot (lna_core and lna_bias extracted, lna
 schematic, ``runs/compression.txt``). The
 gain holds within 0.5 dB up to -20 dBm at all three corners and then falls as M1 compresses and the drain's trough
 reaches the cascode node. The tap now presents about 460 ohm at the drain, which the thick M2
-can swing, and the lower vcas level of the local rail leaves M1 0.19 to 0.27 V of Vds, so P1dB
+can swing, and the lower vcas level of the local rail leaves M1 0.20 to 0.28 V of Vds, so P1dB
 sits about 3 dB lower than on the pad's supply and still 4.9 dB above the specification's -22 dBm
 (Design failures, P1dB lost to the lower vcas level). The dashed curves are the model's, from the model bench
 at the same corner.
