@@ -96,6 +96,11 @@ def _parser():
     wake.add_argument("--band", type=float, default=0.05)
     wake.add_argument("--ibias", default="v(xdut.xdie.ibias)")
     wake.add_argument("--hold", default="v(xdut.xdie.hold)")
+    wake.add_argument("--asleep-until", type=float, metavar="SECONDS",
+                      help="judge sleep by the least current from the sleep edge to this long "
+                           "after the release, for sleeps shorter than the stretch before it")
+    wake.add_argument("--errors", action="store_true",
+                      help="also print id_error_pct and id_peak_ratio for each release")
 
     headroom = modes.add_parser("headroom")
     headroom.add_argument("--file", default="headroom.txt")
@@ -212,26 +217,49 @@ def function(folder, options):
     return figures
 
 
-# stretches that judge a release, in s: asleep before it, settled before SLEEP returns
+# stretches that judge a release, in s: asleep before it, settled before SLEEP returns, and the
+# start of the error window after it
 ASLEEP = (500e-9, 10e-9)
 SETTLED = (200e-9, 10e-9)
+ERROR_FROM = 1e-6
 
 
-def _release(time, current, release, end, op_current, band):
-    """Time to settle after one release, or None with the reason for a release that does not count."""
-    asleep = measure.window_mean(time, current, release - ASLEEP[0], release - ASLEEP[1])
+def _asleep_level(time, current, sleep, release, until):
+    if until is None:
+        return measure.window_mean(time, current, release - ASLEEP[0], release - ASLEEP[1])
+    # a short sleep: the current is still falling when SLEEP returns, since hold keeps the gate low
+    inside = (time >= sleep) & (time <= release + until)
+    if not np.any(inside):
+        raise measure.MeasureError(f"no points from {1e6 * sleep:.4g} us to {1e6 * (release + until):.4g} us")
+    return float(np.min(current[inside]))
+
+
+def _release(time, current, sleep, release, end, op_current, options):
+    """Settled value and time to settle after one release, or None with the reason for a release
+    that does not count."""
+    asleep = _asleep_level(time, current, sleep, release, options.asleep_until)
     settled = measure.window_mean(time, current, end - SETTLED[0], end - SETTLED[1])
     if not abs(asleep) < 0.01 * abs(settled):
-        return None, f"{1e3 * asleep:.4g} mA before it, against {1e3 * settled:.4g} mA settled"
+        return None, f"{1e3 * asleep:.4g} mA asleep, against {1e3 * settled:.4g} mA settled"
     if not abs(settled - op_current) < 0.02 * abs(op_current):
         return None, f"settled at {1e3 * settled:.4g} mA, operating point {1e3 * op_current:.4g} mA"
     try:
-        settling = measure.settling_time(time, current, release, end, settled, band)
+        settling = measure.settling_time(time, current, release, end, settled, options.band)
     except measure.MeasureError as error:
         return None, str(error)
     if release + settling > end - SETTLED[0]:
         return None, "still outside the band where its settled value is taken"
-    return settling, None
+    return (settled, settling), None
+
+
+def _error_pct(time, current, release, end, settled):
+    """Largest departure from the settled value, from ERROR_FROM after the release, in percent."""
+    start, stop = release + ERROR_FROM, end - SETTLED[1]
+    if not start < stop:
+        raise measure.MeasureError(f"release at {1e6 * release:.4g} us is awake for under {1e6 * ERROR_FROM:g} us")
+    inside = (time > start) & (time < stop)
+    values = np.concatenate((np.interp([start, stop], time, current), current[inside]))
+    return float(100 * np.max(np.abs(values - settled)) / abs(settled))
 
 
 def _held_peak(time, ibias, hold, start, end):
@@ -247,7 +275,7 @@ def wake(folder, options):
     path = os.path.join(folder, options.file)
     op_current = float(np.real(read_plot(path, "operating point")[options.current][0]))
     plot = read_plot(path, "transient")
-    time, current, pin = plot[plot.scale], plot[options.current], plot[options.pin]
+    time, current, pin = np.real(plot[plot.scale]), np.real(plot[options.current]), np.real(plot[options.pin])
     ibias, hold = np.real(plot[options.ibias]), np.real(plot[options.hold])
 
     level = (np.max(pin) + np.min(pin)) / 2
@@ -257,18 +285,27 @@ def wake(folder, options):
         raise measure.MeasureError(f"{options.pin} falls {len(releases)} times, expected {options.releases}")
 
     # a release that never slept, never reached its operating point or did not settle before
-    # SLEEP returned is given its whole awake stretch, which the row must not allow
-    times = []
-    peaks = []
+    # SLEEP returned is given its whole awake stretch and a 100% error, which the rows must not allow
+    figures = {"wake_time_ns": [], "ibias_hold_peak_v": [], "id_error_pct": [], "id_peak_ratio": []}
     for release in releases:
-        end = min([sleep for sleep in sleeps if sleep > release], default=time[-1])
-        settling, reason = _release(time, current, release, end, op_current, options.band)
-        if settling is None:
-            settling = end - release
+        sleep = max([edge for edge in sleeps if edge < release], default=time[0])
+        end = min([edge for edge in sleeps if edge > release], default=time[-1])
+        judged, reason = _release(time, current, sleep, release, end, op_current, options)
+        if judged is None:
+            settling, error = end - release, 100.0
             print(f"duflna.post: release at {1e6 * release:.4g} us does not count, {reason}", file=sys.stderr)
-        times.append(1e9 * settling)
-        peaks.append(_held_peak(time, ibias, hold, release, end))
-    return {"wake_time_ns": times, "ibias_hold_peak_v": peaks}
+        else:
+            settled, settling = judged
+            error = _error_pct(time, current, release, end, settled)
+        inside = (time >= release) & (time <= end)
+        figures["wake_time_ns"].append(1e9 * settling)
+        figures["ibias_hold_peak_v"].append(_held_peak(time, ibias, hold, release, end))
+        figures["id_error_pct"].append(error)
+        figures["id_peak_ratio"].append(float(np.max(current[inside]) / op_current))
+    if not options.errors:
+        # the deck prints these itself
+        del figures["id_error_pct"], figures["id_peak_ratio"]
+    return figures
 
 
 def headroom(folder, options):

@@ -187,3 +187,109 @@ def test_hold_that_never_rises_fails(tmp_path, cases):
     deck = deck.replace("vhold hold 0 pwl(", "vhold hold 0 0\n* pwl(")
     run_ngspice(deck, tmp_path)
     assert run_post_values(tmp_path, "wake", *HOLD_OPTIONS)[0] == 1
+
+
+# releases after short sleeps
+
+# asleep for 60 ns from 1 us and for 300 ns from 4.06 us, each release followed by 3 us awake
+SHORT_EDGES = [0, 1e-6, 1.001e-6, 1.06e-6, 1.061e-6, 4.061e-6, 4.062e-6, 4.362e-6, 4.363e-6, 7.363e-6]
+SHORT_LEVELS = [0, 0, VDD, VDD, 0, 0, VDD, VDD, 0, 0]
+SHORT_SLEEPS = (1.0005e-6, 4.0615e-6)
+SHORT_RELEASES = (1.0605e-6, 4.3625e-6)
+# the current falls only 80 ns after the pin, after the 60 ns sleep has already ended, and rises
+# again 200 ns after each release
+FALL_LAG = 80e-9
+RISE_LAG = 200e-9
+SHORT_OPTIONS = ("--releases", 2, "--asleep-until", 100e-9, "--errors")
+
+
+def short_current(taus, spike=None):
+    def current(time):
+        value = np.full_like(time, CURRENT)
+        for sleep, release, tau in zip(SHORT_SLEEPS, SHORT_RELEASES, taus):
+            start = release + RISE_LAG
+            rise = np.where(time >= start, 1 - np.exp(-(time - start) / tau), 0.0)
+            value = np.where(time >= sleep + FALL_LAG, CURRENT * rise, value)
+        if spike is not None:
+            value = np.where((time >= spike) & (time <= spike + 10e-9), 1.5 * CURRENT, value)
+        return value
+    return current
+
+
+def write_short(folder, current):
+    time = np.union1d(uneven_time(SHORT_EDGES[-1], 2e-9, 5), SHORT_EDGES)
+    drive = np.interp(time, SHORT_EDGES, SHORT_LEVELS)
+    hold = np.interp(time - 300e-9, SHORT_EDGES, SHORT_LEVELS)
+    path = folder / "wake_short.raw"
+    write_raw(path, [VDD], {"i(vmeter_rf)": [CURRENT]}, plot="Operating Point", scale="v(supply)")
+    vectors = {"v(drive)": drive, "i(vmeter_rf)": current(time),
+               "v(xdut.xdie.ibias)": np.full_like(time, 0.15), "v(xdut.xdie.hold)": hold}
+    write_raw(path, time, vectors, append=True)
+    return path
+
+
+def run_short(folder, *extra):
+    return run_post_values(folder, "wake", "--file", "wake_short.raw", *extra)
+
+
+@pytest.mark.parametrize("taus", [(150e-9, 250e-9), (250e-9, 150e-9)])
+def test_short_sleeps_print_each_release(tmp_path, taus):
+    write_short(tmp_path, short_current(taus))
+    code, figures = run_short(tmp_path, *SHORT_OPTIONS)
+    assert code == 0
+    assert figures["wake_time_ns"] == pytest.approx([1e9 * (RISE_LAG + tau * LN20) for tau in taus], rel=2e-3)
+    # the settled value is taken 3 us after the release, where the rise is complete to 1e-5
+    errors = [100 * np.exp(-(1e-6 - RISE_LAG) / tau) for tau in taus]
+    assert figures["id_error_pct"] == pytest.approx(errors, rel=2e-3)
+    assert figures["id_peak_ratio"] == pytest.approx([1.0, 1.0], abs=1e-4)
+
+
+def test_short_sleep_needs_the_window_after_the_release(tmp_path):
+    # the mean over the 500 ns before a release takes in the current of the awake stretch
+    write_short(tmp_path, short_current((150e-9, 150e-9)))
+    code, figures = run_short(tmp_path, "--releases", 2, "--errors")
+    assert code == 0
+    assert figures["id_error_pct"] == [100.0, 100.0]
+    assert figures["wake_time_ns"] == pytest.approx([1e9 * (SHORT_SLEEPS[1] - SHORT_RELEASES[0]),
+                                                     1e9 * (SHORT_EDGES[-1] - SHORT_RELEASES[1])])
+
+
+def test_short_sleep_that_never_slept_fails_the_rows(tmp_path):
+    def first_never_sleeps(time):
+        value = short_current((150e-9, 150e-9))(time)
+        return np.where(time < SHORT_SLEEPS[1], CURRENT, value)
+
+    write_short(tmp_path, first_never_sleeps)
+    code, figures = run_short(tmp_path, *SHORT_OPTIONS)
+    assert code == 0
+    assert figures["id_error_pct"][0] == 100.0
+    assert figures["id_error_pct"][1] == pytest.approx(100 * np.exp(-(1e-6 - RISE_LAG) / 150e-9), rel=2e-3)
+
+
+@pytest.mark.parametrize("release", [0, 1])
+def test_short_sleep_surge_is_the_peak_over_the_operating_point(tmp_path, release):
+    spike = SHORT_RELEASES[release] + 100e-9
+    write_short(tmp_path, short_current((150e-9, 150e-9), spike=spike))
+    code, figures = run_short(tmp_path, *SHORT_OPTIONS)
+    assert code == 0
+    expected = [1.0, 1.0]
+    expected[release] = 1.5
+    assert figures["id_peak_ratio"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_errors_are_printed_only_when_asked(tmp_path):
+    write_short(tmp_path, short_current((150e-9, 150e-9)))
+    code, figures = run_short(tmp_path, "--releases", 2, "--asleep-until", 100e-9)
+    assert code == 0
+    assert "id_error_pct" not in figures and "id_peak_ratio" not in figures
+
+
+def test_short_sleep_with_a_missing_release_fails(tmp_path):
+    write_short(tmp_path, short_current((150e-9, 150e-9)))
+    assert run_short(tmp_path, "--releases", 3, "--asleep-until", 100e-9, "--errors")[0] == 1
+
+
+def test_short_sleep_garbled_raw_fails(tmp_path):
+    path = write_short(tmp_path, short_current((150e-9, 150e-9)))
+    path.write_bytes(path.read_bytes()[:-64])
+    assert run_short(tmp_path, *SHORT_OPTIONS)[0] == 1
