@@ -358,6 +358,35 @@ prints ibias's peak while hold is high after each release, which is 0.22 to 0.39
 corners, and the wake_time row reads 335 to 718 ns (both leaf blocks extracted, with the 16 um
 pmos units of the entry above).
 
+Slow wake after a short sleep
+-----------------------------
+The wake bench released SLEEP only after 2 us asleep, when the local rail is empty. With both
+leaf blocks extracted, a release after 240 ns asleep at ss_hot left M1's current 5.90% below its
+settled value 1 us later, and it took 1028 ns to stay within 5% (910 ns at ss_cold and 805 ns at
+tt after 150 ns asleep), in the wake_short bench that now releases after 50 ns to 1 us asleep.
+Asleep the rail was emptied only by its bleeder, and pgate, which has 17 pF of gate capacitance
+to the rail, was carried down with it to about -0.3 V. At the release a rail still at 0.4 to
+1.3 V carried pgate back up and left the reference's PMOS devices at a Vsg of about 0.7 V, so the
+reference woke at a few percent of its current. That was enough on ngate for the sense device to
+hold the kick off, and the loop then took microseconds to climb, with vcas and hold behind it.
+After 50 to 200 ns asleep ready_b was also still high at the release, so hold fell for a few
+nanoseconds while vcas was near 0.7 V.
+
+The fix puts the bias in one state asleep, whatever is left on the rail. It was found in probe
+copies of the ss_hot run with devices added to the extracted bias. Pulling ngate and ready_b to
+vss alone left 3.24% after 200 ns asleep, because pgate still followed the rail. A thick PMOS on
+awake holding pgate at the rail needed 10 um of width to pull the 17 pF up before the falling
+rail took it below its threshold (1 um left 1.95%), and the kick, free once ngate was at vss,
+then pulled pgate down again under the falling rail (0.90%). With the kick held at vss as well,
+every release from 50 ns to 1 us asleep was within 0.55% at 1 us at all five corners, and from
+10 to 30 ns asleep within 0.42% at ss_hot. The four
+devices are xreset_pgate, xreset_ngate, xreset_kick and xreset_ready in lna_bias. With
+xreset_pgate's body on the vdd well, the first point of a ramp from 0 V needed gmin stepping at
+ff_hot, so the device has its own n-well on the rail. Its first pgate route ran under the vss sheet
+and added 13 fF from pgate to vss, which moved the sideband at ss_cold from -45.30 to -45.11 dBc in
+the model's ripple deck. pgate now runs to the device inside a rail sleeve, and ngate drops over
+the mirror's dummy, which leaves -45.25 dBc.
+
 Sense resistor loading the tank's return
 ----------------------------------------
 The first supply-current sensor had a 5 ohm resistor between the vddrf pad and the tank's

@@ -122,6 +122,7 @@ device lna_bias_thick_p2 sky130_fd_pr__pfet_g5v0d10v5 {w 2 l 0.5 nf 1 guard 0}
 device lna_bias_thick_n sky130_fd_pr__nfet_g5v0d10v5 {w 0.42 l 0.5 nf 1 guard 0}
 device lna_bias_thick_nl sky130_fd_pr__nfet_g5v0d10v5 {w 0.42 l 1 nf 1 guard 0}
 device lna_bias_thick_n1 sky130_fd_pr__nfet_g5v0d10v5 {w 1 l 0.5 nf 1 guard 0}
+device lna_bias_reset_p sky130_fd_pr__pfet_g5v0d10v5 {w 5 l 0.5 nf 2 guard 0}
 # the high_po generator draws any width; only its 1 um strips are used here
 device lna_bias_rset sky130_fd_pr__res_high_po_0p35 {w 1 l 14.6 nx 3 guard 0}
 device lna_bias_rsleep sky130_fd_pr__res_high_po_0p35 {w 1 l 6 guard 0}
@@ -408,11 +409,11 @@ rect m3 30.0 25.5 32.9 28.35
 
 # thick logic and header: pmos in the vdd well, nmos below
 set floor 0.2
-foreach {net y x1 x2} {awake 21.8 66.8 92.3  slp 22.7 47.7 143.0  hold 23.6 63.7 94.3  vdd 24.5 36.8 148.0  rail 25.4 110.6 153.4  sleep_inner 26.3 37.9 90.3  ready_b 27.2 83.7 96.3  vss 28.1 30.0 50.3} {
+foreach {net y x1 x2} {awake 21.8 66.8 105.6  slp 22.7 47.7 143.0  hold 23.6 63.7 94.3  vdd 24.5 36.8 148.0  rail 25.4 103.0 153.4  sleep_inner 26.3 37.9 90.3  ready_b 27.2 83.7 96.3  vss 28.1 30.0 50.3} {
     hbus m3 $x1 $x2 $y
     set upper($net) $y
 }
-foreach {net y x1 x2} {sleep_inner 8.0 65.8 90.3  awake 8.9 66.8 92.3  slp 9.8 73.2 112.3  hold 10.7 76.6 94.3  hold_stack 11.6 78.9 83.1  ready_b 12.5 83.8 96.3  rail 13.4 110.6 114.3} {
+foreach {net y x1 x2} {sleep_inner 8.0 65.8 90.3  awake 8.9 66.8 92.3  slp 9.8 43.0 112.3  hold 10.7 76.6 94.3  hold_stack 11.6 78.9 83.1  ready_b 12.5 62.0 96.3  rail 13.4 110.6 114.3} {
     hbus m3 $x1 $x2 $y
     set lower($net) $y
 }
@@ -464,6 +465,57 @@ foreach x {119.11 152.17} {
 }
 rect m4 146.0 0.0 149.0 24.8
 v3 147.5 $upper(vdd)
+
+# reset asleep: pmos between the logic and the header, nmos left of the thick row
+# The pmos body is on the rail. Its own well and n-tap ring sit in a hole cut out of the vdd well,
+# 2.1 um from it, past the 2 um that wells on different nets need.
+box values 100.085um 14.085um 108.615um 25.915um
+erase nwell
+nring 102.6 16.6 106.1 23.4 0.415 mvnwell
+place lna_bias_reset_p 104.0 20.0
+foreach sx {103.21 104.79} {
+    v1 $sx 20.0
+    vbar m2 $sx 20.0 $upper(rail)
+    v2 $sx $upper(rail)
+}
+# ring to the rail on the outer strips
+v1 103.21 23.4
+v1 104.79 23.4
+rect m1 103.375 22.705 105.7 22.935
+v1 105.4 22.82
+vbar m2 105.4 22.82 $upper(awake)
+v2 105.4 $upper(awake)
+small lna_bias_thick_n1 43.205 6.0 0.395 0.775 down 94.5 $lower(slp) right
+small lna_bias_thick_n 56.305 6.0 0.395 0.485 down 94.5 $lower(slp) right
+small lna_bias_thick_n 61.0 6.0 0.395 0.485 down $lower(ready_b) $lower(slp)
+
+# pgate down to the pmos on metal 1 in a rail sleeve
+# under the vss sheet pgate is wrapped in local interconnect, metal 1 and metal 2 on the rail,
+# which meet the mirror's n-tap ring, since capacitance from pgate to vss costs supply rejection
+set xg 104.0
+v1 $xg 20.0
+vbar m2 $xg 20.0 30.3
+v1 $xg 30.3
+vbar m1 $xg 30.3 94.3
+v1 $xg 94.3
+riser m3 $xg 94.5 $pbus(pgate)
+rect li [expr {$xg - 1.0}] 29.0 [expr {$xg + 1.0}] 95.0
+foreach sx [list [expr {$xg - 0.6}] [expr {$xg + 0.6}]] {
+    vbar m1 $sx 29.0 96.0
+    rect mcon [expr {$sx - 0.085}] 29.3 [expr {$sx + 0.085}] 94.7
+    v1 $sx 32.2
+    v1 $sx 93.5
+}
+rect m2 [expr {$xg - 1.0}] 31.9 [expr {$xg + 1.0}] 93.9
+
+# ngate and kick down from the rows above, on metal 2 under the vss sheet
+# ngate drops over the mirror's left dummy, clear of pgate's gates and straps
+hbus m2 6.8 10.0 $nbus(ngate)
+riser m3 7.0 94.5 $nbus(ngate)
+hbus m2 6.8 44.6 94.5
+stack 57.3 94.3 57.7 94.7 2 4
+vbar m4 57.5 94.5 $band(kick) 0.3
+v3 57.5 $band(kick)
 
 # ports
 foreach {name x} {vcas 39.4 slp 47.4 ibias 55.4 hold 63.4} {

@@ -74,10 +74,19 @@ xsquare_n ready_b ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 
 xready_filter ready_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF against ringing from vcas and from the hold gate's pmos
 
 * start-up
-* the rail ramps from vss at every release, so the leg starts the reference each time
 xstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ at w = 4 it took pgate to 0.37 V at ff_cold, 0.93 V settled, and ibias to 0.8 V under hold
 xsense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of xn_diode
 xkick_pullup kick vss rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt still conducts at ss_cold; short, so that the kick rises early and the weaker leg loses no wake time
+
+* reset asleep
+* pgate rides the rail through 17 pF of gate, so a rail left half charged by a short sleep woke the
+* reference at a few percent of its current, where the sense device already holds the kick off and
+* the loop takes microseconds to climb. Asleep pgate is held at the rail and ngate, the kick and
+* ready_b at vss, so that every release starts from the state that the leg starts.
+xreset_pgate pgate awake rail rail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ pulls 17 pF to the rail before it falls below the device's threshold
+xreset_ngate ngate slp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_kick kick slp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the leg stays off asleep
+xreset_ready ready_b slp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold stays high until vcas is up again
 
 * rail decoupling, 18 pF in ten units of the largest MIM
 xdecouple1 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
