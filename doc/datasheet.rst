@@ -121,7 +121,7 @@ a 0 dBm tone from the operating point (benches strong and strong_sleep).
    * - S21 over mismatch (10 samples)
      - 11 dB or more
      - 
-     - 15.57 dB (tt sample 9)
+     - 15.71 dB (tt sample 5)
    * - Noise figure at 2.4 GHz
      - 5.0 dB or less
      - 2.39 dB
@@ -136,20 +136,32 @@ a 0 dBm tone from the operating point (benches strong and strong_sleep).
      - 0.037 dB (ss_hot)
    * - M1 current error 1 us after wake
      - 5% or less
-     - 0.47%
-     - 0.52% (ss_cold)
+     - 0.52%
+     - 0.60% (ss_cold)
    * - Wake time to 5%
      - 800 ns or less
-     - 455 ns
-     - 718 ns (ss_cold)
+     - 461 ns
+     - 712 ns (ss_cold)
    * - Peak M1 current after wake, over settled
      - 1.5 or less
-     - 1.038
-     - 1.090 (ff_cold)
+     - 1.045
+     - 1.102 (ff_cold)
+   * - M1 current error 1 us after 50 ns to 1 us asleep
+     - 5% or less
+     - 0.53%
+     - 0.61% (ss_cold)
+   * - Wake time to 5% after 50 ns to 1 us asleep
+     - 800 ns or less
+     - 568 ns
+     - 670 ns (ss_cold)
+   * - Peak M1 current after 50 ns to 1 us asleep, over settled
+     - 1.5 or less
+     - 1.056
+     - 1.110 (ff_cold)
    * - Peak M1 current during supply ramps, over settled
      - 1.5 or less
-     - 1.002
-     - 1.014 (ff_cold)
+     - 1.005
+     - 1.019 (ff_cold)
    * - Power
      - 8 mW or less at tt
      - 5.98 mW
@@ -185,7 +197,7 @@ a 0 dBm tone from the operating point (benches strong and strong_sleep).
    * - Thin bias, SLEEP and self-test devices at -22 dBm
      - 1.98 V or less
      - 1.777 V
-     - 1.964 V (ff_cold)
+     - 1.965 V (ff_cold)
    * - Thin RF transistors at 0 dBm, awake
      - 1.98 V or less
      - 1.65 V
@@ -196,8 +208,8 @@ a 0 dBm tone from the operating point (benches strong and strong_sleep).
      - 3.40 V (ff_cold)
    * - Thin bias, SLEEP and self-test devices at 0 dBm, awake
      - 1.98 V or less
-     - 1.784 V
-     - 1.974 V (ff_cold)
+     - 1.785 V
+     - 1.975 V (ff_cold)
    * - Thin RF transistors at 0 dBm, asleep
      - 1.98 V or less
      - 1.06 V
@@ -208,7 +220,7 @@ a 0 dBm tone from the operating point (benches strong and strong_sleep).
      - 2.38 V (ff_cold)
    * - Thin bias, SLEEP and self-test devices at 0 dBm, asleep
      - 1.98 V or less
-     - 0.562 V
+     - 0.563 V
      - 0.570 V (ff_hot)
    * - Sleep current at ff_hot (goal)
      - 1 uA or less
@@ -220,8 +232,8 @@ a 0 dBm tone from the operating point (benches strong and strong_sleep).
      - -17.0 dBm (ss_cold)
    * - Sidebands, 50 mV ripple at 1 MHz (model)
      - -45 dBc or less
-     - -48.51 dBc
-     - -45.30 dBc (ss_cold)
+     - -48.47 dBc
+     - -45.25 dBc (ss_cold)
    * - Model S21 against the transistors
      - 0.7 dB or less
      - 0.077 dB
@@ -289,8 +301,9 @@ more at the slow ones. That is more than the ringing that passes its RC corner n
 the rail stays below 1.98 V at the top of the supply range.
 Asleep the header is off and a small thick NMOS takes the rail to vss, so no thin bias device is
 left across the supply. Every thin device that must act while the rail is cut has moved to the
-pad's supply in thick oxide: the SLEEP pull-up and its two buffers, the hold gate, and the two
-pull-downs in lna_core.
+pad's supply in thick oxide: the SLEEP pull-up and its two buffers, the hold gate, the four
+devices that reset the reference and the wake sense (see Wake), and the two pull-downs in
+lna_core.
 
 The reference on the rail is a beta multiplier whose wide side's drain would follow the rail on
 pgate, and its cas_sink's drain on pcas. Both have lvt cascodes whose gate vb lies a 3.5 um
@@ -339,17 +352,35 @@ rides a few millivolts above the rail with the ringing that vcas carries.
 Wake
 ----
 
-When SLEEP falls, the header opens and the rail rises in about 20 ns, and the start-up leg starts
-the reference from the rising rail. vcas is charged by its own PMOS pair at the reference current
+Asleep, slp holds ngate, the start-up kick and ready_b at vss, and a 10 um thick PMOS on awake
+holds pgate at the rail. pgate carries about 17 pF of gate capacitance to the rail, so once that
+PMOS lets go near its threshold pgate follows the rail as the bleeder empties it, and the
+reference's PMOS devices stay off. Every release therefore starts from the same state, whatever
+the time asleep and whatever charge is left on the rail (about 1.1 V after 240 ns asleep at
+ss_hot).
+
+When SLEEP falls, the header opens and the rail comes up in about 20 ns. The kick rises with it
+through its pull-up, because the sense device sees ngate at vss, and the start-up leg pulls pgate
+down until the reference conducts. vcas is charged by its own PMOS pair at the reference current
 (about 25 uA at tt). The ibias pull-down is driven by ``hold``, which stays high until a copy of
 the thick vcas replica, on the replica's own stack, carries more than half of the vcas source
 current. After that trip the copy works against only a quarter of it, so the 40 mV dip of vcas
-as M1 turns on cannot trip it back. ibias and M1's gate therefore stay below M1's threshold until MBc can
-conduct, and M1's current then rises without overshoot. The wake bench prints the time from each
-release until M1's current stays within 5% of its settled value: 718 ns at
-worst (ss_cold, both leaf blocks extracted), against 800 ns. It also prints ibias's peak while
-hold is still high after each release, 0.22 to 0.39 V over the five corners, so the start-up kick
-no longer overdrives the output mirrors (0.80 V at ff_cold with the earlier, stronger kick).
+as M1 turns on cannot trip it back. ibias and M1's gate therefore stay below M1's threshold until
+MBc can conduct, and M1's current then rises without overshoot.
+
+The wake bench releases SLEEP twice after 2 us asleep, and the wake_short bench nine times after
+50 ns to 1 us asleep. Over these eleven releases M1's current is within 0.61% of its settled
+value 1 us after the release. It stays within 5% of that value from 712 ns after the release at
+worst (ss_cold, the first release of the wake bench), against 800 ns, and from 670 ns at worst
+after a short sleep (ss_cold). ibias's peak while hold is still high is 0.32 to 0.48 V over the
+five corners. Copies of the wake_short run at ss_hot and tt with 5 to 40 ns asleep, where the
+current has not yet fallen when SLEEP returns, were within 0.90% at 1 us and within 5% from
+647 ns at worst.
+
+The wake sense has too little margin over mismatch at ss_cold. In one of ten fixed-seed samples of
+the startup bench there, ready settles between its two levels after each supply ramp, so hold
+never falls and M1 stays off (review case V1). The sign-off's mismatch samples are at tt, where
+all ten start.
 
 .. image:: wake.png
 
@@ -469,7 +500,7 @@ capacitance would not cut the phase path, because near resonance the tank's phas
 omega R dC whatever share of the tank is fixed, and a lower R would cost gain.
 
 With both leaf blocks extracted and the die straps, the sideband row of the sign-off run reads
--48.51 dBc at tt and -45.30 dBc at ss_cold. At ss_cold the model's AM index from vdd is 3.7e-3 and
+-48.47 dBc at tt and -45.25 dBc at ss_cold. At ss_cold the model's AM index from vdd is 3.7e-3 and
 its phase index from vddrf 6.4e-3 rad, so the vddrf path now sets most of that sideband.
 
 The model's sideband, from each wire's path at 1 MHz (see Model), is compared with the larger
@@ -758,9 +789,7 @@ Results by corner
 Every row of ``signoff/duflna.toml``, with its value at each corner. All come from transistor
 simulations with lna_core and lna_bias extracted, lna_test and the coils and the package from
 their schematics. The model rows come from the model bench, and the other rows from the sign-off
-run of the benches. That run's model bench at ss_cold stopped at a clock limit, which the bench no
-longer has, so the model's ss_cold column comes from ``signoff sim signoff/duflna.toml model
---corner ss_cold`` on the same design. Rows over mismatch show the worst of the ten samples at tt.
+run of the benches. Rows over mismatch show the worst of the ten samples at tt.
 
 .. include:: corner_table.rst
 
@@ -814,6 +843,10 @@ PMOS diode, mirror and 6x output        16 units of w = 16 um, l = 8 um with a d
 vcas source pair and ready quarters     20 units of w = 12 um, l = 2 um, nf = 2 with two dummies,
                                         mirrored about the centre (D S D S R E D S D S and back)
 replica and its ready copy              the two thick 4.8 um devices side by side on one stack strap
+reset devices                           the pgate PMOS between the thick logic and the header, in its
+                                        own n-well on the rail, and the three NMOS on slp left of the
+                                        thick NMOS row. pgate reaches the PMOS in a sleeve of rail
+                                        metal, so that it gains no capacitance to vss
 source resistor                         the middle strip of three, both dummy strips on vss
 cascodes and vb resistor                the wide side's cascode (16 fingers of w = 4 um) and the
                                         sink's (4 fingers) above the pair, the resistor beside them
@@ -825,7 +858,7 @@ the PMOS mirror row and the vcas row that keeps the 16 um units within the latch
 and the thick logic share a separate thick n-well tied to vdd. A p+ ring to vss surrounds the
 whole block, with a second bar that closes a ring around the thin NMOS band. ibias, vcas, slp
 and hold end on metal 4 at the top edge, facing lna_core, and vdd and sleep on metal 4 at the
-bottom edge. The extraction holds 169 devices and 147 wiring capacitors.
+bottom edge. The extraction holds 174 devices and 156 wiring capacitors.
 
 ``signoff run signoff/lna_bias.toml`` checks DRC, LVS and one row, the current that lna_bias
 sources from ibias into a gate held at 0.78 V with SLEEP low (``bench/bias_current.sp``), which

@@ -10,7 +10,8 @@ read against the landed files (T1 to T8). The drawn bias and the die assembly we
 leaf blocks extracted and their wake waveforms read against the schematic bias (D2), and the
 cascoded reference rerun at the crossed corners (D3). The wake waveforms were read again for the
 start-up kick (K1), and the plan of the production self-test against the landed bias and its rows
-(P1, P3 and P4). Each row below is a case that broke the design, its severity, what was changed,
+(P1, P3 and P4). Releases after short sleeps (K2) and the start-up over mismatch away from tt (V1)
+were run with both leaf blocks extracted. Each row below is a case that broke the design, its severity, what was changed,
 and the bench, test or run that shows the fix.
 
 .. list-table::
@@ -398,3 +399,15 @@ and the bench, test or run that shows the fix.
        the sense resistor's value. The selftest_sensor row holds the deviation within -8 to +10%.
      - Project row ``selftest_sensor`` at every corner, and the planted fault
        ``sensor_sources_merged``, which that row catches.
+   * - K2
+     - After 240 ns asleep the reference woke weak, so M1 was 5.9% off 1 us after release (ss_hot).
+     - high
+     - Asleep pgate is held at the rail, ngate, the kick and ready_b at vss.
+     - Rows wake_short, wake_short_time and wake_short_surge.
+   * - V1
+     - Over ten fixed-seed samples at ss_cold, sample 3 leaves ready between its levels after both
+       supply ramps, so hold never falls and M1 stays off. The design before the reset devices fails
+       it the same way.
+     - high
+     - None yet. The sign-off runs its mismatch samples at tt only, where all ten pass.
+     - ``signoff sim signoff/duflna.toml startup --corner ss_cold``.

@@ -387,6 +387,12 @@ and added 13 fF from pgate to vss, which moved the sideband at ss_cold from -45.
 the model's ripple deck. pgate now runs to the device inside a rail sleeve, and ngate drops over
 the mirror's dummy, which leaves -45.25 dBc.
 
+With the reset devices in place, two operating points of the startup bench took more than
+ngspice's default 100 Newton iterations and fell back to gmin stepping, which the post step
+refuses: the point at VDD - 25 mV at tt with the planted start-up fault, so the sign-off could
+not count that fault as caught, and the first point of a ramp from 0 V at ff_cold in mismatch
+sample 7. The models configuration now allows 200 iterations (itl1), and both converge directly.
+
 Sense resistor loading the tank's return
 ----------------------------------------
 The first supply-current sensor had a 5 ohm resistor between the vddrf pad and the tank's

@@ -4,7 +4,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=runs/cpu_tt.txt
-benches="sp sp_wide noise supply wake power startup function sleep strong strong_sleep model"
+benches="sp sp_wide noise supply wake wake_short power startup function sleep strong strong_sleep model"
 {
   echo "Command: signoff sim signoff/duflna.toml BENCH --corner tt --samples 0 ($(.venv/bin/python -c 'import sys; sys.path.insert(0, "runs"); import single_bench; print(single_bench.netlist_source())'))"
   echo "The sign-off repeats sp and startup for 10 mismatch samples at tt on top of its five corners."

@@ -79,10 +79,10 @@ xsense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 p
 xkick_pullup kick vss rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt still conducts at ss_cold; short, so that the kick rises early and the weaker leg loses no wake time
 
 * reset asleep
-* pgate rides the rail through 17 pF of gate, so a rail left half charged by a short sleep woke the
-* reference at a few percent of its current, where the sense device already holds the kick off and
-* the loop takes microseconds to climb. Asleep pgate is held at the rail and ngate, the kick and
-* ready_b at vss, so that every release starts from the state that the leg starts.
+* pgate rides the rail through 17 pF of gate, so a rail left partly charged by a short sleep would
+* wake the reference at a few percent of its current, where the sense device already holds the kick
+* off and the loop takes microseconds to climb. Asleep pgate is held at the rail and ngate, the kick
+* and ready_b at vss, so that every release starts from the state that the leg starts.
 xreset_pgate pgate awake rail rail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ pulls 17 pF to the rail before it falls below the device's threshold
 xreset_ngate ngate slp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_kick kick slp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the leg stays off asleep
