@@ -286,7 +286,9 @@ def wake(folder, options):
 
     # a release that never slept, never reached its operating point or did not settle before
     # SLEEP returned is given its whole awake stretch and a 100% error, which the rows must not allow
-    figures = {"wake_time_ns": [], "ibias_hold_peak_v": [], "id_error_pct": [], "id_peak_ratio": []}
+    # the wake deck prints its own error and surge, so only --errors adds them here
+    names = ["wake_time_ns", "ibias_hold_peak_v"] + (["id_error_pct", "id_peak_ratio"] if options.errors else [])
+    figures = {name: [] for name in names}
     for release in releases:
         sleep = max([edge for edge in sleeps if edge < release], default=time[0])
         end = min([edge for edge in sleeps if edge > release], default=time[-1])
@@ -296,15 +298,14 @@ def wake(folder, options):
             print(f"duflna.post: release at {1e6 * release:.4g} us does not count, {reason}", file=sys.stderr)
         else:
             settled, settling = judged
-            error = _error_pct(time, current, release, end, settled)
-        inside = (time >= release) & (time <= end)
         figures["wake_time_ns"].append(1e9 * settling)
         figures["ibias_hold_peak_v"].append(_held_peak(time, ibias, hold, release, end))
-        figures["id_error_pct"].append(error)
-        figures["id_peak_ratio"].append(float(np.max(current[inside]) / op_current))
-    if not options.errors:
-        # the deck prints these itself
-        del figures["id_error_pct"], figures["id_peak_ratio"]
+        if options.errors:
+            if judged is not None:
+                error = _error_pct(time, current, release, end, settled)
+            inside = (time >= release) & (time <= end)
+            figures["id_error_pct"].append(error)
+            figures["id_peak_ratio"].append(float(np.max(current[inside]) / op_current))
     return figures
 
 
