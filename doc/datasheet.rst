@@ -451,8 +451,7 @@ and so the gain (amplitude). On vddrf it moves the drain's DC level, and with it
 capacitance of the thick M2, which detunes the tank (phase). ``make ripple`` puts 1 MHz ripple of
 50 mV amplitude on both supply wires, on vdd alone and on vddrf alone, under a -30 dBm tone at tt
 and ss_cold, and fits the carrier and both sidebands over 2 us after 1 us of settling (lna_core
-extracted, lna_bias from its schematic before its cascodes, ``runs/ripple.txt``; it was not rerun on
-the drawn bias).
+and lna_bias extracted, lna_test from its schematic, ``runs/ripple.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -463,49 +462,47 @@ the drawn bias).
      - AM index
      - PM index
    * - tt, both wires
-     - -50.8 dBc
-     - -49.7 dBc
-     - 3.5e-3
-     - 5.1e-3 rad
+     - -52.1 dBc
+     - -48.7 dBc
+     - 3.4e-3
+     - 5.3e-3 rad
    * - tt, vdd alone
-     - -58.9 dBc
-     - -59.0 dBc
-     - 2.3e-3
-     - 0.1e-3 rad
+     - -60.5 dBc
+     - -61.6 dBc
+     - 1.8e-3
+     - 0.2e-3 rad
    * - tt, vddrf alone
-     - -52.0 dBc
-     - -50.9 dBc
-     - 1.3e-3
-     - 5.2e-3 rad
+     - -51.4 dBc
+     - -50.4 dBc
+     - 1.7e-3
+     - 5.4e-3 rad
    * - ss_cold, both wires
-     - -46.7 dBc
-     - -46.0 dBc
-     - 6.5e-3
-     - 7.1e-3 rad
+     - -48.3 dBc
+     - -45.4 dBc
+     - 6.3e-3
+     - 6.9e-3 rad
    * - ss_cold, vdd alone
-     - -53.3 dBc
-     - -52.8 dBc
-     - 4.4e-3
-     - 0.6e-3 rad
+     - -54.8 dBc
+     - -54.9 dBc
+     - 3.6e-3
+     - 0.5e-3 rad
    * - ss_cold, vddrf alone
-     - -50.1 dBc
-     - -48.8 dBc
-     - 2.1e-3
-     - 6.4e-3 rad
+     - -49.7 dBc
+     - -48.3 dBc
+     - 2.9e-3
+     - 6.5e-3 rad
 
-The model reads -49.6 dBc at tt and -45.9 dBc at ss_cold, 0.17 and 0.13 dB above the larger
-transistor sideband. The vdd path is now mostly amplitude from vcas, and the vddrf path mostly
-phase, 15 degrees behind its amplitude, which lifts the upper sideband. More fixed tank
-capacitance would not cut the phase path, because near resonance the tank's phase moves by
-omega R dC whatever share of the tank is fixed, and a lower R would cost gain.
-
-With both leaf blocks extracted and the die straps, the sideband row of the sign-off run reads
--48.47 dBc at tt and -45.25 dBc at ss_cold. At ss_cold the model's AM index from vdd is 3.7e-3 and
-its phase index from vddrf 6.4e-3 rad, so the vddrf path now sets most of that sideband.
+The larger sideband is the upper one at both corners, -45.35 dBc at ss_cold against the
+specification's -45 dBc. The model's sideband row reads -48.47 dBc at tt and -45.25 dBc at
+ss_cold, 0.23 and 0.10 dB above it. The vdd path is mostly amplitude from vcas, and the vddrf path
+mostly phase, 12 degrees behind its amplitude, which lifts the upper sideband. With both wires the
+phase lags the amplitude by 19 degrees at ss_cold, so the two sidebands stand 2.9 dB apart. More
+fixed tank capacitance would not cut the phase path, because near resonance the tank's phase moves
+by omega R dC whatever share of the tank is fixed, and a lower R would cost gain.
 
 The model's sideband, from each wire's path at 1 MHz (see Model), is compared with the larger
-transistor sideband of the both-wires case. A run without ripple puts the floor of the fit at
--166 dBc.
+transistor sideband of the both-wires case. A run without ripple puts the floor of the fit below
+-159 dBc.
 
 Production test
 ---------------

@@ -182,7 +182,7 @@ and the bench, test or run that shows the fix.
      - definition
      - The model and the ripple sweep use 50 mV amplitude.
      - model bench at every corner (``sideband`` row), and ``make ripple`` at tt and ss_cold
-       (``runs/ripple.txt``, within 0.2 dB of the model).
+       (``runs/ripple.txt``, within 0.25 dB of the model).
    * - D1
      - A 0 dBm tone puts 3.38 V of Vds and 2.74 V of Vgd on the thin M2 at tt awake (3.83 V and 3.26 V
        at ff_cold) and 2.20 V of Vds asleep. The devices held 1.98 V only up to -16 dBm at tt and
@@ -281,9 +281,8 @@ and the bench, test or run that shows the fix.
        multiplier and the cas_sink, whose drains follow the rail, got lvt cascodes gated a resistor
        above ngate (D2).
      - The ``sideband`` row at every corner, and ``make ripple`` with both wires, vdd alone and vddrf
-       alone at tt and ss_cold (``runs/ripple.txt``, recorded with lna_bias from its schematic): the
-       larger sideband -46.0 dBc at ss_cold and -49.7 dBc at tt, the model within 0.2 dB. With both
-       leaf blocks extracted the sideband row gives -45.35 dBc at ss_cold.
+       alone at tt and ss_cold (``runs/ripple.txt``, both leaf blocks extracted): the larger
+       sideband -45.35 dBc at ss_cold and -48.70 dBc at tt, the model within 0.25 dB.
    * - T5
      - Asleep, a resistive rail carries only leakage and sits at the full 1.98 V, with most thin bias
        devices across it.

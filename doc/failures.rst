@@ -236,9 +236,10 @@ ss_cold), on vddrf it moved the drain's junction capacitance and the tank's phas
 6.4e-3 rad), and a lag between the paths lifted the upper sideband. The static S21 saw neither the
 lag nor the phase path. The reference's PMOS pair and output mirror at L = 2 um, and later the
 vcas pair at L = 1 um (see vcas following the supply), let the bias follow the supply. Both are
-now longer, which brings the vdd path to 4.4e-3 at ss_cold. The model takes each wire's path at
-1 MHz and agrees with ``make ripple`` within 0.2 dB, with the larger sideband at -46.0 dBc at
-ss_cold and -49.7 dBc at tt (``runs/ripple.txt``, lna_core extracted).
+now longer, which brought the vdd path to 4.4e-3 at ss_cold with lna_bias from its schematic. The
+model takes each wire's path at 1 MHz and agrees with ``make ripple`` within 0.25 dB, with the
+larger sideband at -45.35 dBc at ss_cold and -48.70 dBc at tt (``runs/ripple.txt``, both leaf
+blocks extracted).
 
 Headroom at a crossed corner
 ----------------------------

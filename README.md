@@ -83,9 +83,8 @@ The bias runs from a local rail: a thick PMOS header from the vdd pad and 18 pF 
 die's vss, so the ringing of the die's supply under a strong input stays off the thin devices,
 and SLEEP cuts the rail. The SLEEP input, its logic and the two pull-downs are thick devices on the
 pad's supply. Three recorded runs outside CI check what no row catches. `make ripple` puts the
-larger 1 MHz sideband at -46.0 dBc at ss_cold and -49.7 dBc at tt, against the
-specification's -45 dBc, with the model within 0.2 dB of it (recorded with lna_bias from its
-schematic). `make crossings`, rerun with both leaf blocks extracted, holds every row at the four crossed
+larger 1 MHz sideband at -45.35 dBc at ss_cold and -48.70 dBc at tt, against the
+specification's -45 dBc, with the model within 0.25 dB of it (both leaf blocks extracted). `make crossings`, rerun with both leaf blocks extracted, holds every row at the four crossed
 corners. At ss_hot_low_rc, where the low resistors raise the reference current, the headroom row
 reads 53.4 mV, set by the vcas source, since the reference's 16 um pmos units leave room under
 pgate for the wide side and its cascode (review case D3).
