@@ -362,10 +362,12 @@ ss_hot).
 When SLEEP falls, the header opens and the rail comes up in about 20 ns. The kick rises with it
 through its pull-up, because the sense device sees ngate at vss, and the start-up leg pulls pgate
 down until the reference conducts. vcas is charged by its own PMOS pair at the reference current
-(about 25 uA at tt). The ibias pull-down is driven by ``hold``, which stays high until a copy of
-the thick vcas replica, on the replica's own stack, carries more than half of the vcas source
-current. After that trip the copy works against only a quarter of it, so the 40 mV dip of vcas
-as M1 turns on cannot trip it back. ibias and M1's gate therefore stay below M1's threshold until
+(about 25 uA at tt). The ibias pull-down is driven by ``hold``, which stays high until two copies of
+the thick vcas replica, one each side of it on the replica's own stack, carry more than half of
+the vcas source current together, that is once the replica carries a quarter of it. The copies
+and the replica run in weak inversion at ss_cold, so the 4:1 margin is what covers their
+mismatch. After the trip the copies work against only a quarter of the source current, so the
+40 mV dip of vcas as M1 turns on cannot trip them back. ibias and M1's gate therefore stay below M1's threshold until
 MBc can conduct, and M1's current then rises without overshoot.
 
 The wake bench releases SLEEP twice after 2 us asleep, and the wake_short bench nine times after
@@ -839,7 +841,8 @@ PMOS diode, mirror and 6x output        16 units of w = 16 um, l = 8 um with a d
                                         in the order B B B D B B B M M B B B D B B B
 vcas source pair and ready quarters     20 units of w = 12 um, l = 2 um, nf = 2 with two dummies,
                                         mirrored about the centre (D S D S R E D S D S and back)
-replica and its ready copy              the two thick 4.8 um devices side by side on one stack strap
+replica and its two ready copies        three thick 4.8 um devices on one stack strap, the replica
+                                        between its copies
 reset devices                           the pgate PMOS between the thick logic and the header, in its
                                         own n-well on the rail, and the three NMOS on slp left of the
                                         thick NMOS row. pgate reaches the PMOS in a sleeve of rail
@@ -855,7 +858,7 @@ the PMOS mirror row and the vcas row that keeps the 16 um units within the latch
 and the thick logic share a separate thick n-well tied to vdd. A p+ ring to vss surrounds the
 whole block, with a second bar that closes a ring around the thin NMOS band. ibias, vcas, slp
 and hold end on metal 4 at the top edge, facing lna_core, and vdd and sleep on metal 4 at the
-bottom edge. The extraction holds 174 devices and 156 wiring capacitors.
+bottom edge. The extraction holds 175 devices and 156 wiring capacitors.
 
 ``signoff run signoff/lna_bias.toml`` checks DRC, LVS and one row, the current that lna_bias
 sources from ibias into a gate held at 0.78 V with SLEEP low (``bench/bias_current.sp``), which

@@ -10,8 +10,8 @@ read against the landed files (T1 to T8). The drawn bias and the die assembly we
 leaf blocks extracted and their wake waveforms read against the schematic bias (D2), and the
 cascoded reference rerun at the crossed corners (D3). The wake waveforms were read again for the
 start-up kick (K1), and the plan of the production self-test against the landed bias and its rows
-(P1, P3 and P4). Releases after short sleeps (K2) and the start-up over mismatch away from tt (V1)
-were run with both leaf blocks extracted. Each row below is a case that broke the design, its severity, what was changed,
+(P1, P3 and P4). Releases after short sleeps (K2), SLEEP pulses of a few nanoseconds (K3) and the
+start-up over mismatch away from tt (V1) were run with both leaf blocks extracted. Each row below is a case that broke the design, its severity, what was changed,
 and the bench, test or run that shows the fix.
 
 .. list-table::
@@ -403,10 +403,15 @@ and the bench, test or run that shows the fix.
      - high
      - Asleep pgate is held at the rail, ngate, the kick and ready_b at vss.
      - Rows wake_short, wake_short_time and wake_short_surge.
-   * - V1
-     - Over ten fixed-seed samples at ss_cold, sample 3 leaves ready between its levels after both
-       supply ramps, so hold never falls and M1 stays off. The design before the reset devices fails
-       it the same way.
+   * - K3
+     - A SLEEP pulse of 5 to 40 ns resets the reference but not vcas, so hold fell during the
+       start-up kick and M1 peaked at 2.3 to 3.0 times its current.
      - high
-     - None yet. The sign-off runs its mismatch samples at tt only, where all ten pass.
-     - ``signoff sim signoff/duflna.toml startup --corner ss_cold``.
+     - ready_b is held low while the kick is high. A 15 ns pulse at ff_hot still reads 2.35.
+     - Rows wake_glitch and wake_glitch_surge (pending).
+   * - V1
+     - At ss_cold, mismatch samples 3 and 12 of 30 leave ready between its levels; hold never
+       falls and M1 stays off.
+     - high
+     - Two replica copies sense against half the source current: a 4:1 margin.
+     - Rows startup_mismatch_cold, wake_mismatch_cold, wake_time_mismatch_cold.

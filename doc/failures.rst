@@ -394,6 +394,47 @@ refuses: the point at VDD - 25 mV at tt with the planted start-up fault, so the 
 not count that fault as caught, and the first point of a ramp from 0 V at ff_cold in mismatch
 sample 7. The models configuration now allows 200 iterations (itl1), and both converge directly.
 
+Wake sense held between its levels over mismatch
+------------------------------------------------
+Thirty fixed-seed mismatch samples at ss_cold (startup and wake benches, both leaf blocks
+extracted) left M1 off for good in samples 3 and 12: after both supply ramps and after every
+SLEEP release. The reference had started, but ready sat at 0.76 V in sample 3, which the square
+inverter after it still read as high, so ready_b stayed low, xready_switch kept the second
+quarter of pull-up on, and hold never fell. The other 28 samples woke in 614 to 790 ns. The
+operating points at the end of the fast ramp showed the cause. The replica and its copy run in
+weak inversion at ss_cold (Vgs 1.066 V against a threshold of 1.007 V in the replica), and the
+copy's threshold read 21 mV higher, from mismatch and from its lower drain voltage. So it carried
+8.3 uA against the replica's 15.8 uA, which a pull-up of half the source current (8.5 uA) holds.
+The trip point of the thin inverter is low at ss_cold, because its PMOS threshold is near 1 V.
+
+The sense now has two copies of the replica, one each side of it on the same stack strap, so
+the pull-down is twice the replica's current against half the source current, a 4:1 margin in
+place of 2:1. The comparison still uses only the replica's current, ready trips when the replica
+carries a quarter of its source current, and hold then falls while vcas is at its peak. The
+level resistor's current is unchanged once ready is low, because the pair then carries the
+pull-up's quarter. In the same 30 samples every ramp starts M1 and every release is within
+0.71% at 1 us, and the worst wake time is 634 ns (signoff sim startup and wake at ss_cold with
+30 samples). Without mismatch at ss_cold, ready falls from 1.4 to 0.5 V in 30 ns where it took
+64 ns, hold falls 84 ns earlier after the first release, and the wake time went from 712 to
+609 ns.
+
+Surge after a SLEEP pulse of a few nanoseconds
+----------------------------------------------
+Probe copies of the wake_short run with SLEEP pulses of 5, 10, 20, 30 and 40 ns (both leaf blocks
+extracted) showed M1's current peaking at 2.3 to 3.0 times its settled value after one pulse
+length at most corners: 2.30 after 5 ns at ff_cold, 2.62 after 10 ns at ff_hot, 2.57 after 30 ns
+at ss_hot, on the design with a single sense copy. With two copies, tripping at a quarter, it was
+1.96 after 10 ns at tt, 3.03 at ff_hot, 2.81 after 30 ns at ss_hot and 2.81 after 20 ns at
+ss_cold, where the single copy had stayed at 1.02. Such a pulse cuts the rail and resets ngate, so
+the start-up kick fires, but vcas, with about 3 pF on a 1 um switch, is still at 0.7 to 1.1 V when
+SLEEP returns. The copies then conduct while the vcas source, a mirror of the restarting
+reference, is still off, so ready is low and hold falls at once, and ibias is freed while the kick
+overdrives pgate. A thin NMOS on the kick now holds ready_b low while the kick is high. In the same
+probe copies the worst peak fell to 1.27, and the wake_glitch bench (pulses of 5 to 40 ns) reads
+at most 1.27 at four corners. At ff_hot a 15 ns pulse still reads 2.35: the kick has ended, but
+pgate is still 0.15 V below its settled level and vcas at 0.77 V, so hold frees ibias into the
+reference's overshoot and ibias reaches 1.6 V. That row is listed as unmet.
+
 Sense resistor loading the tank's return
 ----------------------------------------
 The first supply-current sensor had a 5 ohm resistor between the vddrf pad and the tank's

@@ -114,6 +114,7 @@ device lna_bias_kick sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 5 nf 1 guard 0}
 device lna_bias_ready_p sky130_fd_pr__pfet_01v8 {w 0.42 l 4 nf 1 guard 0}
 device lna_bias_switch sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 0}
 device lna_bias_square_p sky130_fd_pr__pfet_01v8 {w 1 l 0.5 nf 1 guard 0}
+device lna_bias_kick_n sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0}
 device lna_bias_replica sky130_fd_pr__nfet_g5v0d10v5 {w 4.8 l 0.5 nf 1 guard 0}
 device lna_bias_header sky130_fd_pr__pfet_g5v0d10v5 {w 5 l 0.5 nf 30 guard 0}
 device lna_bias_pullup sky130_fd_pr__pfet_g5v0d10v5 {w 0.42 l 20 nf 1 guard 0}
@@ -318,15 +319,20 @@ foreach {net y x1 x2} {pgate 139.1 57.3 84.1  kick 140.6 57.3 147.6  ready_b 141
 v2 57.5 $nbus(kick)
 small lna_bias_start 82.0 135.5 0.645 1.275 down 139.1 140.6
 small lna_bias_square_n 88.0 135.5 2.145 0.49 down 141.4 142.2
-small lna_bias_replica 96.0 135.5 0.395 2.675 132.6 143.0 143.0 left
-small lna_bias_replica 100.0 135.5 0.395 2.675 132.6 142.2 143.0 left
+# the replica between its two copies, which are the sense pair
+small lna_bias_replica 96.0 135.5 0.395 2.675 132.6 142.2 143.0 left
+small lna_bias_replica 100.0 135.5 0.395 2.675 132.6 143.0 143.0 left
+small lna_bias_replica 104.0 135.5 0.395 2.675 132.6 142.2 143.0 left
+# ready_b held low while the kick is high
+small lna_bias_kick_n 128.0 135.5 0.22 0.82 down 141.4 140.6
+rect m1 127.855 134.2 128.145 134.795
 
-# stack node: replica pair and level resistor
-rect m2 94.6 132.45 104.8 132.75
-place lna_bias_rlevel 109.5 135.0 90
-v1 104.6 135.0
-vbar m2 104.6 132.45 135.0
-rect m1 113.4 131.8 114.6 135.13
+# stack node: replica, copies and level resistor
+rect m2 94.6 132.45 108.8 132.75
+place lna_bias_rlevel 113.5 135.0 90
+v1 108.6 135.0
+vbar m2 108.6 132.45 135.0
+rect m1 117.4 131.8 118.6 135.13
 
 # source resistor between two dummy strips
 place lna_bias_rset 69.0 135.3 90

@@ -59,19 +59,25 @@ xcas_replica vcas vcas stack vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=0.5 nf=1 a
 xcas_level stack vss vss sky130_fd_pr__res_high_po w=0.35 l=8.0 $ m1's vds from replica and sense current, 0.19 V at ss_cold; the cascoded sink no longer gains from DIBL
 
 * wake sequencing
-* ibias is released only once the thick replica carries half of its source current, because a
-* thick mbc needs about 1.1 V of vcas and a thin inverter on vcas freed ibias some 60 ns early.
-* The sense device copies the replica on the same stack and works against half the source
-* current, and a quarter once it has tripped. The weak device on vcas holds ready high while
-* vcas is low.
+* ibias is released only once the thick replica carries a quarter of its source current, because
+* a thick mbc needs about 1.1 V of vcas and a thin inverter on vcas freed ibias some 60 ns early.
+* The sense pair, two copies of the replica on the same stack, works against half the source
+* current, and a quarter once it has tripped. Two copies give a 4:1 margin, because the copies
+* and the replica run in weak inversion at ss_cold, where 20 mV between two thick thresholds
+* halves a current, and at 2:1 ready could settle above the square inverter's trip point with
+* hold high. The weak device on vcas holds ready high while vcas is low.
 xready_p ready vcas rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, off with vcas up
 xready_ref ready pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=8.7 pd=50.4 ps=63 $ a quarter of xcas_source
 xready_extra ready_extra pcas rail rail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=8.7 pd=50.4 ps=63 $ another quarter until ready trips
 xready_switch ready ready_b ready_extra rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hysteresis against the dip of vcas as m1 turns on
-xready_n ready vcas stack vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=0.5 nf=1 ad=1.39 as=1.39 pd=10.2 ps=10.2 $ replica copy
+xready_n ready vcas stack vss sky130_fd_pr__nfet_g5v0d10v5 w=9.6 l=0.5 nf=2 ad=2.78 as=2.78 pd=20.4 ps=20.4 $ two replica copies, one each side of it
 xsquare_p ready_b ready rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsquare_n ready_b ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, ready sits at the stack level
 xready_filter ready_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF against ringing from vcas and from the hold gate's pmos
+* a sleep too short to empty vcas leaves the copies conducting, so they trip at once while the
+* source is still off and the reference restarts; hold then waits for the start-up kick to end,
+* since ibias freed under the kick's overdrive gave m1 2.3 to 3 times its current
+xready_kick ready_b kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats xsquare_p while the kick is high
 
 * start-up
 xstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ at w = 4 it took pgate to 0.37 V at ff_cold, 0.93 V settled, and ibias to 0.8 V under hold

@@ -93,10 +93,10 @@ Asleep, four thick devices hold the reference and the wake sense in one state (p
 ngate, the start-up kick and ready_b at vss), so a release after any time asleep starts the
 reference from the same point, whatever charge the rail still holds. The wake bench releases
 SLEEP after 2 us asleep and the wake_short bench after 50 ns to 1 us, and both hold the wake
-rows at every corner. At ss_cold one of ten fixed-seed mismatch samples of the startup bench leaves
-the wake sense between its levels, so hold never falls and M1 stays off after both supply ramps
-(review case V1). The sign-off runs its mismatch samples at tt only, where all ten pass, and that
-case has no fix yet.
+rows at every corner. The wake sense compares two copies of the thick vcas replica with half the
+vcas source current, a 4:1 margin over the mismatch of thick devices in weak inversion at ss_cold,
+where 30 fixed-seed mismatch samples of the startup and wake benches hold the startup, wake and
+wake-time limits (review case V1).
 
 The self-test is read at the test pin as a current into a tester that forces 0.5 V: with no
 tone, and with -26 dBm and -25 dBm at 2.4 GHz, each level 200 ns from the operating point.
