@@ -301,8 +301,8 @@ more at the slow ones. That is more than the ringing that passes its RC corner n
 the rail stays below 1.98 V at the top of the supply range.
 Asleep the header is off and a small thick NMOS takes the rail to vss, so no thin bias device is
 left across the supply. Every thin device that must act while the rail is cut has moved to the
-pad's supply in thick oxide: the SLEEP pull-up and its two buffers, the hold gate, the four
-devices that reset the reference and the wake sense (see Wake), and the two pull-downs in
+pad's supply in thick oxide: the SLEEP pull-up and its two buffers, the hold gate, the five
+devices that reset the reference, vcas and the wake sense (see Wake), and the two pull-downs in
 lna_core.
 
 The reference on the rail is a beta multiplier whose wide side's drain would follow the rail on
@@ -352,8 +352,8 @@ rides a few millivolts above the rail with the ringing that vcas carries.
 Wake
 ----
 
-Asleep, slp holds ngate, the start-up kick and ready_b at vss, and a 10 um thick PMOS on awake
-holds pgate at the rail. pgate carries about 17 pF of gate capacitance to the rail, so once that
+Asleep, slp holds ngate, the start-up kick and ready_b at vss and empties vcas within a few
+nanoseconds through a 10 um thick NMOS, and a 10 um thick PMOS on awake holds pgate at the rail. pgate carries about 17 pF of gate capacitance to the rail, so once that
 PMOS lets go near its threshold pgate follows the rail as the bleeder empties it, and the
 reference's PMOS devices stay off. Every release therefore starts from the same state, whatever
 the time asleep and whatever charge is left on the rail (about 1.1 V after 240 ns asleep at
@@ -367,22 +367,23 @@ the thick vcas replica, one each side of it on the replica's own stack, carry mo
 the vcas source current together, that is once the replica carries a quarter of it. The copies
 and the replica run in weak inversion at ss_cold, so the 4:1 margin is what covers their
 mismatch. After the trip the copies work against only a quarter of the source current, so the
-40 mV dip of vcas as M1 turns on cannot trip them back. ibias and M1's gate therefore stay below M1's threshold until
+40 mV dip of vcas as M1 turns on cannot trip them back. A thin NMOS on the start-up kick also holds
+ready_b low while the kick is high, so that hold waits for the reference to restart. ibias and M1's gate therefore stay below M1's threshold until
 MBc can conduct, and M1's current then rises without overshoot.
 
 The wake bench releases SLEEP twice after 2 us asleep, and the wake_short bench nine times after
-50 ns to 1 us asleep. Over these eleven releases M1's current is within 0.61% of its settled
-value 1 us after the release. It stays within 5% of that value from 712 ns after the release at
-worst (ss_cold, the first release of the wake bench), against 800 ns, and from 670 ns at worst
-after a short sleep (ss_cold). ibias's peak while hold is still high is 0.32 to 0.48 V over the
-five corners. Copies of the wake_short run at ss_hot and tt with 5 to 40 ns asleep, where the
-current has not yet fallen when SLEEP returns, were within 0.90% at 1 us and within 5% from
-647 ns at worst.
+50 ns to 1 us asleep. Over these eleven releases M1's current is within @ERR@ of its settled
+value 1 us after the release. It stays within 5% of that value from @WT@ after the release at
+worst (@WTC@), against 800 ns, and from @WST@ at worst after a short sleep (@WSTC@). ibias's peak
+while hold is still high is @IBH@ over the five corners. Over 30 fixed-seed mismatch samples at
+ss_cold every supply ramp of the startup bench starts M1, and the wake bench is within @MERR@ at
+1 us and within 5% from @MWT@ at worst.
 
-The wake sense has too little margin over mismatch at ss_cold. In one of ten fixed-seed samples of
-the startup bench there, ready settles between its two levels after each supply ramp, so hold
-never falls and M1 stays off (review case V1). The sign-off's mismatch samples are at tt, where
-all ten start.
+The wake_glitch bench gives SLEEP pulses of 5 to 40 ns, each followed by 2 us awake. Such a pulse
+cuts the rail and resets the reference and vcas (at some corners the pin's filter swallows the
+5 ns pulse, which then changes nothing). M1's current is within @GERR@ of its settled value 1 us
+after every pulse, and its peak is at most @GSURGE@ times its operating-point current
+(@GSURGEC@).
 
 .. image:: wake.png
 
@@ -846,7 +847,10 @@ replica and its two ready copies        three thick 4.8 um devices on one stack 
 reset devices                           the pgate PMOS between the thick logic and the header, in its
                                         own n-well on the rail, and the three NMOS on slp left of the
                                         thick NMOS row. pgate reaches the PMOS in a sleeve of rail
-                                        metal, so that it gains no capacitance to vss
+                                        metal, so that it gains no capacitance to vss. The four
+                                        2.5 um units that empty vcas sit at the right end of the
+                                        NMOS band, their gates on a metal 3 slp track from the slp
+                                        riser, and the kick's NMOS on ready_b beside the ready filter
 source resistor                         the middle strip of three, both dummy strips on vss
 cascodes and vb resistor                the wide side's cascode (16 fingers of w = 4 um) and the
                                         sink's (4 fingers) above the pair, the resistor beside them
@@ -858,7 +862,7 @@ the PMOS mirror row and the vcas row that keeps the 16 um units within the latch
 and the thick logic share a separate thick n-well tied to vdd. A p+ ring to vss surrounds the
 whole block, with a second bar that closes a ring around the thin NMOS band. ibias, vcas, slp
 and hold end on metal 4 at the top edge, facing lna_core, and vdd and sleep on metal 4 at the
-bottom edge. The extraction holds 175 devices and 156 wiring capacitors.
+bottom edge. The extraction holds 180 devices and 156 wiring capacitors.
 
 ``signoff run signoff/lna_bias.toml`` checks DRC, LVS and one row, the current that lna_bias
 sources from ibias into a gate held at 0.78 V with SLEEP low (``bench/bias_current.sp``), which

@@ -407,8 +407,9 @@ and the bench, test or run that shows the fix.
      - A SLEEP pulse of 5 to 40 ns resets the reference but not vcas, so hold fell during the
        start-up kick and M1 peaked at 2.3 to 3.0 times its current.
      - high
-     - ready_b is held low while the kick is high. A 15 ns pulse at ff_hot still reads 2.35.
-     - Rows wake_glitch and wake_glitch_surge (pending).
+     - Asleep, a 10 um thick NMOS on slp empties vcas in a few ns, and ready_b is held low while
+       the kick is high.
+     - Rows wake_glitch and wake_glitch_surge.
    * - V1
      - At ss_cold, mismatch samples 3 and 12 of 30 leave ready between its levels; hold never
        falls and M1 stays off.

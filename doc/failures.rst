@@ -426,14 +426,20 @@ length at most corners: 2.30 after 5 ns at ff_cold, 2.62 after 10 ns at ff_hot, 
 at ss_hot, on the design with a single sense copy. With two copies, tripping at a quarter, it was
 1.96 after 10 ns at tt, 3.03 at ff_hot, 2.81 after 30 ns at ss_hot and 2.81 after 20 ns at
 ss_cold, where the single copy had stayed at 1.02. Such a pulse cuts the rail and resets ngate, so
-the start-up kick fires, but vcas, with about 3 pF on a 1 um switch, is still at 0.7 to 1.1 V when
-SLEEP returns. The copies then conduct while the vcas source, a mirror of the restarting
+the start-up kick fires, but vcas, about 3 pF on the core's 1 um switch, is still at 0.7 to 1.1 V
+when SLEEP returns. The copies then conduct while the vcas source, a mirror of the restarting
 reference, is still off, so ready is low and hold falls at once, and ibias is freed while the kick
-overdrives pgate. A thin NMOS on the kick now holds ready_b low while the kick is high. In the same
-probe copies the worst peak fell to 1.27, and the wake_glitch bench (pulses of 5 to 40 ns) reads
-at most 1.27 at four corners. At ff_hot a 15 ns pulse still reads 2.35: the kick has ended, but
-pgate is still 0.15 V below its settled level and vcas at 0.77 V, so hold frees ibias into the
-reference's overshoot and ibias reaches 1.6 V. That row is listed as unmet.
+overdrives pgate and before MBc can conduct.
+
+The first attempt held ready_b low while the kick is high, with a thin NMOS on the kick. The
+wake_glitch bench (pulses of 5 to 40 ns, 2 us awake each) then read at most 1.27 at four corners,
+but 2.35 after 15 ns at ff_hot: the kick had ended, pgate was still 0.15 V below its settled level
+and vcas at 0.77 V, so hold freed ibias, which rose to 1.6 V. The second attempt resets vcas with
+the rest of the bias: four 2.5 um thick NMOS units on slp in lna_bias empty it within a few
+nanoseconds, so any pulse that restarts the reference also restarts vcas and the sense waits for
+it as after a long sleep. The kick NMOS stays, since it covers a pulse that ends while vcas is still
+falling. The wake_glitch bench now reads at most 1.15 times the operating-point current (ff_cold) and
+within 1.27% at 1 us (ss_hot) at the five corners (signoff sim, both leaf blocks extracted).
 
 Sense resistor loading the tank's return
 ----------------------------------------

@@ -115,6 +115,7 @@ device lna_bias_ready_p sky130_fd_pr__pfet_01v8 {w 0.42 l 4 nf 1 guard 0}
 device lna_bias_switch sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 0}
 device lna_bias_square_p sky130_fd_pr__pfet_01v8 {w 1 l 0.5 nf 1 guard 0}
 device lna_bias_kick_n sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0}
+device lna_bias_vcas_reset sky130_fd_pr__nfet_g5v0d10v5 {w 2.5 l 0.5 nf 1 guard 0}
 device lna_bias_replica sky130_fd_pr__nfet_g5v0d10v5 {w 4.8 l 0.5 nf 1 guard 0}
 device lna_bias_header sky130_fd_pr__pfet_g5v0d10v5 {w 5 l 0.5 nf 30 guard 0}
 device lna_bias_pullup sky130_fd_pr__pfet_g5v0d10v5 {w 0.42 l 20 nf 1 guard 0}
@@ -326,6 +327,14 @@ small lna_bias_replica 104.0 135.5 0.395 2.675 132.6 142.2 143.0 left
 # ready_b held low while the kick is high
 small lna_bias_kick_n 128.0 135.5 0.22 0.82 down 141.4 140.6
 rect m1 127.855 134.2 128.145 134.795
+
+# vcas reset: four thick units on vcas, gates on an slp track from the slp riser
+hbus m3 47.7 152.6 144.5
+v3 48.0 144.5
+hbus m3 95.7 154.0 $band(vcas)
+foreach x {140.0 144.0 148.0 152.0} {
+    small lna_bias_vcas_reset $x 135.5 0.395 1.525 down $band(vcas) 144.5
+}
 
 # stack node: replica, copies and level resistor
 rect m2 94.6 132.45 108.8 132.75

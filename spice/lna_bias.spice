@@ -93,6 +93,11 @@ xreset_pgate pgate awake rail rail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 
 xreset_ngate ngate slp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_kick kick slp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the leg stays off asleep
 xreset_ready ready_b slp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold stays high until vcas is up again
+* vcas carries about 3 pF, which the core's 1 um switch empties far more slowly than the reset
+* above clears ngate; a SLEEP pulse of 5 to 40 ns then restarted the reference with vcas still up,
+* the sense copies tripped against a vcas source that was still off, and ibias was freed before
+* mbc could conduct
+xreset_vcas vcas slp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.3 ps=22.3 $ empties vcas in a few ns, four 2.5 um units
 
 * rail decoupling, 18 pF in ten units of the largest MIM
 xdecouple1 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

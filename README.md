@@ -89,10 +89,11 @@ corners. At ss_hot_low_rc, where the low resistors raise the reference current, 
 reads 53.4 mV, set by the vcas source, since the reference's 16 um pmos units leave room under
 pgate for the wide side and its cascode (review case D3).
 
-Asleep, four thick devices hold the reference and the wake sense in one state (pgate at the rail,
-ngate, the start-up kick and ready_b at vss), so a release after any time asleep starts the
-reference from the same point, whatever charge the rail still holds. The wake bench releases
-SLEEP after 2 us asleep and the wake_short bench after 50 ns to 1 us, and both hold the wake
+Asleep, five thick devices hold the reference and the wake sense in one state (pgate at the rail,
+ngate, the start-up kick, ready_b and vcas at vss), so a release after any time asleep starts the
+reference from the same point, whatever charge the rail still holds, and hold waits for the
+start-up kick to end. The wake bench releases SLEEP after 2 us asleep, the wake_short bench after
+50 ns to 1 us and the wake_glitch bench after pulses of 5 to 40 ns, and all three hold the wake
 rows at every corner. The wake sense compares two copies of the thick vcas replica with half the
 vcas source current, a 4:1 margin over the mismatch of thick devices in weak inversion at ss_cold,
 where 30 fixed-seed mismatch samples of the startup and wake benches hold the startup, wake and
