@@ -102,8 +102,8 @@ Performance
 -----------
 
 From ``signoff run signoff/duflna.toml`` (lna_core and lna_bias extracted, lna_test from its
-schematic, five corners, ten mismatch samples of sp and startup at tt). The worst corner is the
-one where the figure is closest to its limit. The device-voltage rows judge each transistor
+schematic, five corners, ten mismatch samples of sp and startup at tt and 30 of startup and wake
+at ss_cold). The worst corner is the one where the figure is closest to its limit. The device-voltage rows judge each transistor
 against its own oxide's rating over the -22 dBm segment of the function bench and over 150 ns of
 a 0 dBm tone from the operating point (benches strong and strong_sleep).
 
@@ -116,12 +116,12 @@ a 0 dBm tone from the operating point (benches strong and strong_sleep).
      - Worst (corner)
    * - S21 at 2.4 GHz
      - 11 dB or more
-     - 15.95 dB
-     - 14.77 dB (ss_hot)
+     - 15.96 dB
+     - 14.78 dB (ss_hot)
    * - S21 over mismatch (10 samples)
      - 11 dB or more
      - 
-     - 15.71 dB (tt sample 5)
+     - 15.65 dB (tt sample 2)
    * - Noise figure at 2.4 GHz
      - 5.0 dB or less
      - 2.39 dB
@@ -136,48 +136,68 @@ a 0 dBm tone from the operating point (benches strong and strong_sleep).
      - 0.037 dB (ss_hot)
    * - M1 current error 1 us after wake
      - 5% or less
-     - 0.52%
-     - 0.60% (ss_cold)
+     - 0.53%
+     - 0.66% (ss_cold)
    * - Wake time to 5%
      - 800 ns or less
-     - 461 ns
-     - 712 ns (ss_cold)
+     - 580 ns
+     - 617 ns (ss_cold)
    * - Peak M1 current after wake, over settled
      - 1.5 or less
-     - 1.045
-     - 1.102 (ff_cold)
+     - 1.063
+     - 1.133 (ff_cold)
    * - M1 current error 1 us after 50 ns to 1 us asleep
      - 5% or less
-     - 0.53%
-     - 0.61% (ss_cold)
+     - 0.54%
+     - 0.67% (ss_cold)
    * - Wake time to 5% after 50 ns to 1 us asleep
      - 800 ns or less
-     - 568 ns
-     - 670 ns (ss_cold)
+     - 588 ns
+     - 588 ns (tt)
    * - Peak M1 current after 50 ns to 1 us asleep, over settled
      - 1.5 or less
-     - 1.056
-     - 1.110 (ff_cold)
+     - 1.075
+     - 1.146 (ff_cold)
+   * - M1 current error 1 us after SLEEP pulses of 5 to 40 ns
+     - 5% or less
+     - 0.52%
+     - 1.27% (ss_hot)
+   * - Peak M1 current after SLEEP pulses of 5 to 40 ns, over settled
+     - 1.5 or less
+     - 1.075
+     - 1.148 (ff_cold)
+   * - M1 current after supply ramps over mismatch, ss_cold (30 samples)
+     - 0.95 to 1.05
+     - 
+     - 1.000 (ss_cold sample 1)
+   * - M1 current error 1 us after wake over mismatch, ss_cold (30 samples)
+     - 5% or less
+     - 
+     - 0.75% (ss_cold sample 2)
+   * - Wake time to 5% over mismatch, ss_cold (30 samples)
+     - 800 ns or less
+     - 
+     - 631 ns (ss_cold sample 20)
    * - Peak M1 current during supply ramps, over settled
      - 1.5 or less
-     - 1.005
-     - 1.019 (ff_cold)
+     - 1.007
+     - 1.026 (ff_cold)
    * - Power
      - 8 mW or less at tt
      - 5.98 mW
      - 5.98 mW (tt)
    * - Rollett K, 0.1 to 10 GHz
      - 1 or more
-     - 3.97
-     - 3.24 (ff_cold)
+     - 3.99
+     - 3.25 (ff_cold)
    * - Least mu, 0.1 to 10 GHz
      - 1 or more
      - 1.004
      - 1.003 (ss_hot)
    * - Tone gain from a supply ramp
      - 11 dB or more
-     - 15.93 dB
-     - 14.74 dB (ss_hot)
+     - 15.94 dB
+     - 14.75 dB (ss_hot)
    * - Compression at -22 dBm
      - 1 dB or less
      - 0.14 dB
@@ -193,11 +213,11 @@ a 0 dBm tone from the operating point (benches strong and strong_sleep).
    * - Thick transistors at -22 dBm
      - 5.5 V or less
      - 1.88 V
-     - 2.14 V (ff_cold)
+     - 2.15 V (ff_cold)
    * - Thin bias, SLEEP and self-test devices at -22 dBm
      - 1.98 V or less
-     - 1.777 V
-     - 1.965 V (ff_cold)
+     - 1.778 V
+     - 1.966 V (ff_cold)
    * - Thin RF transistors at 0 dBm, awake
      - 1.98 V or less
      - 1.65 V
@@ -205,11 +225,11 @@ a 0 dBm tone from the operating point (benches strong and strong_sleep).
    * - Thick transistors at 0 dBm, awake
      - 5.5 V or less
      - 3.00 V
-     - 3.40 V (ff_cold)
+     - 3.41 V (ff_cold)
    * - Thin bias, SLEEP and self-test devices at 0 dBm, awake
      - 1.98 V or less
-     - 1.785 V
-     - 1.975 V (ff_cold)
+     - 1.788 V
+     - 1.979 V (ff_cold)
    * - Thin RF transistors at 0 dBm, asleep
      - 1.98 V or less
      - 1.06 V
@@ -220,28 +240,28 @@ a 0 dBm tone from the operating point (benches strong and strong_sleep).
      - 2.38 V (ff_cold)
    * - Thin bias, SLEEP and self-test devices at 0 dBm, asleep
      - 1.98 V or less
-     - 0.563 V
+     - 0.562 V
      - 0.570 V (ff_hot)
    * - Sleep current at ff_hot (goal)
      - 1 uA or less
      - 
-     - 0.0034 uA (ff_hot)
+     - 0.0035 uA (ff_hot)
    * - Input P1dB (model)
      - -22 dBm or more
      - -15.6 dBm
      - -17.0 dBm (ss_cold)
    * - Sidebands, 50 mV ripple at 1 MHz (model)
      - -45 dBc or less
-     - -48.47 dBc
+     - -48.46 dBc
      - -45.25 dBc (ss_cold)
    * - Model S21 against the transistors
      - 0.7 dB or less
-     - 0.077 dB
-     - 0.106 dB (ff_hot)
+     - 0.092 dB
+     - 0.125 dB (ff_hot)
    * - Self-test reading, -25 dBm over no tone
      - 1.2 or more
-     - 1.471
-     - 1.331 (ss_hot)
+     - 1.472
+     - 1.332 (ss_hot)
    * - Self-test reading, -25 dBm over -26 dBm
      - 1.03 or more
      - 1.052
@@ -347,15 +367,18 @@ schematic). Asleep the largest is the self-test's output device, whose drain is 
 the tester holds at 0.5 V while the rail is at vss. On the pad's supply the bias and SLEEP devices
 saw up to 2.09 V awake and 2.05 V asleep (``runs/bias_rail_pad_supply.txt``, recorded before the
 rail). The device nearest its rating awake is the inverter after the wake sense, whose output
-rides a few millivolts above the rail with the ringing that vcas carries.
+rides a few millivolts above the rail with the ringing that vcas carries. That record was not
+rerun with the kick's NMOS on ready_b; in the sign-off run's strong bench the largest thin bias
+figure awake, 1.979 V at ff_cold, is on that NMOS, whose drain is the same node.
 
 Wake
 ----
 
 Asleep, slp holds ngate, the start-up kick and ready_b at vss and empties vcas within a few
-nanoseconds through a 10 um thick NMOS, and a 10 um thick PMOS on awake holds pgate at the rail. pgate carries about 17 pF of gate capacitance to the rail, so once that
-PMOS lets go near its threshold pgate follows the rail as the bleeder empties it, and the
-reference's PMOS devices stay off. Every release therefore starts from the same state, whatever
+nanoseconds through a 10 um thick NMOS, and a 10 um thick PMOS on awake holds pgate at the rail.
+pgate carries about 17 pF of gate capacitance to the rail, so once that PMOS lets go near its
+threshold pgate follows the rail as the bleeder empties it, and the reference's PMOS devices stay
+off. Every release therefore starts from the same state, whatever
 the time asleep and whatever charge is left on the rail (about 1.1 V after 240 ns asleep at
 ss_hot).
 
@@ -367,23 +390,26 @@ the thick vcas replica, one each side of it on the replica's own stack, carry mo
 the vcas source current together, that is once the replica carries a quarter of it. The copies
 and the replica run in weak inversion at ss_cold, so the 4:1 margin is what covers their
 mismatch. After the trip the copies work against only a quarter of the source current, so the
-40 mV dip of vcas as M1 turns on cannot trip them back. A thin NMOS on the start-up kick also holds
-ready_b low while the kick is high, so that hold waits for the reference to restart. ibias and M1's gate therefore stay below M1's threshold until
-MBc can conduct, and M1's current then rises without overshoot.
+40 mV dip of vcas as M1 turns on cannot trip them back. A thin NMOS on the start-up kick also
+holds ready_b low while the kick is high, so that hold waits for the reference to restart. ibias
+and M1's gate therefore stay below M1's threshold until MBc can conduct, and M1's current then
+rises to its settled value with an overshoot of at most about 5%.
 
 The wake bench releases SLEEP twice after 2 us asleep, and the wake_short bench nine times after
-50 ns to 1 us asleep. Over these eleven releases M1's current is within @ERR@ of its settled
-value 1 us after the release. It stays within 5% of that value from @WT@ after the release at
-worst (@WTC@), against 800 ns, and from @WST@ at worst after a short sleep (@WSTC@). ibias's peak
-while hold is still high is @IBH@ over the five corners. Over 30 fixed-seed mismatch samples at
-ss_cold every supply ramp of the startup bench starts M1, and the wake bench is within @MERR@ at
-1 us and within 5% from @MWT@ at worst.
+50 ns to 1 us asleep. Over these eleven releases M1's current is within 0.67% of its settled
+value 1 us after the release. It stays within 5% of that value from 617 ns after the release at
+worst (ss_cold, the first release of the wake bench), against 800 ns, and from 588 ns at worst after a short sleep (tt). ibias's peak
+while hold is still high is 0.32 to 0.45 V over the five corners. Over 30 fixed-seed mismatch samples at
+ss_cold every supply ramp of the startup bench starts M1, and the wake bench is within 0.75% at
+1 us and within 5% from 631 ns at worst. At tt M1's current passes its settled value by about 5%
+some 200 ns after the release and returns as vcas settles, so the wake time there, 580 ns, is set
+by the end of that overshoot rather than by the rise.
 
 The wake_glitch bench gives SLEEP pulses of 5 to 40 ns, each followed by 2 us awake. Such a pulse
 cuts the rail and resets the reference and vcas (at some corners the pin's filter swallows the
-5 ns pulse, which then changes nothing). M1's current is within @GERR@ of its settled value 1 us
-after every pulse, and its peak is at most @GSURGE@ times its operating-point current
-(@GSURGEC@).
+5 ns pulse, which then changes nothing). M1's current is within 1.27% of its settled value 1 us
+after every pulse, and its peak is at most 1.15 times its operating-point current
+(ff_cold).
 
 .. image:: wake.png
 

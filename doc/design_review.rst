@@ -11,8 +11,9 @@ leaf blocks extracted and their wake waveforms read against the schematic bias (
 cascoded reference rerun at the crossed corners (D3). The wake waveforms were read again for the
 start-up kick (K1), and the plan of the production self-test against the landed bias and its rows
 (P1, P3 and P4). Releases after short sleeps (K2), SLEEP pulses of a few nanoseconds (K3) and the
-start-up over mismatch away from tt (V1) were run with both leaf blocks extracted. Each row below is a case that broke the design, its severity, what was changed,
-and the bench, test or run that shows the fix.
+start-up over mismatch away from tt (V1) were run with both leaf blocks extracted. Each row below
+is a case that broke the design, its severity, what was changed, and the bench, test or run that
+shows the fix.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +254,7 @@ and the bench, test or run that shows the fix.
        its pull-up, buffers, the hold gate and both pull-downs in lna_core are thick devices on the
        pad's supply.
      - Project rows ``device_voltage_bias``, ``strong_bias`` and ``strong_sleep_bias`` at every corner
-       (1.975 V awake at worst, ff_cold, with both leaf blocks extracted) and at every crossing
+       (1.979 V awake at worst, ff_cold, on ready_b, with both leaf blocks extracted) and at every crossing
        (``runs/crossings.txt``);
        ``runs/bias_rail.txt``.
    * - T2

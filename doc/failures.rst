@@ -414,9 +414,13 @@ carries a quarter of its source current, and hold then falls while vcas is at it
 level resistor's current is unchanged once ready is low, because the pair then carries the
 pull-up's quarter. In the same 30 samples every ramp starts M1 and every release is within
 0.71% at 1 us, and the worst wake time is 634 ns (signoff sim startup and wake at ss_cold with
-30 samples). Without mismatch at ss_cold, ready falls from 1.4 to 0.5 V in 30 ns where it took
-64 ns, hold falls 84 ns earlier after the first release, and the wake time went from 712 to
-609 ns.
+30 samples, before the two devices of the next entry). Without mismatch at ss_cold, ready falls
+from 1.4 to 0.5 V in 30 ns where it took 64 ns, hold falls 84 ns earlier after the first
+release, and the wake time went from 712 to 609 ns. At tt hold now falls while vcas is still
+above its settled level, M1's current passes its settled value by about 5% and the wake time
+went from 461 to 576 ns, set by the end of that overshoot. With the next entry's devices the
+sign-off run reads 617 ns at ss_cold and 580 ns at tt, and 631 ns and 0.75% at worst over the
+30 samples.
 
 Surge after a SLEEP pulse of a few nanoseconds
 ----------------------------------------------

@@ -4,10 +4,10 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=runs/cpu_tt.txt
-benches="sp sp_wide noise supply wake wake_short wake_glitch power startup function sleep strong strong_sleep model"
+benches="sp sp_wide noise supply wake wake_short power startup function sleep strong strong_sleep model"
 {
   echo "Command: signoff sim signoff/duflna.toml BENCH --corner tt --samples 0 ($(.venv/bin/python -c 'import sys; sys.path.insert(0, "runs"); import single_bench; print(single_bench.netlist_source())'))"
-  echo "The sign-off repeats sp and startup for 10 mismatch samples at tt, and startup and wake for 30 at ss_cold, on top of its five corners."
+  echo "The sign-off repeats sp and startup for 10 mismatch samples at tt on top of its five corners."
   echo "Machine: $(nproc) cores, one ngspice thread a run; CPU seconds are user plus system of the whole command."
   echo
   printf '%-10s %12s\n' bench cpu_s

@@ -26,45 +26,51 @@ supply (1.62 to 1.98 V, -40 to 85 C) and draws about 6.0 mW.
 ## Results
 
 From `signoff run signoff/duflna.toml` at the five locked corners, with ten mismatch samples of
-S21 and start-up at tt, run on a clean clone of the final design. lna_core and lna_bias are simulated
+S21 and start-up at tt and 30 of start-up and wake at ss_cold, run on a clean clone of the final
+design. lna_core and lna_bias are simulated
 from their Magic extractions (every transistor finger and unit, and their wiring capacitance), the
 straps of the die macro load the top level, and lna_test, the coils and the package stay schematic.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| S21 at 2.4 GHz | 11 dB or more | 15.95 dB | 14.77 dB, ss_hot | lna_core and lna_bias extracted |
-| S21 over mismatch (10 samples) | 11 dB or more |  | 15.71 dB, tt sample 5 | lna_core and lna_bias extracted |
+| S21 at 2.4 GHz | 11 dB or more | 15.96 dB | 14.78 dB, ss_hot | lna_core and lna_bias extracted |
+| S21 over mismatch (10 samples) | 11 dB or more |  | 15.65 dB, tt sample 2 | lna_core and lna_bias extracted |
 | Noise figure at 2.4 GHz | 5.0 dB or less | 2.39 dB | 3.09 dB, ss_hot | lna_core and lna_bias extracted |
 | S11, 2.35 to 2.45 GHz | -8 dB or less | -18.5 dB | -14.5 dB, ff_cold | lna_core and lna_bias extracted |
 | S21 change, VDD +/- 25 mV | 0.09 dB or less | 0.020 dB | 0.037 dB, ss_hot | lna_core and lna_bias extracted |
-| M1 current error 1 us after wake | 5% or less | 0.52% | 0.60%, ss_cold | lna_core and lna_bias extracted |
-| Wake time to 5% | 800 ns or less | 461 ns | 712 ns, ss_cold | lna_core and lna_bias extracted |
-| Peak M1 current after wake, over settled | 1.5 or less | 1.045 | 1.102, ff_cold | lna_core and lna_bias extracted |
-| M1 current error 1 us after 50 ns to 1 us asleep | 5% or less | 0.53% | 0.61%, ss_cold | lna_core and lna_bias extracted |
-| Wake time to 5% after 50 ns to 1 us asleep | 800 ns or less | 568 ns | 670 ns, ss_cold | lna_core and lna_bias extracted |
-| Peak M1 current after 50 ns to 1 us asleep, over settled | 1.5 or less | 1.056 | 1.110, ff_cold | lna_core and lna_bias extracted |
-| Peak M1 current during supply ramps, over settled | 1.5 or less | 1.005 | 1.019, ff_cold | lna_core and lna_bias extracted |
+| M1 current error 1 us after wake | 5% or less | 0.53% | 0.66%, ss_cold | lna_core and lna_bias extracted |
+| Wake time to 5% | 800 ns or less | 580 ns | 617 ns, ss_cold | lna_core and lna_bias extracted |
+| Peak M1 current after wake, over settled | 1.5 or less | 1.063 | 1.133, ff_cold | lna_core and lna_bias extracted |
+| M1 current error 1 us after 50 ns to 1 us asleep | 5% or less | 0.54% | 0.67%, ss_cold | lna_core and lna_bias extracted |
+| Wake time to 5% after 50 ns to 1 us asleep | 800 ns or less | 588 ns | 588 ns, tt | lna_core and lna_bias extracted |
+| Peak M1 current after 50 ns to 1 us asleep, over settled | 1.5 or less | 1.075 | 1.146, ff_cold | lna_core and lna_bias extracted |
+| M1 current error 1 us after SLEEP pulses of 5 to 40 ns | 5% or less | 0.52% | 1.27%, ss_hot | lna_core and lna_bias extracted |
+| Peak M1 current after SLEEP pulses of 5 to 40 ns, over settled | 1.5 or less | 1.075 | 1.148, ff_cold | lna_core and lna_bias extracted |
+| M1 current after supply ramps over mismatch, ss_cold (30 samples) | 0.95 to 1.05 |  | 1.000, ss_cold sample 1 | lna_core and lna_bias extracted |
+| M1 current error 1 us after wake over mismatch, ss_cold (30 samples) | 5% or less |  | 0.75%, ss_cold sample 2 | lna_core and lna_bias extracted |
+| Wake time to 5% over mismatch, ss_cold (30 samples) | 800 ns or less |  | 631 ns, ss_cold sample 20 | lna_core and lna_bias extracted |
+| Peak M1 current during supply ramps, over settled | 1.5 or less | 1.007 | 1.026, ff_cold | lna_core and lna_bias extracted |
 | Power | 8 mW or less at tt | 5.98 mW | 5.98 mW, tt | lna_core and lna_bias extracted |
-| Rollett K, 0.1 to 10 GHz | 1 or more | 3.97 | 3.24, ff_cold | lna_core and lna_bias extracted |
+| Rollett K, 0.1 to 10 GHz | 1 or more | 3.99 | 3.25, ff_cold | lna_core and lna_bias extracted |
 | Least mu, 0.1 to 10 GHz | 1 or more | 1.004 | 1.003, ss_hot | lna_core and lna_bias extracted |
-| Tone gain from a supply ramp | 11 dB or more | 15.93 dB | 14.74 dB, ss_hot | lna_core and lna_bias extracted |
+| Tone gain from a supply ramp | 11 dB or more | 15.94 dB | 14.75 dB, ss_hot | lna_core and lna_bias extracted |
 | Compression at -22 dBm | 1 dB or less | 0.14 dB | 0.25 dB, ss_cold | lna_core and lna_bias extracted |
 | Bias headroom at VDD - 25 mV | 50 mV or more | 91 mV | 74 mV, ss_hot | lna_core and lna_bias extracted |
 | Thin RF transistors at -22 dBm | 1.98 V or less | 0.83 V | 0.89 V, ss_cold | lna_core and lna_bias extracted |
-| Thick transistors at -22 dBm | 5.5 V or less | 1.88 V | 2.14 V, ff_cold | lna_core and lna_bias extracted |
-| Thin bias, SLEEP and self-test devices at -22 dBm | 1.98 V or less | 1.777 V | 1.965 V, ff_cold | lna_core and lna_bias extracted |
+| Thick transistors at -22 dBm | 5.5 V or less | 1.88 V | 2.15 V, ff_cold | lna_core and lna_bias extracted |
+| Thin bias, SLEEP and self-test devices at -22 dBm | 1.98 V or less | 1.778 V | 1.966 V, ff_cold | lna_core and lna_bias extracted |
 | Thin RF transistors at 0 dBm, awake | 1.98 V or less | 1.65 V | 1.71 V, ss_cold | lna_core and lna_bias extracted |
-| Thick transistors at 0 dBm, awake | 5.5 V or less | 3.00 V | 3.40 V, ff_cold | lna_core and lna_bias extracted |
-| Thin bias, SLEEP and self-test devices at 0 dBm, awake | 1.98 V or less | 1.785 V | 1.975 V, ff_cold | lna_core and lna_bias extracted |
+| Thick transistors at 0 dBm, awake | 5.5 V or less | 3.00 V | 3.41 V, ff_cold | lna_core and lna_bias extracted |
+| Thin bias, SLEEP and self-test devices at 0 dBm, awake | 1.98 V or less | 1.788 V | 1.979 V, ff_cold | lna_core and lna_bias extracted |
 | Thin RF transistors at 0 dBm, asleep | 1.98 V or less | 1.06 V | 1.08 V, ss_cold | lna_core and lna_bias extracted |
 | Thick transistors at 0 dBm, asleep | 5.5 V or less | 2.18 V | 2.38 V, ff_cold | lna_core and lna_bias extracted |
-| Thin bias, SLEEP and self-test devices at 0 dBm, asleep | 1.98 V or less | 0.563 V | 0.570 V, ff_hot | lna_core and lna_bias extracted |
-| Sleep current at ff_hot (goal) | 1 uA or less |  | 0.0034 uA, ff_hot | lna_core and lna_bias extracted |
+| Thin bias, SLEEP and self-test devices at 0 dBm, asleep | 1.98 V or less | 0.562 V | 0.570 V, ff_hot | lna_core and lna_bias extracted |
+| Sleep current at ff_hot (goal) | 1 uA or less |  | 0.0035 uA, ff_hot | lna_core and lna_bias extracted |
 | Input P1dB (model) | -22 dBm or more | -15.6 dBm | -17.0 dBm, ss_cold | model, lna_core and lna_bias extracted |
-| Sidebands, 50 mV ripple at 1 MHz (model) | -45 dBc or less | -48.47 dBc | -45.25 dBc, ss_cold | model, lna_core and lna_bias extracted |
-| Model S21 against the transistors | 0.7 dB or less | 0.077 dB | 0.106 dB, ff_hot | model, lna_core and lna_bias extracted |
-| S21 at tt (stretch) | 15 dB or more | 15.95 dB | tt only | lna_core and lna_bias extracted |
-| Self-test reading, -25 dBm over no tone | 1.2 or more | 1.471 | 1.331, ss_hot | lna_core and lna_bias extracted |
+| Sidebands, 50 mV ripple at 1 MHz (model) | -45 dBc or less | -48.46 dBc | -45.25 dBc, ss_cold | model, lna_core and lna_bias extracted |
+| Model S21 against the transistors | 0.7 dB or less | 0.092 dB | 0.125 dB, ff_hot | model, lna_core and lna_bias extracted |
+| S21 at tt (stretch) | 15 dB or more | 15.96 dB | 15.96 dB, tt | lna_core and lna_bias extracted |
+| Self-test reading, -25 dBm over no tone | 1.2 or more | 1.472 | 1.332, ss_hot | lna_core and lna_bias extracted |
 | Self-test reading, -25 dBm over -26 dBm | 1.03 or more | 1.052 | 1.046, ss_hot | lna_core and lna_bias extracted |
 | Self-test sensor against exp(I_DD R / (n UT)) | -8% to +10% | +2.1% | +7.5%, ff_hot | lna_core and lna_bias extracted |
 | Self-test block power | 10 uW or less at tt | 6.3 uW | 6.3 uW, tt | lna_core and lna_bias extracted |
