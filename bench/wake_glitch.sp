@@ -10,8 +10,9 @@ rsource in 0 50
 rload out 0 50
 
 * mcu pin: awake from the operating point, then SLEEP pulses of 5, 10, 15, 20, 30 and 40 ns, each
-* followed by 2 us awake. A pulse this short cuts the rail and resets the reference but leaves vcas
-* up; at some corners the pin's filter swallows the 5 ns pulse, which then changes nothing.
+* followed by 2 us awake. Such a pulse cuts the rail and resets the reference, ready_b and vcas,
+* each at its own speed; at some corners the pin's filter swallows the 5 ns pulse, which then
+* changes nothing.
 vdrive drive 0 dc 0 pwl(0 0 500n 0 501n {vdd} 506n {vdd} 507n 0 2507n 0 2508n {vdd} 2518n {vdd}
 + 2519n 0 4519n 0 4520n {vdd} 4535n {vdd} 4536n 0 6536n 0 6537n {vdd} 6557n {vdd} 6558n 0 8558n 0
 + 8559n {vdd} 8589n {vdd} 8590n 0 10590n 0 10591n {vdd} 10631n {vdd} 10632n 0 12632n 0)

@@ -269,7 +269,7 @@ shows the fix.
      - medium
      - A lower vcas level (M1 at 0.19 V of Vds at ss_cold, 0.125 V beyond Vdsat) and a header wide
        enough to drop only 28 to 45 mV at tt and the fast corners (``runs/bias_rail.txt``).
-     - Project row ``headroom`` at every corner, and ``runs/crossings.txt``: 53.4 mV at that
+     - Project row ``headroom`` at every corner, and ``runs/crossings.txt``: 53.3 mV at that
        crossing on the drawn bias with its 16 um pmos units, set by the vcas source.
    * - T4
      - The transistors' upper 1 MHz sideband was -44.2 dBc at ss_cold under 50 mV of ripple, while the

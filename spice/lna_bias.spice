@@ -74,9 +74,9 @@ xready_n ready vcas stack vss sky130_fd_pr__nfet_g5v0d10v5 w=9.6 l=0.5 nf=2 ad=2
 xsquare_p ready_b ready rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsquare_n ready_b ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, ready sits at the stack level
 xready_filter ready_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF against ringing from vcas and from the hold gate's pmos
-* a sleep too short to empty vcas leaves the copies conducting, so they trip at once while the
-* source is still off and the reference restarts; hold then waits for the start-up kick to end,
-* since ibias freed under the kick's overdrive gave m1 2.3 to 3 times its current
+* a SLEEP pulse that ends before vcas is empty leaves the copies conducting, so they trip at once
+* while the source is still off and the reference restarts; hold then waits for the start-up kick
+* to end, since ibias freed under the kick's overdrive gave m1 2.3 to 3 times its current
 xready_kick ready_b kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats xsquare_p while the kick is high
 
 * start-up
