@@ -90,12 +90,14 @@ die's vss, so the ringing of the die's supply under a strong input stays off the
 and SLEEP cuts the rail. The SLEEP input, its logic and the two pull-downs are thick devices on the
 pad's supply. Three recorded runs outside CI check what no row catches. `make ripple` puts the
 larger 1 MHz sideband at -45.35 dBc at ss_cold and -48.70 dBc at tt, against the
-specification's -45 dBc, with the model within 0.25 dB of it (both leaf blocks extracted).
-`make crossings`, rerun with both leaf blocks extracted, meets every row that it measured at the
-four crossed corners (112 row checks); its four wake_short runs timed out at 30 minutes while the machine was
-shared with the sign-off, so that bench is not measured there. At ss_hot_low_rc, where the low
-resistors raise the reference current, the headroom row reads 53.3 mV, set by the vcas source, since the reference's 16 um pmos units leave room under
-pgate for the wide side and its cascode (review case D3).
+specification's -45 dBc, with the model within 0.25 dB of it (both leaf blocks extracted, recorded
+before the wake sense's second copy, the kick's NMOS and the vcas reset; the model's sideband row
+in the sign-off reads -45.25 dBc with them). `make crossings`, rerun with both leaf blocks
+extracted, meets every row that it measured at the four crossed corners (112 row checks); its four
+wake_short runs timed out at 30 minutes while the machine was shared with the sign-off, so that
+bench is not measured there. At ss_hot_low_rc, where the low resistors raise the reference
+current, the headroom row reads 53.3 mV, set by the vcas source, since the reference's 16 um pmos
+units leave room under pgate for the wide side and its cascode (review case D3).
 
 Asleep, five thick devices hold the reference and the wake sense in one state (pgate at the rail,
 ngate, the start-up kick, ready_b and vcas at vss), so a release after any time asleep starts the
