@@ -79,9 +79,10 @@ Every row, locked and the project's own, is met at every corner with both leaf b
 and lna_test from its schematic. `signoff run signoff/duflna.toml` checks every row,
 `signoff/lna_core.toml` and `signoff/lna_bias.toml` check each drawn block alone (DRC, LVS,
 extraction and a row of its own), and `signoff/lna_die.toml` checks the die macro lna_die (DRC,
-LVS against both blocks, its LEF and its drain current). All four end SIGNOFF PASS. The one row of
-`signoff/pending` is `layout_lna_test`: the self-test block is not drawn yet, so lna_die has no
-test pad and every configuration simulates lna_test from its schematic beside the die. The
+LVS against both blocks, its LEF and its drain current). `signoff/pending` lists `layout_lna_test`: the self-test block is not drawn yet, so lna_die has no
+test pad and every configuration simulates lna_test from its schematic beside the die. It also
+lists the planted start-up fault, whose operating point at ff_cold falls back to gmin stepping
+since the vcas reset went in, so the sign-off does not count it as caught there. The
 datasheet is `doc/datasheet.rst`, with the die's pin map, its coil keep-outs and the bonding
 plan, the production test, and absolute maximum ratings that name the runs that show them.
 
